@@ -1,0 +1,3 @@
+
+* AC DRIVE ON PAD, DRIVER OFF
+Vsweep {pad} 0 dc {bias} ac {vac}

@@ -1,0 +1,13 @@
+* osib {bench} {subckt} {corner}
+{models}
+.include "{netlist}"
+.param osib_vddio={vddio} osib_vccd={vccd}
+
+* RAILS
+{rails}
+
+* CONTROLS
+{controls}
+
+* PAD
+{instance}

@@ -1,0 +1,3 @@
+
+* DC SWEEP ON PAD
+Vsweep {pad} 0 dc 0

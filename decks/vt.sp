@@ -1,0 +1,5 @@
+
+* FIXTURE AND INPUT EDGE
+Rfixture {pad} fixture {rfixture}
+Vfixture fixture 0 dc 0
+Vedge {data} 0 pulse(0 {vccd} 1n 100p 100p 1 2)

@@ -1,0 +1,23 @@
+# sky130 pad corners
+
+set kits {
+    sky130 {
+        models  $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+        netlist $PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice
+        liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_io/lib
+    }
+}
+
+# Corners whose core and IO devices share one process corner. The name is
+# the kit's own, so every view has a shipped counterpart.
+set corners {
+    tt_tt_025C_1v80_3v30 {process tt vccd 1.80 vddio 3.30 temp 25}
+    ss_ss_100C_1v60_1v65 {process ss vccd 1.60 vddio 1.65 temp 100}
+    ff_ff_n40C_1v95_5v50 {process ff vccd 1.95 vddio 5.50 temp -40}
+}
+
+set aliases {
+    tt tt_tt_025C_1v80_3v30
+    ss ss_ss_100C_1v60_1v65
+    ff ff_ff_n40C_1v95_5v50
+}

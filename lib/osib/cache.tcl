@@ -1,0 +1,68 @@
+namespace eval osib::cache {
+    variable hashes [dict create]
+}
+
+# Text of a deck or netlist with every included file outside the kit
+# replaced by a hash of its own content, so that a copy of the project in
+# another folder finds the same entries.
+proc osib::cache::content {file} {
+    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set lines {}
+    foreach line [split [osib::read_file $file] \n] {
+        if {[regexp -nocase {^\s*\.(include|inc|lib)\s+"?([^"\s]+)"?(.*)$} $line -> keyword name rest]} {
+            if {[file pathtype $name] ne "absolute"} {
+                set name [file join [file dirname $file] $name]
+            }
+            if {![string match $root/* $name]} {
+                set line ".$keyword sha256:[file_hash $name]$rest"
+            }
+        }
+        lappend lines $line
+    }
+    join $lines \n
+}
+
+proc osib::cache::file_hash {file} {
+    variable hashes
+    set file [file normalize $file]
+    if {![file exists $file]} {
+        osib::fail "included file $file does not exist"
+    }
+    set stamp [list $file [file mtime $file] [file size $file]]
+    if {![dict exists $hashes $stamp]} {
+        dict set hashes $stamp [osib::sha256 [content $file]]
+    }
+    dict get $hashes $stamp
+}
+
+proc osib::cache::key {deck} {
+    osib::sha256 "[content $deck]\n[osib::ngspice_version]\n"
+}
+
+proc osib::cache::folder {key} {
+    osib::build cache $key
+}
+
+proc osib::cache::lookup {key} {
+    set folder [folder $key]
+    if {[file isdirectory $folder] && [file exists [file join $folder done]]} {
+        return $folder
+    }
+    return ""
+}
+
+# An entry is written under a temporary name and renamed once complete, so
+# an interrupted run leaves nothing that a later run could take as a hit.
+proc osib::cache::store {key source} {
+    set folder [folder $key]
+    set temporary $folder.tmp[pid]
+    file delete -force $temporary
+    file mkdir $temporary
+    foreach file [glob -nocomplain -directory $source *] {
+        file copy $file $temporary
+    }
+    osib::write_file [file join $temporary done] "[clock seconds]\n"
+    file delete -force $folder
+    file rename $temporary $folder
+    return $folder
+}

@@ -1,0 +1,1 @@
+package ifneeded osib 0.1 [list source [file join $dir osib.tcl]]

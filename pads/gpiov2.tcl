@@ -1,0 +1,65 @@
+# sky130_fd_io__top_gpiov2
+
+set subckt sky130_fd_io__top_gpiov2
+set pad_pin PAD
+
+# port order of the kit's .SUBCKT line
+set ports {
+    AMUXBUS_A AMUXBUS_B ANALOG_EN ANALOG_POL ANALOG_SEL DM[2] DM[1] DM[0]
+    ENABLE_H ENABLE_INP_H ENABLE_VDDA_H ENABLE_VDDIO ENABLE_VSWITCH_H HLD_H_N
+    HLD_OVR IB_MODE_SEL IN IN_H INP_DIS OE_N OUT PAD PAD_A_ESD_0_H
+    PAD_A_ESD_1_H PAD_A_NOESD_H SLOW TIE_HI_ESD TIE_LO_ESD VCCD VCCHIB VDDA
+    VDDIO VDDIO_Q VSSA VSSD VSSIO VSSIO_Q VSWITCH VTRIP_SEL
+}
+
+# SUPPLIES
+set rails {
+    VDDIO vddio  VDDIO_Q vddio  VDDA vddio  VSWITCH vddio
+    VCCD vccd    VCCHIB vccd
+    VSSIO ground VSSIO_Q ground VSSD ground VSSA ground
+}
+
+# SIGNAL DOMAINS
+set domains {
+    ANALOG_EN vccd  ANALOG_POL vccd  ANALOG_SEL vccd
+    DM[2] vccd  DM[1] vccd  DM[0] vccd
+    ENABLE_H vddio  ENABLE_INP_H vddio  ENABLE_VDDA_H vddio
+    ENABLE_VDDIO vccd  ENABLE_VSWITCH_H vddio  HLD_H_N vddio
+    HLD_OVR vccd  IB_MODE_SEL vccd  INP_DIS vccd  OE_N vccd  OUT vccd
+    SLOW vccd  VTRIP_SEL vccd
+    IN vccd  IN_H vddio
+}
+
+# pins that only hold the pad in its operating state
+set hold {
+    ENABLE_H 1  HLD_H_N 1  ENABLE_VDDA_H 1  ENABLE_VDDIO 1
+    HLD_OVR 0  IB_MODE_SEL 0  VTRIP_SEL 0
+    ANALOG_EN 0  ANALOG_POL 0  ANALOG_SEL 0
+    ENABLE_INP_H 0  ENABLE_VSWITCH_H 0
+}
+
+# pins left open in every bench
+set open {AMUXBUS_A AMUXBUS_B IN IN_H PAD_A_ESD_0_H PAD_A_ESD_1_H PAD_A_NOESD_H TIE_HI_ESD TIE_LO_ESD}
+
+# CONFIGURATIONS
+# Drive-mode codes follow the bufif1 strengths per DM value in the kit's
+# behavioural Verilog. The modes bench confirms each before use.
+set configs {
+    strong      {pins {DM[2] 1 DM[1] 1 DM[0] 0 SLOW 0 OE_N 0 INP_DIS 0} model_type 3-state  drives {low high}}
+    strong_slow {pins {DM[2] 1 DM[1] 1 DM[0] 0 SLOW 1 OE_N 0 INP_DIS 0} model_type 3-state  drives {low high}}
+    opendrain   {pins {DM[2] 1 DM[1] 0 DM[0] 0 SLOW 0 OE_N 0 INP_DIS 0} model_type Open_drain drives {low}}
+    input       {pins {DM[2] 0 DM[1] 0 DM[0] 1 SLOW 0 OE_N 1 INP_DIS 0} model_type Input    drives {}}
+}
+
+# data input of the driver and its enable
+set data_pin OUT
+set enable_pin OE_N
+
+# Window seeds for the 50 ohm V-T runs. They size the transient only and
+# never reach a figure. The strong pull-up into 50 ohm to ground has a tail
+# of about 25 ns after the fast edge, hence the settle constant.
+set vt_seed {
+    strong      {delay 4e-9 settle 25e-9}
+    strong_slow {delay 8e-9 settle 25e-9}
+    opendrain   {delay 4e-9 settle 25e-9}
+}

@@ -1,0 +1,32 @@
+# Shared by the test files: paths and a scratch project folder
+
+set tests_dir [file dirname [file normalize [info script]]]
+set project_dir [file dirname $tests_dir]
+
+# Runs body with the working folder set to a fresh scratch folder, so that
+# build/ of the test stays apart from the project's own.
+proc in_scratch {body} {
+    set scratch [file join [tcltest::temporaryDirectory] scratch[clock microseconds]]
+    file mkdir $scratch
+    set here [pwd]
+    cd $scratch
+    try {
+        uplevel 1 $body
+    } finally {
+        cd $here
+        file delete -force $scratch
+    }
+}
+
+proc fails_with {pattern body} {
+    if {![catch {uplevel 1 $body} message options]} {
+        return "no error"
+    }
+    if {[dict get $options -errorcode] ne "OSIB"} {
+        return "not an osib error: $message"
+    }
+    if {![string match $pattern $message]} {
+        return "other message: $message"
+    }
+    return ok
+}
