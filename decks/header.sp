@@ -1,6 +1,7 @@
 * osib {bench} {subckt} {corner}
 {models}
 .include "{netlist}"
+.temp {temp}
 .param osib_vddio={vddio} osib_vccd={vccd}
 
 * RAILS

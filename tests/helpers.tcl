@@ -30,3 +30,8 @@ proc fails_with {pattern body} {
     }
     return ok
 }
+
+# True when value lies within a relative tolerance of want
+proc near {value want tolerance} {
+    expr {abs($value - $want) <= $tolerance * abs($want)}
+}

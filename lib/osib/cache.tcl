@@ -1,6 +1,4 @@
-namespace eval osib::cache {
-    variable hashes [dict create]
-}
+namespace eval osib::cache {}
 
 # Text of a deck or netlist with every included file outside the kit
 # replaced by a hash of its own content, so that a copy of the project in
@@ -23,20 +21,14 @@ proc osib::cache::content {file} {
 }
 
 proc osib::cache::file_hash {file} {
-    variable hashes
-    set file [file normalize $file]
     if {![file exists $file]} {
         osib::fail "included file $file does not exist"
     }
-    set stamp [list $file [file mtime $file] [file size $file]]
-    if {![dict exists $hashes $stamp]} {
-        dict set hashes $stamp [osib::sha256 [content $file]]
-    }
-    dict get $hashes $stamp
+    osib::sha256 [content $file]
 }
 
 proc osib::cache::key {deck} {
-    osib::sha256 "[content $deck]\n[osib::ngspice_version]\n"
+    osib::sha256 "[content $deck]\n[osib::read_file [osib::path decks spiceinit]]\n[osib::ngspice_version]\n"
 }
 
 proc osib::cache::folder {key} {

@@ -25,7 +25,9 @@ proc osib::deck::supplies {point} {
 }
 
 # Header: models, netlist, rails, control sources and the pad instance.
-# Pins that a bench drives itself are left to its body.
+# Pins that a bench drives itself are left to its body. The session's
+# temperature is also set by .temp, because some kit model parameters are
+# evaluated when the deck is read and keep ngspice's 27 C otherwise.
 proc osib::deck::header {pad corner bench setup own} {
     set rails {}
     dict for {port rail} [dict get $pad rails] {
@@ -53,7 +55,7 @@ proc osib::deck::header {pad corner bench setup own} {
     }
     fill header.sp [dict create bench $bench subckt [dict get $pad subckt] corner [dict get $corner name] \
         models $models netlist [dict get $setup netlist] \
-        vddio [dict get $setup vddio] vccd [dict get $setup vccd] \
+        vddio [dict get $setup vddio] vccd [dict get $setup vccd] temp [osib::g [dict get $setup temp]] \
         rails [join $rails \n] controls [join $controls \n] instance $instance]
 }
 

@@ -8,14 +8,16 @@ proc osib::measure::interp {x xs ys} {
     if {$count < 2 || $count != [llength $ys]} {
         osib::fail "interpolation needs two or more points in equal columns"
     }
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $xs $i] <= [lindex $xs $i-1]} {
+            osib::fail "interpolation axis is not increasing at [osib::g [lindex $xs $i]]"
+        }
+    }
     if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
         osib::fail "[osib::g $x] lies outside [osib::g [lindex $xs 0]] to [osib::g [lindex $xs end]]"
     }
     for {set i 1} {$i < $count} {incr i} {
         set x1 [lindex $xs $i]
-        if {$x1 <= [lindex $xs $i-1]} {
-            osib::fail "interpolation axis is not increasing at [osib::g $x1]"
-        }
         if {$x <= $x1} {
             set x0 [lindex $xs $i-1]
             set y0 [lindex $ys $i-1]
@@ -34,7 +36,10 @@ proc osib::measure::crossing {ts vs level sense {start -1e99}} {
         if {($sense eq "rise" && $v0 < $level && $v1 >= $level) ||
             ($sense eq "fall" && $v0 > $level && $v1 <= $level)} {
             set t0 [lindex $ts $i-1]
-            return [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+            set time [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+            if {$time > $start} {
+                return $time
+            }
         }
     }
     osib::fail "the waveform never crosses [osib::g $level] V ($sense)"

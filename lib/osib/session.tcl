@@ -116,12 +116,15 @@ proc osib::session::run {chunks jobs} {
     return $ordered
 }
 
+# Worker folders sit under the process, so that two osib runs in one
+# project (a test and signoff's bench) never share one.
 proc osib::session::start {worker chunk key} {
     variable running
-    set folder [osib::build runs w$worker]
+    set folder [osib::build runs [pid] w$worker]
     file delete -force $folder
     file mkdir $folder
     osib::write_file [file join $folder deck.sp] [dict get $chunk deck]
+    file copy -force [osib::path decks spiceinit] [file join $folder .spiceinit]
     set command [list sh -c {cd "$1" && exec ngspice -b deck.sp > ngspice.log 2>&1} sh $folder]
     set channel [open |$command r]
     fconfigure $channel -blocking 0

@@ -1,0 +1,230 @@
+Design review
+=============
+
+The plan went through a design review before any design work started.
+Reviewers who had no part in the plan were given the specification and the
+plan, and they worked concrete cases through it at tt (3.3 V, 27 °C) and at
+the corners, against the kit's netlist and shipped tables. A finding is
+entered only with a case that fails. Rows R1 to R12 are the findings of that
+review, and their fixes are in the plan. Rows C1 to C4 are cases found later
+by reading, and each is entered here once its case held for the plan. Their
+fixes are written as rules in "Measurement method", section "Rules for parts
+not built yet". This table names no people or meetings.
+
+What is built
+-------------
+
+This is the first step of the project. ``osib bench`` runs for the gpiov2
+strong configuration at tt and contains:
+
+* the session runner, with chunks of at most 24 points run longest first and
+  one ngspice process per worker folder
+* the cache, keyed by the SHA-256 of the deck with included files outside
+  the kit replaced by hashes of their content, together with the ngspice
+  version
+* the I-V sweep, with the clamp current split by range, and pulldown and
+  pullup less both clamps
+* the summed-table check at -VDDIO, 0, VDDIO and 2·VDDIO
+* C_comp from an AC sweep, with a charge check from a transient step
+* four V-T waveforms into 50 Ω with their steady-level checks
+* [Ramp], checked against ngspice ``.meas`` of the same edge
+* the V-T window sized per point, with one retry at twice the window
+* the DC bench that confirms each drive mode
+
+Everything else in the table is not built yet. Each such part stands by name
+on the pending list (signoff/pending) until it is built and covered.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 31 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - An enable timed to a 10% departure of PAD is early. At 15.58 pF the
+       shipped OE_N to PAD enable (DM 110, SLOW 0) is 4.97 ns with a 2.04 ns
+       slew, and the 10% point comes 1.36 ns sooner than the 50% point (27%
+       short, and 84% short at 551 pF). All enable tables would fail the
+       arcs check and the kit median.
+     - high
+     - The enable is timed from OE_N at 50% to PAD at 50%, with PAD starting
+       at the opposite rail through the header's pull resistor.
+     - Not built yet. On the pending list.
+   * - R2
+     - A transient window sized by the load ends before the edge. PAD to IN
+       at the 1500 ns input slew needs a 2.5 µs ramp, and the xres4v2 filter
+       holds PAD to XRES_H_N near 180 ns at all loads.
+     - high
+     - The window is sized per point and edge from the input ramp, the
+       expected delay and five settling constants, with at most 500 steps
+       per window. Crossings at 20, 50 and 80% and the settling are checked,
+       and a short point is run once more at twice the window. This is built
+       for the V-T bench, seeded from stated values in pads/gpiov2.tcl in
+       place of the kit's table. The slowest PAD to IN point and the xres4v2
+       point are not built yet.
+     - tests/measure.test (crossing, settling) and the four V-T waveforms of
+       the bench run in CI. The kit-table seed and the two slow points are
+       not built yet and are on the pending list.
+   * - R3
+     - Two clamp tables taken from one high-Z sweep count the current twice.
+       At -1 V the ground diode current sits in [GND_clamp] and again in
+       [POWER_clamp], and the driven tables carry the high-Z current once
+       more. The V-T levels and a 50 Ω replay stay inside the rails and do
+       not show it. A split by returning rail fails as well, because at 1.7 V
+       the enabled input buffer draws 1.5 mA from VDDIO to ground while the
+       pad carries 0.2 nA.
+     - high
+     - One high-Z sweep is split by range at VDDIO, so that the two clamp
+       tables add back to the sweep. Pulldown and pullup are taken less both
+       clamps. The summed tables are checked against the transistor sweep at
+       -VDDIO, 0, VDDIO and 2·VDDIO in the high-Z, low and high states,
+       within 5% or 1 µA.
+     - tests/measure.test (summed check, double-count case) and the spec row
+       iv_sum of the bench run in CI under ``signoff run
+       signoff/gpiov2.toml``.
+   * - R4
+     - In open-drain (DM 100) into 50 Ω to GND, PAD sits at 0 V in both
+       states. The waveform pair has no swing, [Ramp] has no 20% point, the
+       Ku and Kd system has a zero column and the replay divides by zero.
+     - high
+     - Open_drain waveforms are taken with the fixture at VDDIO (50 Ω and a
+       second stated value), Kd is solved alone and the replay uses a stated
+       pull-up. Zero-swing levels get an absolute bound, and a singular solve
+       stops the command.
+     - Not built yet. On the pending list. The DC bench that confirms DM 100
+       (low at OUT 0, floating at OUT 1) is built and covered by
+       tests/modes.test.
+   * - R5
+     - Yosys ``abc -liberty`` on a pad-only Liberty stops with "Library with
+       only 0 cell classes", and a mapping check against the written Liberty
+       fails on each landing. OpenSTA warns on the header line
+       ``default_fanout_load : 0.0``.
+     - medium
+     - The pad Liberty is read with ``read_liberty -lib``, the core logic is
+       mapped to sky130_fd_sc_hd and the pad instances are checked. The
+       warning line is not carried over.
+     - Not built yet (no Liberty is written). On the pending list.
+   * - R6
+     - ``reset`` after ``alterparam`` discards ``option temp`` and every
+       ``alter``. In a scale run each temperature column would run at 27 °C,
+       the temperature factor would fit near zero, no inversion would show
+       and the sign-flip fault could not fail.
+     - high
+     - Per point the order is ``alterparam``, ``reset``, then ``option
+       temp`` and the alters, then the analysis. The temperature of each
+       analysis is read from the log and compared with the point. osib
+       issues ``reset`` only where a point changes a parameter, because one
+       reset costs about 25 s on the gpiov2 netlist, while ``option temp``
+       and ``alter`` take effect without it (shown with ngspice 45 on a
+       resistor with tc1).
+     - tests/deck.test (control order), tests/session.test (the reset
+       probe) and tests/ngspice.test (analysis temperature).
+   * - R7
+     - A disable timed to a 10% voltage departure adds R·C·ln(1/0.9), which
+       is 58 ns at 1 kΩ and 551 pF, where the kit's disable tables are flat
+       near 2.3 ns.
+     - medium
+     - The disable is timed by the current that the pad delivers into PAD
+       falling to 10% of its value before the edge, with the definition
+       written beside the table (see also C2).
+     - Not built yet. On the pending list.
+   * - R8
+     - An IBIS 3.2 file with V-T tables of up to 1000 rows. IBIS 3.2 allows
+       100 rows per waveform table, and the 1000-row limit came with IBIS
+       4.0. A 42 ns edge at 100 ps gives 420 rows, which the syntax rules
+       would have passed.
+     - medium
+     - 100 rows at IBIS 3.2, each table windowed on its edge, with the row
+       limit taken from [IBIS Ver].
+     - Not built yet. The row limit is not applied yet because no IBIS file
+       is written. On the pending list.
+   * - R9
+     - One session per pad and corner gives CI two sessions at tt for eight
+       workers, and the gpiov2 arc session alone holds 476 transients, 119
+       minutes on one core.
+     - high
+     - Chunks of one pad, corner, configuration and bench with at most 24
+       points, run longest first. Built. The CI sample today is the bench
+       only, in five chunks.
+     - tests/session.test (chunker sizes and order).
+   * - R10
+     - The CI sample at the kit's full grids costs 150 to 200 core-minutes
+       before signoff, 75 to 100 minutes on 2 cores.
+     - high
+     - A CI grid of 3 slews by 4 loads, the cost of a chunk list counted
+       before it runs with a test that fails past 2 cores for 40 minutes,
+       the full grid outside CI, and planted patches kept out of deck
+       writing so that fault copies run from the cache. The cost count is
+       built. The CI sample today is the bench only (estimated at 410
+       core-s).
+     - tests/session.test (cost budget) and the stage times that the CI
+       script prints.
+   * - R11
+     - The full corner sets, 21 gpiov2 corners at the full grid, take about
+       312 minutes on 8 cores, more than five hours for one rebuild.
+     - medium
+     - The release corners are named (tt_tt_025C_1v80_3v30,
+       ss_ss_100C_1v60_1v65, ff_ff_n40C_1v95_5v50), and the rest are listed
+       by name as not run.
+     - Not built yet (only tt runs). The other corners are on the pending
+       list.
+   * - R12
+     - The mixed pad corners (ff_ss, ss_ff) have no single ``.lib`` section
+       in sky130.lib.spice, and one section per process corner cannot model
+       them.
+     - low
+     - Same-process corners only. The mixed corners are listed by name as
+       not modelled, with the reason.
+     - Not built yet. On the pending list.
+   * - C1
+     - CI replays only the strong IBIS model, so the strong_slow, opendrain,
+       input and xres4v2 models would ship without a playback. An opendrain
+       release waveform with a wrong time scale passes all other rows.
+     - high
+     - Each IBIS model written in CI is replayed. Input models are driven
+       through a source resistance and the PAD waveform is compared. These
+       runs are included in the cost count.
+     - Not built yet (no replay is built). Rule in "Measurement method".
+       On the pending list.
+   * - C2
+     - A three-state disable timed by the pad current falling to 10% includes
+       the discharge of the pad capacitance at light loads. With 5 pF of
+       pad, 15 pF of load and 1 kΩ, the pad capacitance still delivers 5/20 =
+       25% of the earlier current once the driver is off, and that share
+       falls to 10% only after 20 ns (1 kΩ × 20 pF) × ln 2.5 = 18.3 ns. The
+       table is not flat in load.
+     - medium
+     - The displacement current of the pad (driver-off capacitance times
+       dV/dt at PAD) is subtracted before the 10% point is found, and the
+       delays at the lightest and the heaviest load are compared.
+     - Not built yet. Rule in "Measurement method". On the pending
+       list.
+   * - C3
+     - In open-drain (DM 100), OUT rising releases the pulldown and PAD goes
+       from 0 to Z. That is a disable, not an enable. Timed as an enable it
+       records the external RC, ln 2 × 1 kΩ × 551 pF = 382 ns.
+     - high
+     - OUT rise is a three_state_disable by the current criterion. OUT fall
+       is a three_state_enable from VDDIO through the pull-up. Verilog and
+       SDF use the same senses.
+     - Not built yet. Rule in "Measurement method". On the pending
+       list.
+   * - C4
+     - The published Liberty k-factors (one slope around the nominal point)
+       have no gate. For a delay proportional to V/(V-0.8)^1.3, the slope at
+       3.3 V (-0.217 of the nominal delay per volt) predicts 1.36 times the
+       nominal delay at 1.65 V, where the true ratio is 2.03 (33% low). A
+       sign error in k_temp passes, because the interval prediction does not
+       use the k-factors.
+     - high
+     - The unseen points are predicted from the k-factors as written and
+       held to 5% or 2 ps. The k-factors are published only over the range
+       where they pass.
+     - Not built yet. Rule in "Measurement method". On the pending
+       list.

@@ -1,0 +1,414 @@
+Measurement method
+==================
+
+osib characterises a pad from the kit's schematic netlist in ngspice. A pad
+description names the pins, rails and configurations. For each bench osib
+fills a deck template, runs it in a session that loads the models once, and
+reads the figures back from the log and from wrdata files. The method as
+built is ``osib bench`` on the gpiov2 strong configuration.
+
+The measured figures below come from the run osib bench gpiov2 at tt,
+ngspice 45 (strong configuration, corner tt_tt_025C_1v80_3v30, VDDIO 3.3 V,
+VCCD 1.8 V, 25 °C). The cost rates are those set in the session code, and the
+figures in the rules at the end are worked by hand from the cases stated
+there. Where the method follows the reference article "IBIS Modeling: Why
+and How to Create Your Own IBIS Model", its section is named.
+
+Pad configurations
+------------------
+
+The pad's pins select each configuration. The drive-mode codes follow the
+bufif1 strengths per DM value in the kit's behavioural Verilog of
+sky130_fd_io__top_gpiov2, and the modes bench confirms each one before use.
+
+=============  ========  ====  ====  =======  ==========  =============
+configuration  DM[2:0]   SLOW  OE_N  INP_DIS  Model_type  driven states
+=============  ========  ====  ====  =======  ==========  =============
+strong         110       0     0     0        3-state     low, high
+strong_slow    110       1     0     0        3-state     low, high
+opendrain      100       0     0     0        Open_drain  low
+input          001       0     1     0        Input       none
+=============  ========  ====  ====  =======  ==========  =============
+
+In the high-Z state OE_N is driven high and the other pins keep their
+configuration levels. The low and high states drive OUT to 0 and 1.
+
+The pins that only hold the pad in its operating state are set in all
+benches:
+
+* at 1: ENABLE_H, HLD_H_N, ENABLE_VDDA_H, ENABLE_VDDIO
+* at 0: HLD_OVR, IB_MODE_SEL, VTRIP_SEL, ANALOG_EN, ANALOG_POL, ANALOG_SEL,
+  ENABLE_INP_H, ENABLE_VSWITCH_H
+* left open: AMUXBUS_A, AMUXBUS_B, IN, IN_H, PAD_A_ESD_0_H, PAD_A_ESD_1_H,
+  PAD_A_NOESD_H, TIE_HI_ESD, TIE_LO_ESD
+
+Rails
+-----
+
+======  ================================  ===================
+rail    ports                             value at tt
+======  ================================  ===================
+vddio   VDDIO, VDDIO_Q, VDDA, VSWITCH     3.3 V (or ``-vddio``)
+vccd    VCCD, VCCHIB                      1.8 V
+ground  VSSIO, VSSIO_Q, VSSD, VSSA        0 V
+======  ================================  ===================
+
+A control pin at 1 sits at the rail of its domain and at 0 sits at 0 V.
+ENABLE_H, ENABLE_INP_H, ENABLE_VDDA_H, ENABLE_VSWITCH_H and HLD_H_N are in
+the VDDIO domain. The other control pins, ENABLE_VDDIO among them, are in the
+VCCD domain.
+
+The models are the tt section of sky130.lib.spice. The netlist is the kit's
+sky130_fd_io.spice with one stand-in. The gate-grounded esd_nfet_g5v0d10v5
+of W=5.4 µm and L=0.6 µm (instance XI1 of
+sky130_fd_io__signal_5_sym_hv_local_5term) has no model bin, and ngspice
+stops on it. It is replaced by an nfet_g5v0d10v5 of the same geometry in the
+prepared netlist (build/netlist/), and the report lists the substitution.
+The netlist has no layout parasitics.
+
+Sessions
+--------
+
+A chunk is one pad, corner, configuration and bench with at most 24 points.
+Each chunk is one deck and one ngspice session (``ngspice -b`` with
+``set num_threads=1``) in a worker folder, and the models and the netlist
+load once per chunk. Chunks start longest first by their estimated cost, on
+one worker per core unless ``-jobs`` sets the count.
+
+The control script runs each point in this order:
+
+1. ``alterparam`` of each parameter that differs from the previous point
+2. ``reset``, only if a parameter changed
+3. ``option temp`` at the point's temperature
+4. ``alter`` of the control sources and of the sources in the bench body
+5. the analysis
+6. the point's ``wrdata``, ``meas`` and ``echo`` lines
+
+``reset`` discards an earlier ``option temp`` and all earlier alters, and
+nothing may be set ahead of it. We issue ``reset`` only where a parameter
+changes, because one reset costs about 25 s on the gpiov2 netlist, while
+``option temp`` and ``alter`` take effect without it (shown with ngspice 45
+on a resistor with tc1). The temperature is set at each point because
+ngspice defaults to 27 °C and the tt corner is at 25 °C. The bench points
+carry no parameters today. A bench deck therefore holds no ``reset``, and a
+different VDDIO is a different deck.
+
+A session log is void if it has an error line, "timestep too small", a
+singular matrix, no convergence, a missing model bin, a ``.meas`` out of
+interval or a missing vector. It must show one "Doing analysis at TEMP" line
+per point, at the temperature of that point. Figures are printed as
+``osib_NAME = value`` lines, and an ``osib_`` line that does not parse voids
+the run.
+
+The cost of a chunk list is counted before it runs. The session code holds
+these rates in core seconds, for ngspice 45 on one thread with the gpiov2
+netlist at tt:
+
+==========================  =====
+unit                        cost
+==========================  =====
+model and netlist load      35
+reset after alterparam      25
+DC sweep point              0.05
+AC frequency point          0.05
+transient step              0.03
+==========================  =====
+
+The bench's five chunks come to an estimate of 410 core-s. The CI budget is
+2 cores for 40 minutes.
+
+Cache
+-----
+
+The cache key is the SHA-256 of the deck text followed by the ngspice version
+line (ngspice-45). In that text each ``.include``, ``.inc`` or ``.lib`` line
+that names a file outside the kit is replaced by the SHA-256 of that file's
+content, taken the same way, which covers nested includes as well. A copy of
+the project in another folder therefore finds the same entries. Files under the
+kit root (``PDK_ROOT``, by default /opt/pdk) stay named by their path, so a
+change inside the installed kit needs a clean cache. The prepared netlist
+lives in build/ and is hashed.
+
+An entry (build/cache/KEY/) holds the deck, the log and the wrdata files. It
+is written under a temporary name after the log check passes and then
+renamed. An interrupted or failed run leaves no entry. Measurement code is
+not part of the key. A change in a check or a report reuses the simulations,
+and the planted faults, which patch measurement code only, run from the
+cache.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - bench
+     - analysis
+     - measures
+   * - modes
+     - ``op`` for each configuration at OUT 0 and OUT 1, PAD through 10 kΩ
+       to VDDIO/2
+     - PAD voltage
+   * - iv
+     - ``dc`` of a source on PAD from -VDDIO to 2·VDDIO in 100 points, in the
+       high-Z, low and high states
+     - current into PAD
+   * - ac
+     - ``ac dec 5`` from 1 MHz to 100 MHz, 1 V AC on PAD, driver off, at 17
+       biases from 0 to VDDIO
+     - real and imaginary PAD current
+   * - charge
+     - ``tran`` of 30 ns with a 20 ps step, PAD moved from VDDIO - 0.1 V to
+       VDDIO + 0.1 V in 1 ns, driver off
+     - PAD voltage and current
+   * - vt
+     - ``tran`` over the V-T window, OUT edge from 0 to VCCD in 100 ps at
+       1 ns, 50 Ω fixture to 0 or to VDDIO
+     - PAD waveform, ``.meas`` of its 20% and 80% points
+
+Currents are positive into the pin, as IBIS counts them. ngspice gives
+i(Vsweep) flowing out of the pad, and osib negates it, real and imaginary
+parts alike (article section "[C_comp]").
+
+Drive modes
+~~~~~~~~~~~
+
+Each configuration is set up and OUT is driven to 0 and to 1, with PAD pulled
+through 10 kΩ to 1.65 V. PAD below 10% of VDDIO reads low, above 90% reads
+high, and within 5% of VDDIO/2 reads float. ``osib bench`` stops if the
+configuration that it runs does not read as expected.
+
+=============  ========  ========  ===========
+configuration  OUT 0     OUT 1     expected
+=============  ========  ========  ===========
+strong         0.002 V   3.295 V   low, high
+strong_slow    0.002 V   3.295 V   low, high
+opendrain      0.002 V   1.650 V   low, float
+input          1.650 V   1.650 V   float, float
+=============  ========  ========  ===========
+
+Clamps and drivers
+~~~~~~~~~~~~~~~~~~
+
+One DC sweep per state runs from -VDDIO to 2·VDDIO in 100 points (0.1 V
+steps at 3.3 V), with the same points in all states (article sections
+"[Power_Clamp] and [GND_Clamp]" and "[Pulldown] and [Pullup]").
+
+* The high-Z pad current is split by range at VDDIO. [GND_clamp] holds it
+  from -VDDIO to VDDIO and zero above, and [POWER_clamp] holds it above
+  VDDIO and zero below. An IBIS simulator adds both tables in all states,
+  and this split adds back to the sweep at each point.
+* [Pulldown] is the low-state current less both clamps, and [Pullup] is the
+  high-state current less both clamps, point by point.
+* [Pullup] and [POWER_clamp] are written against VDDIO minus the pad
+  voltage.
+
+The summed tables are checked against the transistor sweep at -VDDIO, 0,
+VDDIO and 2·VDDIO in the high-Z, low and high states. Each point must agree
+within 5% or 1 µA, whichever is larger. The check point that comes closest
+to the bound sets the reported figure. In the run all twelve points agree to
+rounding (worst 4.6e-13 of the bound), as they must, because the split is
+exact by construction. The check is there to catch a table counted twice.
+
+=======  ===========  ===========  ===========  ==========
+state    -3.3 V       0 V          3.3 V        6.6 V
+=======  ===========  ===========  ===========  ==========
+high-Z   -3.29 A      -0.31 nA     0.65 nA      1.83 A
+low      -3.37 A      -0.27 nA     76.2 mA      1.92 A
+high     -3.33 A      -36.4 mA     0.62 nA      1.86 A
+=======  ===========  ===========  ===========  ==========
+
+C_comp
+~~~~~~
+
+C_comp is Im(I) / (2π f V_ac) with the current into the pad and V_ac = 1 V
+(article section "[C_comp]"). It is taken at each frequency where Im(I) is at
+least 10 times the magnitude of Re(I), and averaged over those frequencies.
+The spread is the difference between the largest and the smallest value over
+the mean. The pad is parked at VDDIO with the driver off.
+
+The AC capacitance of this pad depends on its bias, and the bench reports it
+at 17 biases:
+
+=======  ========  ======
+bias     C         spread
+=======  ========  ======
+0 V      0.496 pF  0.13%
+0.41 V   0.503 pF  1.12%
+0.62 V   0.527 pF  7.95%
+0.83 V   0.554 pF  2.37%
+1.24 V   0.561 pF  0.11%
+1.44 V   0.628 pF  0.31%
+1.65 V   0.569 pF  0.04%
+1.86 V   0.601 pF  0.17%
+2.48 V   0.605 pF  0.15%
+3.30 V   0.609 pF  0.15%
+=======  ========  ======
+
+The value moves from 0.50 pF at 0 V to 0.61 pF at VDDIO. It peaks at
+0.63 pF at 1.44 V and dips to 0.57 pF at 1.65 V, near the trip point of the
+enabled input buffer. Between about 0.4 and 0.9 V it also moves with
+frequency (a spread of 8% at 0.62 V), so the admittance there is not a plain
+capacitance. At VDDIO the spread is 0.15%, and a charge step about the same
+bias gives the AC value back. We therefore take C_comp with the pad at VDDIO
+and only report the other biases (mean over the swing 0.575 pF).
+
+The charge check moves PAD by 0.2 V about VDDIO (3.2 V to 3.4 V) in a
+transient run with the driver off. The capacitance is the integral of the
+pad current, less the DC current taken as linear in the pad voltage between
+the two levels, divided by the step. C_comp must agree with it within 5%.
+
+====================  ========
+C_comp at 3.3 V       0.609 pF
+charge, 3.2 to 3.4 V  0.596 pF
+difference            2.21%
+====================  ========
+
+V-T waveforms
+~~~~~~~~~~~~~
+
+Four waveforms are taken into 50 Ω, rising and falling, with the fixture at
+0 V and at VDDIO (article section "[Rising Waveform] and [Falling
+Waveform]"). OUT moves from 0 to VCCD in 100 ps, starting at 1 ns.
+
+The window of a point is the input edge over 0.6, plus the 1 ns edge delay,
+plus the seed delay, plus five seed settling constants. The seeds are stated
+per configuration in the pad description (4 ns delay and 25 ns settling for
+strong), size the run only and never reach a figure. The maximum step is the
+window over 500. For strong the window is 130.2 ns and the step at most
+0.26 ns.
+
+A point is complete when its edge crosses 20, 50 and 80% of the swing
+between its first and last samples, and the last fifth of the window stays
+within 1% of that swing of the last sample. A point that is not complete is
+run once more with twice the window, and a second miss stops the command
+with the deck named. In the run no point needed the retry.
+
+The start and end levels of each waveform are checked against the levels
+that the I-V tables and the fixture predict. The predicted level is the pad
+voltage at which the table current of the state equals the fixture current,
+and the tables must meet the fixture at a single voltage of the sweep. The
+bound is 2% of the swing, or 10 mV where the swing is below 0.5 V. This
+follows the level check of the article, which compares the low and high
+levels of the waveform pairs.
+
+=========  ========  ==========  ========  ==========  ========
+waveform   start     tables      end       tables      bound
+=========  ========  ==========  ========  ==========  ========
+rise_gnd   0.0000 V  0.0000 V    1.5118 V  1.5124 V    30.2 mV
+rise_vdd   0.7273 V  0.7284 V    3.3000 V  3.3000 V    51.4 mV
+fall_gnd   1.5125 V  1.5124 V    0.0000 V  0.0000 V    30.2 mV
+fall_vdd   3.3000 V  3.3000 V    0.7336 V  0.7284 V    51.4 mV
+=========  ========  ==========  ========  ==========  ========
+
+The worst level error is 5.2 mV (fall_vdd end), 0.10 of its bound.
+
+Note that the strong pull-up into 50 Ω to ground rises to about 1.22 V
+within 5 ns and then approaches its 1.51 V level with a time constant of
+about 20 ns (an exponential fitted from 10 to 100 ns of the rise_gnd waveform
+of the run). The pulldown into 50 Ω to VDDIO falls in two steps, with a pause
+near 2.5 V from 4 to 5 ns, and ends in a tail of about 28 ns. That tail is
+longer than the 25 ns settling seed, which is why the fall_vdd end level
+still sits 5.2 mV above the table level at the end of the window.
+
+[Ramp]
+~~~~~~
+
+[Ramp] takes dV/dt_r from rise_gnd and dV/dt_f from fall_vdd, with R_load of
+50 Ω. dV and dt are taken between 20% and 80% of the swing between the start
+and end levels of that waveform (article section "Ramp data extraction with
+LTspice"). osib computes them from the wrdata samples, and ngspice measures
+the same points with ``.meas`` in the same session. The two must agree within
+1% in dV and in dt.
+
+=========  ========  ========  ===========
+edge       dV        dt        in [Ramp]
+=========  ========  ========  ===========
+rise_gnd   0.9071 V  1.616 ns  dV/dt_r
+rise_vdd   1.5436 V  0.189 ns
+fall_gnd   0.9075 V  0.175 ns
+fall_vdd   1.5398 V  5.626 ns  dV/dt_f
+=========  ========  ========  ===========
+
+The ``.meas`` values agree within 0.0015%. The 80% points of both [Ramp]
+edges fall near the knee where the slow tails begin, and this makes their dt
+long against the fast edges into the other fixture.
+
+Figures held in CI
+~~~~~~~~~~~~~~~~~~
+
+The bench prints its figures as ``name = value`` lines, and ``signoff run
+signoff/gpiov2.toml`` holds them to the bounds above through its spec rows.
+
+=============  =======================  ==========
+spec row       figure                   run value
+=============  =======================  ==========
+drive_modes    drive_modes_wrong        0
+iv_points      iv_points                100
+iv_sum         iv_sum_worst_share       4.6e-13
+ccomp_charge   ccomp_charge_error_pct   2.21
+vt_levels      vt_level_worst_share     0.10
+ramp_meas      ramp_meas_worst_pct      0.0015
+=============  =======================  ==========
+
+Departures from the reference article
+-------------------------------------
+
+* The article sweeps from -VDD to VDD (or from about -0.7 V, or through a
+  small series resistor) and adds the 2·VDD point by extrapolation. We sweep
+  from -VDDIO to 2·VDDIO directly in 100 points with no series resistor. The
+  clamp currents at the ends (-3.29 A at -3.3 V and 1.83 A at 6.6 V in
+  high-Z) go into the tables as simulated.
+* The article takes [Power_Clamp] from a sweep referred to VDD and subtracts
+  only the matching clamp from each driver table. We split one high-Z sweep
+  by range and subtract both clamps, because both tables are added in all
+  states (Design review, row R3).
+* The article's AC example runs in the kHz range at an unstated bias. We
+  run 1 MHz to 100 MHz with the pad at VDDIO and add the charge check.
+* The article reads the waveform levels by eye. We hold them to the levels
+  that the I-V tables and the fixture predict.
+* The article computes [Ramp] with ``.meas``. We compute it from the samples
+  and keep ``.meas`` as the second computation.
+
+Rules for parts not built yet
+-----------------------------
+
+These rules apply when the arc, scale and replay benches are built. Each part
+stands on the pending list until then.
+
+Three-state enable (Design review, R1)
+  Timed from OE_N at 50% to PAD at 50%, with PAD starting at the opposite
+  rail, held there by the header's three_state_pullup_res or pulldn_res.
+
+Three-state disable (Design review, R7 and C2)
+  Timed from OE_N at 50% to the instant at which the current that the pad
+  delivers into PAD falls to 10% of its value before the edge, with the same
+  pull resistor. Before the 10% point is found, the displacement current of
+  the pad (its driver-off capacitance times dV/dt at PAD) is subtracted.
+  Without this the pad capacitance alone holds the current above 10% for
+  about 18 ns at 5 pF of pad, 15 pF of load and 1 kΩ. The delays at the
+  lightest and the heaviest load must agree, so that the table is flat in
+  load as the kit's is. The definition is written beside the table.
+
+Open-drain arcs (Design review, C3)
+  In open-drain (DM 100), OUT rising releases the pulldown and is timed as a
+  three_state_disable by the current rule above. OUT falling is a
+  three_state_enable, with PAD starting at VDDIO through the pull-up. The
+  Verilog specify block and the SDF use the same senses. Timing the release
+  as an enable would record the external RC (382 ns at 1 kΩ and 551 pF).
+
+Replay of all models (Design review, C1)
+  Every IBIS model written in CI is played back against the transistor
+  netlist, not only the strong one. An Input model is driven through a
+  source resistance and the PAD waveform is compared, as the article does
+  for its inputs with 50 Ω (section "DIN1 and EN"). These runs count in the
+  CI cost.
+
+Scale k-factors (Design review, C4)
+  The unseen points of the scale grid are predicted from the k-factors as
+  they are written in the Liberty, not only from the interval fit, and held
+  to 5% or 2 ps, whichever is larger. A k-factor is published only over the
+  range where its predictions pass. One slope taken at 3.3 V misses a delay
+  of the form V/(V-0.8)^1.3 by 33% at 1.65 V, and a wrong sign of k_temp is
+  caught only by this prediction.

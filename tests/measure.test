@@ -1,0 +1,346 @@
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+# SYNTHETIC PAD
+# Ground diode below 0 V, power diode above VDDIO and an optional linear
+# leakage, as current into the pin.
+proc synthetic_axis {vddio count} {
+    lmap k [lsearch -all [lrepeat $count x] x] {expr {-$vddio + 3.0 * $vddio * $k / ($count - 1)}}
+}
+
+proc synthetic_highz {vs vddio leakage} {
+    lmap v $vs {
+        set gnd [expr {$v < 0 ? -0.02 * $v * $v : 0.0}]
+        set power [expr {$v > $vddio ? 0.02 * ($v - $vddio) ** 2 : 0.0}]
+        expr {$gnd + $power + $leakage * $v}
+    }
+}
+
+# Pulldown of rlow ohm to ground and pullup of rhigh ohm to VDDIO
+proc synthetic_sweeps {vs vddio leakage rlow rhigh} {
+    set highz [synthetic_highz $vs $vddio $leakage]
+    dict create highz $highz \
+        low [lmap v $vs i $highz {expr {$i + $v / $rlow}}] \
+        high [lmap v $vs i $highz {expr {$i + ($v - $vddio) / $rhigh}}]
+}
+
+proc all_near {values wants tolerance} {
+    foreach value $values want $wants {
+        if {abs($value - $want) > $tolerance} {
+            return "$value against $want"
+        }
+    }
+    return ok
+}
+
+# INTERPOLATION
+set table_xs {0.0 1.0 2.0 4.0}
+set table_ys {10.0 13.0 19.0 31.0}
+
+test measure-1 {interp off the grid} -body {
+    osib::measure::interp 0.5 $table_xs $table_ys
+} -result 11.5
+
+test measure-2 {interp in the last interval} -body {
+    osib::measure::interp 3.0 $table_xs $table_ys
+} -result 25.0
+
+test measure-3 {interp at both ends} -body {
+    list [osib::measure::interp 0.0 $table_xs $table_ys] [osib::measure::interp 4.0 $table_xs $table_ys]
+} -result {10.0 31.0}
+
+test measure-4 {interp just outside the range on each side} -body {
+    list [fails_with "-0.001 lies outside*" {osib::measure::interp -0.001 $table_xs $table_ys}] \
+        [fails_with "4.001 lies outside*" {osib::measure::interp 4.001 $table_xs $table_ys}]
+} -result {ok ok}
+
+test measure-5 {interp refuses a repeated axis point ahead of x} -body {
+    fails_with "*not increasing*" {osib::measure::interp 1.5 {0.0 1.0 1.0 4.0} $table_ys}
+} -result ok
+
+test measure-6 {interp refuses a non-increasing axis wherever x lies} -body {
+    fails_with "*not increasing*" {osib::measure::interp 0.5 {0.0 1.0 1.0 4.0} $table_ys}
+} -result ok
+
+test measure-7 {interp refuses columns of unequal length} -body {
+    fails_with "*equal columns*" {osib::measure::interp 0.5 $table_xs [lrange $table_ys 0 2]}
+} -result ok
+
+# CROSSING
+set wave_ts {0.0 1.0 2.0 3.0 4.0}
+set wave_vs {0.0 2.0 0.0 2.0 0.0}
+
+test measure-8 {crossing on a rising and a falling edge} -body {
+    list [osib::measure::crossing $wave_ts $wave_vs 1.0 rise] [osib::measure::crossing $wave_ts $wave_vs 1.0 fall]
+} -result {0.5 1.5}
+
+test measure-9 {crossing takes the first edge after the start time} -body {
+    list [osib::measure::crossing $wave_ts $wave_vs 1.0 rise 1.0] [osib::measure::crossing $wave_ts $wave_vs 1.0 rise 2.4]
+} -result {2.5 2.5}
+
+test measure-10 {crossing ignores an edge just before the start time in the same step} -body {
+    fails_with "*never crosses*" {osib::measure::crossing $wave_ts $wave_vs 1.0 rise 2.6}
+} -result ok
+
+test measure-11 {crossing fails when the level is never reached} -body {
+    fails_with "*never crosses 3 V (rise)*" {osib::measure::crossing $wave_ts $wave_vs 3.0 rise}
+} -result ok
+
+# CLAMP SPLIT
+test measure-12 {clamp tables add back to the high-Z sweep at every point} -body {
+    set vs [lmap k [lsearch -all [lrepeat 37 x] x] {expr {-3.0 + 0.25 * $k}}]
+    set highz [synthetic_highz $vs 3.0 1e-6]
+    lassign [osib::measure::clamp_split $vs $highz 3.0] gnd power
+    set wrong {}
+    foreach v $vs i $highz g $gnd p $power {
+        if {$g + $p != $i || ($v > 3.0 && $g != 0.0) || ($v <= 3.0 && $p != 0.0)} {
+            lappend wrong $v
+        }
+    }
+    list [llength $gnd] [llength $power] $wrong
+} -result {37 37 {}}
+
+test measure-13 {clamp split changes table exactly past VDDIO} -body {
+    lassign [osib::measure::clamp_split {2.75 3.0 3.25} {-1e-3 2e-3 5e-3} 3.0] gnd power
+    list $gnd $power
+} -result {{-1e-3 2e-3 0.0} {0.0 0.0 5e-3}}
+
+# IBIS TABLES
+set vddio 3.0
+set axis [synthetic_axis $vddio 100]
+set sweeps [synthetic_sweeps $axis $vddio 1e-6 20.0 25.0]
+set tables [osib::measure::ibis_tables $axis $sweeps $vddio]
+
+test measure-14 {pulldown table gives the 20 ohm resistor back} -body {
+    lassign [dict get $tables pulldown] vs currents
+    list [expr {$vs eq $axis}] [all_near $currents [lmap v $axis {expr {$v / 20.0}}] 1e-12]
+} -result {1 ok}
+
+test measure-15 {pullup table is against VDDIO less the pad voltage and gives 25 ohm back} -body {
+    lassign [dict get $tables pullup] us currents
+    list [expr {$us eq [lsort -real -increasing $us]}] [lindex $us 0] [lindex $us end] \
+        [all_near $currents [lmap u $us {expr {-$u / 25.0}}] 1e-12]
+} -result {1 -3.0 6.0 ok}
+
+test measure-16 {POWER_clamp table is against VDDIO less the pad voltage} -body {
+    lassign [dict get $tables power_clamp] us currents
+    set wants [lmap u $us {expr {$u < 0 ? 0.02 * $u * $u + 1e-6 * ($vddio - $u) : 0.0}}]
+    list [expr {$us eq [lsort -real -increasing $us]}] [all_near $currents $wants 1e-12]
+} -result {1 ok}
+
+test measure-17 {table_current rebuilds every state at -VDDIO, 0, VDDIO and 2 VDDIO} -body {
+    set wrong {}
+    dict for {state currents} $sweeps {
+        foreach v [list -$vddio 0.0 $vddio [expr {2 * $vddio}]] {
+            set want [osib::measure::interp $v $axis $currents]
+            if {abs([osib::measure::table_current $tables $state $v $vddio] - $want) > 1e-12} {
+                lappend wrong "$state at $v"
+            }
+        }
+    }
+    return $wrong
+} -result {}
+
+# SUMMED CHECK
+set check_voltages [list -$vddio 0.0 $vddio [expr {2 * $vddio}]]
+
+proc one_point_share {want got} {
+    set tables [dict create gnd_clamp [list {-1.0 0.0 1.0 2.0} [lrepeat 4 $got]] power_clamp [list {-1.0 0.0 1.0 2.0} {0.0 0.0 0.0 0.0}]]
+    lindex [osib::measure::summed_check $tables {-1.0 0.0 1.0 2.0} [dict create highz [lrepeat 4 $want]] 1.0 {0.0}] 0
+}
+
+test measure-18 {summed check of exact tables is zero to rounding} -body {
+    expr {[lindex [osib::measure::summed_check $tables $axis $sweeps $vddio $check_voltages] 0] < 1e-9}
+} -result 1
+
+test measure-19 {summed check catches POWER_clamp counted again in GND_clamp} -body {
+    lassign [osib::measure::clamp_split $axis [dict get $sweeps highz] $vddio] gnd power
+    set doubled $tables
+    dict set doubled gnd_clamp [list $axis [lmap g $gnd p $power {expr {$g + $p}}]]
+    expr {[lindex [osib::measure::summed_check $doubled $axis $sweeps $vddio $check_voltages] 0] > 1}
+} -result 1
+
+test measure-20 {summed check bound of 5% on 1 mA} -body {
+    list [expr {[one_point_share 1e-3 1.051e-3] > 1}] [expr {[one_point_share 1e-3 1.049e-3] < 1}]
+} -result {1 1}
+
+test measure-21 {summed check floor of 1 uA on 1 nA} -body {
+    list [expr {[one_point_share 1e-9 [expr {1e-9 + 1.1e-6}]] > 1}] [expr {[one_point_share 1e-9 [expr {1e-9 + 0.9e-6}]] < 1}]
+} -result {1 1}
+
+# STEADY LEVELS
+set level_axis [synthetic_axis 3.3 100]
+set level_tables [osib::measure::ibis_tables $level_axis [synthetic_sweeps $level_axis 3.3 0.0 20.0 25.0] 3.3]
+
+test measure-22 {low state into 50 ohm to 3.3 V} -body {
+    near [osib::measure::steady_level $level_tables low 3.3 3.3 50.0] [expr {3.3 * 20.0 / 70.0}] 1e-9
+} -result 1
+
+test measure-23 {high state into 50 ohm to ground} -body {
+    near [osib::measure::steady_level $level_tables high 3.3 0.0 50.0] [expr {3.3 * 50.0 / 75.0}] 1e-9
+} -result 1
+
+test measure-24 {a state that never meets the fixture} -body {
+    set sink [synthetic_sweeps $level_axis 3.3 0.0 20.0 25.0]
+    dict set sink low [lmap i [dict get $sink highz] {expr {$i + 1.0}}]
+    set sink_tables [osib::measure::ibis_tables $level_axis $sink 3.3]
+    fails_with "the low tables meet the fixture*0 times" {osib::measure::steady_level $sink_tables low 3.3 3.3 50.0}
+} -result ok
+
+# LEVEL BOUND
+test measure-25 {level bound of 2% of a 1 V swing} -body {
+    list [expr {[osib::measure::level_bound 1.0] == 0.02}] [expr {[osib::measure::level_bound -1.0] == 0.02}]
+} -result {1 1}
+
+test measure-26 {level bound of 10 mV below 0.5 V} -body {
+    expr {[osib::measure::level_bound 0.4] == 0.01}
+} -result 1
+
+test measure-27 {level bound on each side of 0.5 V} -body {
+    list [expr {[osib::measure::level_bound 0.49] == 0.01}] [expr {[osib::measure::level_bound 0.51] == 0.02 * 0.51}]
+} -result {1 1}
+
+# C_COMP
+set pi $osib::measure::pi
+set ac_frequencies {1e6 1e7 1e8}
+
+proc admittance {frequencies capacitance resistance vac} {
+    set reals [lmap f $frequencies {expr {$resistance > 0 ? $vac / $resistance : 0.0}}]
+    set imags [lmap f $frequencies {expr {2 * $::pi * $f * $capacitance * $vac}}]
+    list $reals $imags
+}
+
+test measure-28 {C_comp of an ideal 1 pF capacitor} -body {
+    lassign [admittance $ac_frequencies 1e-12 0 1.0] reals imags
+    set result [osib::measure::ccomp $ac_frequencies $reals $imags 1.0]
+    list [near [dict get $result value] 1e-12 1e-9] [dict get $result count]
+} -result {1 3}
+
+test measure-29 {C_comp of 1 pF in parallel with 1 Mohm} -body {
+    lassign [admittance $ac_frequencies 1e-12 1e6 0.5] reals imags
+    near [dict get [osib::measure::ccomp $ac_frequencies $reals $imags 0.5] value] 1e-12 1e-9
+} -result 1
+
+test measure-30 {real part or a missing 2 pi would be far from 1 pF} -body {
+    lassign [admittance {1e7} 1e-12 1e6 1.0] reals imags
+    set from_real [expr {[lindex $reals 0] / (2 * $pi * 1e7)}]
+    set without_2pi [expr {[lindex $imags 0] / 1e7}]
+    list [expr {$from_real < 0.1e-12}] [expr {$without_2pi > 6e-12}]
+} -result {1 1}
+
+test measure-31 {C_comp keeps a point at Im = 10.1 Re and drops one at 9.9 Re} -body {
+    set imag [expr {2 * $pi * 1e7 * 1e-12}]
+    dict get [osib::measure::ccomp {1e7 1e7} [list [expr {0.099 * $imag}] [expr {0.101 * $imag}]] [list $imag $imag] 1.0] count
+} -result 1
+
+test measure-32 {C_comp fails on an inductive or a resistive admittance} -body {
+    set inductive [lmap f $ac_frequencies {expr {-1.0 / (2 * $pi * $f * 1e-6)}}]
+    list [fails_with "*capacitive at none*" {osib::measure::ccomp $ac_frequencies {0.0 0.0 0.0} $inductive 1.0}] \
+        [fails_with "*capacitive at none*" {osib::measure::ccomp $ac_frequencies {1e-3 1e-3 1e-3} {0.0 0.0 0.0} 1.0}]
+} -result {ok ok}
+
+test measure-33 {C_comp spread of 1.0 and 1.1 pF in both orders} -body {
+    set frequencies {1e6 1e7}
+    set imags [list [expr {2 * $pi * 1e6 * 1.0e-12}] [expr {2 * $pi * 1e7 * 1.1e-12}]]
+    set forward [dict get [osib::measure::ccomp $frequencies {0.0 0.0} $imags 1.0] spread]
+    set backward [dict get [osib::measure::ccomp [lreverse $frequencies] {0.0 0.0} [lreverse $imags] 1.0] spread]
+    list [near $forward [expr {0.1 / 1.05}] 1e-9] [near $backward [expr {0.1 / 1.05}] 1e-9]
+} -result {1 1}
+
+test measure-34 {mean over a linear C(V) is its mid value} -body {
+    set biases {0.0 0.5 2.0 3.3}
+    near [osib::measure::mean_over $biases [lmap v $biases {expr {1e-12 + 0.1e-12 * $v}}]] [expr {1e-12 + 0.1e-12 * 1.65}] 1e-12
+} -result 1
+
+test measure-35 {mean over a non-increasing range fails} -body {
+    list [fails_with "*not increasing at 1*" {osib::measure::mean_over {0.0 1.0 1.0 2.0} {1.0 2.0 3.0 4.0}}] \
+        [fails_with "*not increasing at 0.5*" {osib::measure::mean_over {0.0 1.0 0.5 2.0} {1.0 2.0 3.0 4.0}}]
+} -result {ok ok}
+
+# CHARGE STEP
+# 1 pF with a DC path of 1 uA per volt under a 0.2 V step over 1 ns
+proc charge_wave {bias step} {
+    set ts {}
+    set vs {}
+    set currents {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set t [expr {$k * 1e-11}]
+        set v [expr {$bias + $step * min(1.0, max(0.0, ($t - 1e-9) / 1e-9))}]
+        set slope [expr {$k ? ($v - [lindex $vs end]) / 1e-11 : 0.0}]
+        lappend ts $t
+        lappend vs $v
+        lappend currents [expr {1e-12 * $slope + 1e-6 * $v}]
+    }
+    list $ts $vs $currents
+}
+
+test measure-36 {charge capacitance of 1 pF under a 0.2 V step} -body {
+    near [osib::measure::charge_capacitance {*}[charge_wave 3.2 0.2]] 1e-12 0.005
+} -result 1
+
+test measure-37 {charge capacitance fails on a zero step} -body {
+    fails_with "the charge step is 0 V" {osib::measure::charge_capacitance {*}[charge_wave 3.2 0.0]}
+} -result ok
+
+test measure-38 {charge capacitance on each side of the 1 uV step floor} -body {
+    list [fails_with "the charge step is*" {osib::measure::charge_capacitance {*}[charge_wave 3.2 0.9e-6]}] \
+        [near [osib::measure::charge_capacitance {*}[charge_wave 3.2 1.1e-6]] 1e-12 0.005]
+} -result {ok 1}
+
+# RAMP
+# 0.1 V to 1.1 V over 1 ns after 1 ns flat, then flat to 4 ns
+proc ramp_wave {from to} {
+    set ts {}
+    set vs {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set t [expr {$k * 1e-11}]
+        lappend ts $t
+        lappend vs [expr {$from + ($to - $from) * min(1.0, max(0.0, ($t - 1e-9) / 1e-9))}]
+    }
+    list $ts $vs
+}
+
+test measure-39 {ramp of a rising edge from 20 to 80%} -body {
+    set ramp [osib::measure::ramp {*}[ramp_wave 0.1 1.1]]
+    list [near [dict get $ramp dv] 0.6 1e-9] [near [dict get $ramp dt] 0.6e-9 1e-6]
+} -result {1 1}
+
+test measure-40 {ramp of the falling mirror} -body {
+    set ramp [osib::measure::ramp {*}[ramp_wave 1.1 0.1]]
+    list [near [dict get $ramp dv] 0.6 1e-9] [near [dict get $ramp dt] 0.6e-9 1e-6]
+} -result {1 1}
+
+test measure-41 {ramp is far from a 10 to 90% measurement} -body {
+    set ramp [osib::measure::ramp {*}[ramp_wave 0.1 1.1]]
+    list [near [dict get $ramp dv] 0.8 0.2] [near [dict get $ramp dt] 0.8e-9 0.2]
+} -result {0 0}
+
+# SETTLING
+# 1 V step at 10, then a bump of the given size at 90 in a window to 100
+proc settle_wave {bump} {
+    set ts {}
+    set vs {}
+    for {set k 0} {$k <= 100} {incr k} {
+        lappend ts [expr {double($k)}]
+        lappend vs [expr {$k < 10 ? 0.0 : $k == 90 ? 1.0 + $bump : 1.0}]
+    }
+    list $ts $vs
+}
+
+test measure-42 {settled with the last fifth within 0.9% of the swing} -body {
+    osib::measure::settled {*}[settle_wave 0.009] 1.0 0.01
+} -result 1
+
+test measure-43 {not settled with the last fifth moving by 1.1% of the swing} -body {
+    osib::measure::settled {*}[settle_wave 0.011] 1.0 0.01
+} -result 0
+
+# WORST
+test measure-44 {worst of unequal values in both orders} -body {
+    list [osib::measure::worst {0.5 1.5}] [osib::measure::worst {1.5 0.5}]
+} -result {1.5 1.5}
+
+test measure-45 {worst of no values fails} -body {
+    fails_with "no values*" {osib::measure::worst {}}
+} -result ok
+
+cleanupTests

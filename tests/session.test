@@ -1,0 +1,163 @@
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+proc cost_point {params cost} {
+    dict create temp 25 params $params alters {} analysis op post {} cost $cost
+}
+
+proc cost_chunk {label count} {
+    dict create label $label points [lrepeat $count [cost_point {} [list dc_point $count]]]
+}
+
+# CHUNKS
+test session-1 {50 points make chunks of 24, 24 and 2} -body {
+    set chunks [osib::session::chunks bench [lrepeat 50 [cost_point {} {dc_point 1}]]]
+    list [lmap chunk $chunks {dict get $chunk label}] [lmap chunk $chunks {llength [dict get $chunk points]}]
+} -result {{bench.0 bench.1 bench.2} {24 24 2}}
+
+test session-2 {24 points make one chunk and 25 make two} -body {
+    list [llength [osib::session::chunks bench [lrepeat 24 {}]]] [llength [osib::session::chunks bench [lrepeat 25 {}]]]
+} -result {1 2}
+
+test session-3 {longest first in either input order} -body {
+    set chunks [list [cost_chunk small 1] [cost_chunk large 20] [cost_chunk middle 10]]
+    list [lmap chunk [osib::session::longest_first $chunks] {dict get $chunk label}] \
+        [lmap chunk [osib::session::longest_first [lreverse $chunks]] {dict get $chunk label}]
+} -result {{large middle small} {large middle small}}
+
+# COST
+test session-4 {cost is the sum of load, resets and analysis units} -body {
+    set rates $osib::session::rates
+    set points [list \
+        [cost_point {} {dc_point 100}] \
+        [cost_point {rval 1k} {tran_step 1000}] \
+        [cost_point {rval 1k} {dc_point 1 ac_point 3}] \
+        [cost_point {rval 2k} {tran_step 10}]]
+    set want [dict get $rates load]
+    set want [expr {$want + 100 * [dict get $rates dc_point]}]
+    set want [expr {$want + [dict get $rates reset]}]
+    set want [expr {$want + 1000 * [dict get $rates tran_step]}]
+    set want [expr {$want + 1 * [dict get $rates dc_point]}]
+    set want [expr {$want + 3 * [dict get $rates ac_point]}]
+    set want [expr {$want + [dict get $rates reset]}]
+    set want [expr {$want + 10 * [dict get $rates tran_step]}]
+    set resets [llength [lsearch -all [split [osib::deck::control $points] \n] reset]]
+    list [expr {[osib::session::cost [dict create label cost points $points]] == $want}] $resets
+} -result {1 2}
+
+# BUDGET
+# Every CI chunk of gpiov2 plus a retry of all four V-T points at twice
+# the window must fit 2 cores for 40 minutes.
+test session-5 {the CI sample fits 4800 core-seconds} -body {
+    in_scratch {
+        set setup [osib::bench::setup gpiov2 {}]
+        set chunks [list [osib::bench::modes_chunk $setup] [osib::bench::iv_chunk $setup] \
+            [osib::bench::ac_chunk $setup] [osib::bench::charge_chunk $setup] \
+            [osib::bench::vt_chunk $setup [osib::bench::vt_names] 1] \
+            [osib::bench::vt_chunk $setup [osib::bench::vt_names] 2]]
+        list [llength $chunks] [expr {[osib::session::total_cost $chunks] <= 4800}]
+    }
+} -result {6 1}
+
+# CACHE
+proc probe_chunk {label deck temp params} {
+    dict create label $label deck $deck points [list [dict create temp $temp params $params cost {dc_point 1}]]
+}
+
+# Resistor in a file of its own, so the deck has an include to hash
+proc resistor_chunk {label control} {
+    set part [file join [pwd] part.sp]
+    if {![file exists $part]} {
+        osib::write_file $part "R1 a 0 1k\n"
+    }
+    probe_chunk $label "* osib cache probe\n.include \"$part\"\nV1 a 0 dc 1\n.control\n$control\n.endc\n.end\n" 27 {}
+}
+
+set echo_current "op\nlet current = -i(V1)\necho osib_x = \$&current"
+
+test cache-1 {a first run misses and stores its entry} -body {
+    in_scratch {
+        set entry [lindex [osib::session::run [list [resistor_chunk probe.0 $echo_current]] 1] 0]
+        list [dict get $entry hit] [file exists [file join build cache [dict get $entry key] done]] [dict get $entry figures]
+    }
+} -result {0 1 {osib_x 0.001}}
+
+test cache-2 {a second run of the same chunk hits and starts no ngspice} -body {
+    in_scratch {
+        set first [lindex [osib::session::run [list [resistor_chunk probe.0 $echo_current]] 1] 0]
+        file delete -force build/runs
+        set second [lindex [osib::session::run [list [resistor_chunk probe.0 $echo_current]] 1] 0]
+        list [dict get $second hit] [expr {[dict get $second key] eq [dict get $first key]}] \
+            [file exists build/runs] [dict get $second figures]
+    }
+} -result {1 1 0 {osib_x 0.001}}
+
+test cache-3 {a changed included file misses} -body {
+    in_scratch {
+        set first [lindex [osib::session::run [list [resistor_chunk probe.0 $echo_current]] 1] 0]
+        osib::write_file part.sp "R1 a 0 2.5k\n"
+        set second [lindex [osib::session::run [list [resistor_chunk probe.0 $echo_current]] 1] 0]
+        list [dict get $second hit] [expr {[dict get $second key] eq [dict get $first key]}] [dict get $second figures]
+    }
+} -result {0 0 {osib_x 0.0004}}
+
+# The included file is rewritten at its own size within the same second,
+# which the mtime pins here so the outcome does not depend on timing.
+test cache-4 {an included file changed at the same size and second misses} -body {
+    in_scratch {
+        set first [lindex [osib::session::run [list [resistor_chunk probe.0 $echo_current]] 1] 0]
+        set stamp [file mtime part.sp]
+        osib::write_file part.sp "R1 a 0 2k\n"
+        file mtime part.sp $stamp
+        set second [lindex [osib::session::run [list [resistor_chunk probe.0 $echo_current]] 1] 0]
+        list [dict get $second hit] [dict get $second figures]
+    }
+} -result {0 {osib_x 0.0005}}
+
+test cache-5 {a run that writes an unknown node fails and stores nothing} -body {
+    in_scratch {
+        set outcome [fails_with "probe.0: ngspice log line *no such vector nonode*" {
+            osib::session::run [list [resistor_chunk probe.0 "op\nwrdata out.txt v(nonode)"]] 1
+        }]
+        set key [osib::cache::key [osib::build decks probe.0.sp]]
+        list $outcome [osib::cache::lookup $key] [file exists [osib::cache::folder $key]]
+    }
+} -result {ok {} 0}
+
+test cache-6 {a run whose .meas fails stores nothing} -body {
+    in_scratch {
+        set outcome [fails_with "probe.0: ngspice log line *out of interval*" {
+            osib::session::run [list [resistor_chunk probe.0 "tran 1n 10n\nmeas tran osib_t when v(a)=5 rise=1"]] 1
+        }]
+        set key [osib::cache::key [osib::build decks probe.0.sp]]
+        list $outcome [osib::cache::lookup $key] [file exists [osib::cache::folder $key]]
+    }
+} -result {ok {} 0}
+
+# RESET ORDER
+# R1 is 1k at 27 C and 2k at 127 C, so 1 V gives 1 mA or 0.5 mA.
+set probe_netlist "* osib reset probe\n.param rval=1k\nV1 a 0 dc 1\nR1 a 0 {rval} tc1=0.01\n"
+set probe_post {"let current = -i(V1)" "echo osib_current = $&current"}
+
+test session-6 {option temp set ahead of alterparam and reset is lost} -body {
+    in_scratch {
+        set control [join [list .control "option temp=127" "alterparam rval=1k" reset op {*}$probe_post .endc .end] \n]
+        catch {osib::session::run [list [probe_chunk reset.0 $probe_netlist$control 127 {rval 1k}]] 1} message
+        regexp {log (\S+)\)$} $message -> log_file
+        set log [osib::read_file $log_file]
+        regexp {osib_current = (\S+)} $log -> current
+        list [string match "*ngspice analysed at 27.000000 C where the point asks for 127 C*" $message] \
+            [regexp {TEMP = 27\.0+ } $log] $current
+    }
+} -result {1 1 0.001}
+
+test session-7 {option temp set by the session after alterparam and reset holds} -body {
+    in_scratch {
+        set point [dict create temp 127 params {rval 1k} alters {} analysis op post $probe_post cost {dc_point 1}]
+        set deck $probe_netlist[osib::deck::control [list $point]]
+        set entry [lindex [osib::session::run [list [dict create label reset.0 deck $deck points [list $point]]] 1] 0]
+        set log [osib::read_file [file join [dict get $entry folder] ngspice.log]]
+        list [regexp {TEMP = 127\.0+ } $log] [dict get $entry figures]
+    }
+} -result {1 {osib_current 0.0005}}
+
+cleanupTests
