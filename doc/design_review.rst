@@ -68,7 +68,9 @@ Findings
        for the V-T bench, seeded from stated values in pads/gpiov2.tcl in
        place of the kit's table. The slowest PAD to IN point and the xres4v2
        point are not built yet.
-     - tests/measure.test (crossing, settling) and the four V-T waveforms of
+     - tests/measure.test (crossing, settling), tests/bench.test (a
+       complete point, a short window, twice the window) and the four V-T
+       waveforms of
        the bench run in CI. The kit-table seed and the two slow points are
        not built yet and are on the pending list.
    * - R3

@@ -70,10 +70,13 @@ Sessions
 --------
 
 A chunk is one pad, corner, configuration and bench with at most 24 points.
-Each chunk is one deck and one ngspice session (``ngspice -b`` with
-``set num_threads=1``) in a worker folder, and the models and the netlist
-load once per chunk. Chunks start longest first by their estimated cost, on
-one worker per core unless ``-jobs`` sets the count.
+Each chunk is one deck and one ngspice session (``ngspice -b``) in a worker
+folder, and the models and the netlist load once per chunk. Each run folder
+gets the project's ``.spiceinit`` (``ngbehavior=hsa``, which the kit's models
+expect, with ``ng_nomodcheck``, ``norefvalue`` and ``num_threads=1``), the
+same settings that signoff simulates with. Chunks start longest first by
+their estimated cost, on one worker per core unless ``-jobs`` sets the
+count.
 
 The control script runs each point in this order:
 
@@ -89,9 +92,11 @@ nothing may be set ahead of it. We issue ``reset`` only where a parameter
 changes, because one reset costs about 25 s on the gpiov2 netlist, while
 ``option temp`` and ``alter`` take effect without it (shown with ngspice 45
 on a resistor with tc1). The temperature is set at each point because
-ngspice defaults to 27 °C and the tt corner is at 25 °C. The bench points
-carry no parameters today. A bench deck therefore holds no ``reset``, and a
-different VDDIO is a different deck.
+ngspice defaults to 27 °C and the tt corner is at 25 °C. The deck header
+also sets ``.temp`` to the same value, so that nothing is evaluated at the
+default when the deck is read. The bench
+points carry no parameters today. A bench deck therefore holds no ``reset``,
+and a different VDDIO is a different deck.
 
 A session log is void if it has an error line, "timestep too small", a
 singular matrix, no convergence, a missing model bin, a ``.meas`` out of
@@ -107,27 +112,30 @@ netlist at tt:
 ==========================  =====
 unit                        cost
 ==========================  =====
-model and netlist load      35
+model and netlist load      12
 reset after alterparam      25
-DC sweep point              0.05
-AC frequency point          0.05
+DC sweep point              0.4
+AC frequency point          0.03
 transient step              0.03
 ==========================  =====
 
-The bench's five chunks come to an estimate of 410 core-s. The CI budget is
+They come from single runs of the bench's own decks: a modes session of 8
+operating points took 12 s, three 100-point DC sweeps 122 s, 17 AC sweeps
+of 11 points 17 s and four V-T runs of about 540 steps 50 s. The bench's
+five chunks come to an estimate of 399 core-s. The CI budget is
 2 cores for 40 minutes.
 
 Cache
 -----
 
-The cache key is the SHA-256 of the deck text followed by the ngspice version
-line (ngspice-45). In that text each ``.include``, ``.inc`` or ``.lib`` line
-that names a file outside the kit is replaced by the SHA-256 of that file's
-content, taken the same way, which covers nested includes as well. A copy of
-the project in another folder therefore finds the same entries. Files under the
-kit root (``PDK_ROOT``, by default /opt/pdk) stay named by their path, so a
-change inside the installed kit needs a clean cache. The prepared netlist
-lives in build/ and is hashed.
+The cache key is the SHA-256 of the deck text followed by the ``.spiceinit``
+text and the ngspice version line (ngspice-45). In the deck text each
+``.include``, ``.inc`` or ``.lib`` line that names a file outside the kit is
+replaced by the SHA-256 of that file's content, taken the same way, which
+covers nested includes as well. A copy of the project in another folder
+therefore finds the same entries. Files under the kit root (``PDK_ROOT``, by
+default /opt/pdk) stay named by their path, so a change inside the installed
+kit needs a clean cache. The prepared netlist lives in build/ and is hashed.
 
 An entry (build/cache/KEY/) holds the deck, the log and the wrdata files. It
 is written under a temporary name after the log check passes and then
@@ -208,15 +216,15 @@ The summed tables are checked against the transistor sweep at -VDDIO, 0,
 VDDIO and 2·VDDIO in the high-Z, low and high states. Each point must agree
 within 5% or 1 µA, whichever is larger. The check point that comes closest
 to the bound sets the reported figure. In the run all twelve points agree to
-rounding (worst 4.6e-13 of the bound), as they must, because the split is
+rounding (worst 7.3e-13 of the bound), as they must, because the split is
 exact by construction. The check is there to catch a table counted twice.
 
 =======  ===========  ===========  ===========  ==========
 state    -3.3 V       0 V          3.3 V        6.6 V
 =======  ===========  ===========  ===========  ==========
 high-Z   -3.29 A      -0.31 nA     0.65 nA      1.83 A
-low      -3.37 A      -0.27 nA     76.2 mA      1.92 A
-high     -3.33 A      -36.4 mA     0.62 nA      1.86 A
+low      -3.37 A      -0.27 nA     76.3 mA      1.92 A
+high     -3.33 A      -36.6 mA     0.62 nA      1.86 A
 =======  ===========  ===========  ===========  ==========
 
 C_comp
@@ -235,24 +243,25 @@ at 17 biases:
 bias     C         spread
 =======  ========  ======
 0 V      0.496 pF  0.13%
-0.41 V   0.503 pF  1.12%
+0.41 V   0.503 pF  1.11%
 0.62 V   0.527 pF  7.95%
-0.83 V   0.554 pF  2.37%
+0.83 V   0.554 pF  2.38%
 1.24 V   0.561 pF  0.11%
 1.44 V   0.628 pF  0.31%
-1.65 V   0.569 pF  0.04%
+1.65 V   0.606 pF  0.20%
 1.86 V   0.601 pF  0.17%
 2.48 V   0.605 pF  0.15%
-3.30 V   0.609 pF  0.15%
+3.30 V   0.606 pF  0.16%
 =======  ========  ======
 
 The value moves from 0.50 pF at 0 V to 0.61 pF at VDDIO. It peaks at
-0.63 pF at 1.44 V and dips to 0.57 pF at 1.65 V, near the trip point of the
-enabled input buffer. Between about 0.4 and 0.9 V it also moves with
-frequency (a spread of 8% at 0.62 V), so the admittance there is not a plain
-capacitance. At VDDIO the spread is 0.15%, and a charge step about the same
-bias gives the AC value back. We therefore take C_comp with the pad at VDDIO
-and only report the other biases (mean over the swing 0.575 pF).
+0.63 pF at 1.44 V, near the switching point of the enabled input buffer, and
+stays between 0.60 and 0.62 pF from 1.65 V up. Between about 0.4 and 0.9 V it
+also moves with frequency (a spread of 8% at 0.62 V), so the admittance there
+is not a plain capacitance. At VDDIO the spread is 0.16%, and a charge step
+about the same bias gives the AC value back. We therefore take C_comp with
+the pad at VDDIO and only report the other biases (mean over the swing
+0.58 pF).
 
 The charge check moves PAD by 0.2 V about VDDIO (3.2 V to 3.4 V) in a
 transient run with the driver off. The capacitance is the integral of the
@@ -260,9 +269,9 @@ pad current, less the DC current taken as linear in the pad voltage between
 the two levels, divided by the step. C_comp must agree with it within 5%.
 
 ====================  ========
-C_comp at 3.3 V       0.609 pF
+C_comp at 3.3 V       0.606 pF
 charge, 3.2 to 3.4 V  0.596 pF
-difference            2.21%
+difference            1.63%
 ====================  ========
 
 V-T waveforms
@@ -272,11 +281,11 @@ Four waveforms are taken into 50 Ω, rising and falling, with the fixture at
 0 V and at VDDIO (article section "[Rising Waveform] and [Falling
 Waveform]"). OUT moves from 0 to VCCD in 100 ps, starting at 1 ns.
 
-The window of a point is the input edge over 0.6, plus the 1 ns edge delay,
+The window of a point is the 100 ps input edge, plus the 1 ns edge delay,
 plus the seed delay, plus five seed settling constants. The seeds are stated
 per configuration in the pad description (4 ns delay and 25 ns settling for
 strong), size the run only and never reach a figure. The maximum step is the
-window over 500. For strong the window is 130.2 ns and the step at most
+window over 500. For strong the window is 130.1 ns and the step at most
 0.26 ns.
 
 A point is complete when its edge crosses 20, 50 and 80% of the swing
@@ -296,21 +305,21 @@ levels of the waveform pairs.
 =========  ========  ==========  ========  ==========  ========
 waveform   start     tables      end       tables      bound
 =========  ========  ==========  ========  ==========  ========
-rise_gnd   0.0000 V  0.0000 V    1.5118 V  1.5124 V    30.2 mV
-rise_vdd   0.7273 V  0.7284 V    3.3000 V  3.3000 V    51.4 mV
-fall_gnd   1.5125 V  1.5124 V    0.0000 V  0.0000 V    30.2 mV
-fall_vdd   3.3000 V  3.3000 V    0.7336 V  0.7284 V    51.4 mV
+rise_gnd   0.0000 V  0.0000 V    1.5182 V  1.5188 V    30.4 mV
+rise_vdd   0.7269 V  0.7279 V    3.3000 V  3.3000 V    51.4 mV
+fall_gnd   1.5189 V  1.5188 V    0.0000 V  0.0000 V    30.4 mV
+fall_vdd   3.3000 V  3.3000 V    0.7331 V  0.7279 V    51.4 mV
 =========  ========  ==========  ========  ==========  ========
 
-The worst level error is 5.2 mV (fall_vdd end), 0.10 of its bound.
+The worst level error is 5.3 mV (fall_vdd end), 0.10 of its bound.
 
 Note that the strong pull-up into 50 Ω to ground rises to about 1.22 V
-within 5 ns and then approaches its 1.51 V level with a time constant of
+within 5 ns and then approaches its 1.52 V level with a time constant of
 about 20 ns (an exponential fitted from 10 to 100 ns of the rise_gnd waveform
 of the run). The pulldown into 50 Ω to VDDIO falls in two steps, with a pause
 near 2.5 V from 4 to 5 ns, and ends in a tail of about 28 ns. That tail is
 longer than the 25 ns settling seed, which is why the fall_vdd end level
-still sits 5.2 mV above the table level at the end of the window.
+still sits 5.3 mV above the table level at the end of the window.
 
 [Ramp]
 ~~~~~~
@@ -325,13 +334,13 @@ the same points with ``.meas`` in the same session. The two must agree within
 =========  ========  ========  ===========
 edge       dV        dt        in [Ramp]
 =========  ========  ========  ===========
-rise_gnd   0.9071 V  1.616 ns  dV/dt_r
-rise_vdd   1.5436 V  0.189 ns
-fall_gnd   0.9075 V  0.175 ns
-fall_vdd   1.5398 V  5.626 ns  dV/dt_f
+rise_gnd   0.9109 V  1.610 ns  dV/dt_r
+rise_vdd   1.5439 V  0.189 ns
+fall_gnd   0.9114 V  0.176 ns
+fall_vdd   1.5401 V  5.623 ns  dV/dt_f
 =========  ========  ========  ===========
 
-The ``.meas`` values agree within 0.0015%. The 80% points of both [Ramp]
+The ``.meas`` values agree within 0.0005%. The 80% points of both [Ramp]
 edges fall near the knee where the slow tails begin, and this makes their dt
 long against the fast edges into the other fixture.
 
@@ -346,10 +355,10 @@ spec row       figure                   run value
 =============  =======================  ==========
 drive_modes    drive_modes_wrong        0
 iv_points      iv_points                100
-iv_sum         iv_sum_worst_share       4.6e-13
-ccomp_charge   ccomp_charge_error_pct   2.21
+iv_sum         iv_sum_worst_share       7.3e-13
+ccomp_charge   ccomp_charge_error_pct   1.63
 vt_levels      vt_level_worst_share     0.10
-ramp_meas      ramp_meas_worst_pct      0.0015
+ramp_meas      ramp_meas_worst_pct      0.00045
 =============  =======================  ==========
 
 Departures from the reference article
@@ -401,9 +410,8 @@ Open-drain arcs (Design review, C3)
 Replay of all models (Design review, C1)
   Every IBIS model written in CI is played back against the transistor
   netlist, not only the strong one. An Input model is driven through a
-  source resistance and the PAD waveform is compared, as the article does
-  for its inputs with 50 Ω (section "DIN1 and EN"). These runs count in the
-  CI cost.
+  source resistance and the PAD waveform is compared. These runs count in
+  the CI cost.
 
 Scale k-factors (Design review, C4)
   The unseen points of the scale grid are predicted from the k-factors as

@@ -56,8 +56,8 @@ set data_pin OUT
 set enable_pin OE_N
 
 # Window seeds for the 50 ohm V-T runs. They size the transient only and
-# never reach a figure. The strong pull-up into 50 ohm to ground has a tail
-# of about 25 ns after the fast edge, hence the settle constant.
+# never reach a figure. Into 50 ohm the strong driver ends its fast edge
+# with a tail of 20 to 30 ns, hence the settle constant.
 set vt_seed {
     strong      {delay 4e-9 settle 25e-9}
     strong_slow {delay 8e-9 settle 25e-9}

@@ -118,7 +118,7 @@ test cache-5 {a run that writes an unknown node fails and stores nothing} -body 
         set outcome [fails_with "probe.0: ngspice log line *no such vector nonode*" {
             osib::session::run [list [resistor_chunk probe.0 "op\nwrdata out.txt v(nonode)"]] 1
         }]
-        set key [osib::cache::key [osib::build decks probe.0.sp]]
+        set key [osib::cache::key [dict get [resistor_chunk probe.0 "op\nwrdata out.txt v(nonode)"] deck]]
         list $outcome [osib::cache::lookup $key] [file exists [osib::cache::folder $key]]
     }
 } -result {ok {} 0}
@@ -128,7 +128,7 @@ test cache-6 {a run whose .meas fails stores nothing} -body {
         set outcome [fails_with "probe.0: ngspice log line *out of interval*" {
             osib::session::run [list [resistor_chunk probe.0 "tran 1n 10n\nmeas tran osib_t when v(a)=5 rise=1"]] 1
         }]
-        set key [osib::cache::key [osib::build decks probe.0.sp]]
+        set key [osib::cache::key [dict get [resistor_chunk probe.0 "tran 1n 10n\nmeas tran osib_t when v(a)=5 rise=1"] deck]]
         list $outcome [osib::cache::lookup $key] [file exists [osib::cache::folder $key]]
     }
 } -result {ok {} 0}

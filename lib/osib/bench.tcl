@@ -10,7 +10,6 @@ namespace eval osib::bench {
     variable edge 100e-12
     variable edge_delay 1e-9
     variable settle_share 0.01
-    variable ramp_meas_bound 0.01
     variable rmid 10e3
 }
 
@@ -87,7 +86,6 @@ proc osib::bench::chunk {setup bench body fields points own} {
     if {[llength $chunks] != 1} {
         osib::fail "$label holds [llength $points] points, more than one chunk"
     }
-    dict set chunk deck $text
     return [dict merge [lindex $chunks 0] [dict create deck $text]]
 }
 
@@ -101,7 +99,6 @@ proc osib::bench::modes_chunk {setup} {
     dict for {name config} [dict get $pad configs] {
         foreach bit {0 1} {
             set levels [dict merge [dict get $pad hold] [dict get $config pins] [dict create [dict get $pad data_pin] $bit]]
-            set index [llength $points]
             lappend points [point $setup $levels op [list "let vpad@ = v($node)" "echo osib_mode@ = \$&vpad@"] {dc_point 1}]
         }
     }
@@ -125,9 +122,9 @@ proc osib::bench::iv_chunk {setup} {
     chunk $setup iv iv.sp {} $points {}
 }
 
-# The pad capacitance moves by some 20% from 0 V to VDDIO, dips where the
-# enabled input buffer trips, and below 0.7 V differs from a transient
-# charge by 3 to 4%. C_comp is therefore taken with the pad parked at
+# The pad capacitance moves by some 20% from 0 V to VDDIO and spreads by
+# 8% over frequency near 0.6 V, where a small-signal value and a transient
+# charge need not agree. C_comp is therefore taken with the pad parked at
 # VDDIO, and the other biases are only reported.
 proc osib::bench::ac_biases {setup} {
     variable ac_biases
@@ -162,13 +159,13 @@ proc osib::bench::charge_chunk {setup} {
     chunk $setup charge charge.sp $fields $points {}
 }
 
-# Window of a V-T point: input ramp, its start, expected delay and five
+# Window of a V-T point: input edge, its start, expected delay and five
 # settling constants. The seeds size the run only.
 proc osib::bench::vt_window {setup scale} {
     variable edge
     variable edge_delay
     set seed [dict get $setup pad vt_seed [dict get $setup mode]]
-    expr {$scale * ($edge / 0.6 + $edge_delay + [dict get $seed delay] + 5 * [dict get $seed settle])}
+    expr {$scale * ($edge + $edge_delay + [dict get $seed delay] + 5 * [dict get $seed settle])}
 }
 
 proc osib::bench::vt_names {} {
@@ -371,7 +368,7 @@ proc osib::bench::run {setup} {
         set again [vt_result $retry_entry $short]
         foreach name $short {
             if {![vt_complete [dict get $again $name]]} {
-                osib::fail "V-T $name did not cross 20, 50 and 80% and settle within twice its window (deck [osib::build decks [dict get $retry label].sp])"
+                osib::fail "V-T $name did not cross 20, 50 and 80% and settle within twice its window (deck [file join [dict get $retry_entry folder] deck.sp])"
             }
             dict set waves $name [dict get $again $name]
         }

@@ -4,12 +4,18 @@ namespace eval osib::cache {}
 # replaced by a hash of its own content, so that a copy of the project in
 # another folder finds the same entries.
 proc osib::cache::content {file} {
+    content_of [osib::read_file $file] [file dirname $file]
+}
+
+# Included files under the kit stay named by path, so a change of the kit's
+# own model files does not change the key.
+proc osib::cache::content_of {text folder} {
     set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set lines {}
-    foreach line [split [osib::read_file $file] \n] {
+    foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.(include|inc|lib)\s+"?([^"\s]+)"?(.*)$} $line -> keyword name rest]} {
             if {[file pathtype $name] ne "absolute"} {
-                set name [file join [file dirname $file] $name]
+                set name [file join $folder $name]
             }
             if {![string match $root/* $name]} {
                 set line ".$keyword sha256:[file_hash $name]$rest"
@@ -28,7 +34,7 @@ proc osib::cache::file_hash {file} {
 }
 
 proc osib::cache::key {deck} {
-    osib::sha256 "[content $deck]\n[osib::read_file [osib::path decks spiceinit]]\n[osib::ngspice_version]\n"
+    osib::sha256 "[content_of $deck [pwd]]\n[osib::read_file [osib::path decks spiceinit]]\n[osib::ngspice_version]\n"
 }
 
 proc osib::cache::folder {key} {

@@ -26,8 +26,8 @@ proc osib::deck::supplies {point} {
 
 # Header: models, netlist, rails, control sources and the pad instance.
 # Pins that a bench drives itself are left to its body. The session's
-# temperature is also set by .temp, because some kit model parameters are
-# evaluated when the deck is read and keep ngspice's 27 C otherwise.
+# temperature is also set by .temp, so that nothing is evaluated at
+# ngspice's default of 27 C when the deck is read.
 proc osib::deck::header {pad corner bench setup own} {
     set rails {}
     dict for {port rail} [dict get $pad rails] {

@@ -2,9 +2,10 @@ namespace eval osib::session {
     variable max_points 24
 
     # Core-seconds per unit, measured with ngspice 45 on one thread on the
-    # gpiov2 netlist at tt (model and netlist load, reset after alterparam,
-    # one DC sweep point, one transient step).
-    variable rates {load 35.0 reset 25.0 dc_point 0.05 ac_point 0.05 tran_step 0.03}
+    # gpiov2 netlist at tt in the kit's HSPICE mode: a modes session of 8
+    # operating points took 12 s, three 100-point DC sweeps 122 s, 17 AC
+    # sweeps of 11 points 17 s, four V-T runs of about 540 steps 50 s.
+    variable rates {load 12.0 reset 25.0 dc_point 0.4 ac_point 0.03 tran_step 0.03}
 }
 
 # A chunk is one pad, corner, configuration and bench with at most
@@ -71,9 +72,7 @@ proc osib::session::run {chunks jobs} {
     set queue {}
     foreach chunk [longest_first $chunks] {
         set label [dict get $chunk label]
-        set deck [osib::build decks $label.sp]
-        osib::write_file $deck [dict get $chunk deck]
-        set key [osib::cache::key $deck]
+        set key [osib::cache::key [dict get $chunk deck]]
         set folder [osib::cache::lookup $key]
         if {$folder ne ""} {
             dict set results $label [dict create folder $folder hit 1 key $key]
