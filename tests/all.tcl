@@ -6,7 +6,10 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
 package require osib
 
-configure -testdir $here -singleproc 1 {*}$argv
+# Scratch folders go under build/, which git ignores
+set scratch [file join [file dirname $here] build tests]
+file mkdir $scratch
+configure -testdir $here -tmpdir $scratch -singleproc 1 {*}$argv
 set passed 0
 set failed 0
 set skipped 0

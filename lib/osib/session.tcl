@@ -104,6 +104,7 @@ proc osib::session::run {chunks jobs} {
     if {[llength $failures]} {
         osib::fail [join $failures \n]
     }
+    file delete -force [osib::build runs [pid]]
 
     set ordered {}
     foreach chunk $chunks {
