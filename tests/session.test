@@ -44,6 +44,13 @@ test session-4 {cost is the sum of load, resets and analysis units} -body {
     list [expr {[osib::session::cost [dict create label cost points $points]] == $want}] $resets
 } -result {1 2}
 
+test session-4b {params given again in another order cost no reset, as the deck has none} -body {
+    set points [list [cost_point {a 1 b 2} {}] [cost_point {b 2 a 1} {}] [cost_point {b 3 a 1} {}]]
+    set resets [llength [lsearch -all [split [osib::deck::control $points] \n] reset]]
+    set want [expr {[dict get $osib::session::rates load] + $resets * [dict get $osib::session::rates reset]}]
+    list $resets [expr {[osib::session::cost [dict create label cost points $points]] == $want}]
+} -result {2 1}
+
 # BUDGET
 # Every CI chunk of gpiov2 plus a retry of all four V-T points at twice
 # the window must fit 2 cores for 40 minutes.

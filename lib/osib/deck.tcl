@@ -68,25 +68,36 @@ proc osib::deck::controls {pad own} {
     return $pins
 }
 
+# Parameters that each point changes against the points before it
+proc osib::deck::param_changes {points} {
+    set params {}
+    set changes {}
+    foreach point $points {
+        set changed {}
+        dict for {name value} [dict get $point params] {
+            if {![dict exists $params $name] || [dict get $params $name] != $value} {
+                dict set changed $name $value
+                dict set params $name $value
+            }
+        }
+        lappend changes $changed
+    }
+    return $changes
+}
+
 # Control script. Per point: alterparam and reset where a parameter
 # changes, then option temp and every alter, then the analysis. reset
 # drops an earlier option temp and every earlier alter, so nothing may
 # be set before it.
 proc osib::deck::control {points} {
     set lines {.control {set num_threads=1}}
-    set params {}
     set index 0
-    foreach point $points {
+    foreach point $points changed [param_changes $points] {
         lappend lines "* point $index"
-        set changed 0
-        dict for {name value} [dict get $point params] {
-            if {![dict exists $params $name] || [dict get $params $name] != $value} {
-                lappend lines "alterparam $name=$value"
-                dict set params $name $value
-                set changed 1
-            }
+        dict for {name value} $changed {
+            lappend lines "alterparam $name=$value"
         }
-        if {$changed} {
+        if {[dict size $changed]} {
             lappend lines reset
         }
         lappend lines "option temp=[dict get $point temp]"

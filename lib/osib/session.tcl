@@ -25,11 +25,10 @@ proc osib::session::chunks {label points} {
 proc osib::session::cost {chunk} {
     variable rates
     set seconds [dict get $rates load]
-    set params {}
-    foreach point [dict get $chunk points] {
-        if {[dict size [dict get $point params]] && [dict get $point params] ne $params} {
+    set points [dict get $chunk points]
+    foreach point $points changed [osib::deck::param_changes $points] {
+        if {[dict size $changed]} {
             set seconds [expr {$seconds + [dict get $rates reset]}]
-            set params [dict get $point params]
         }
         dict for {unit count} [dict get $point cost] {
             set seconds [expr {$seconds + $count * [dict get $rates $unit]}]
