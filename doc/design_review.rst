@@ -15,15 +15,16 @@ before it was entered. Their
 fixes are written as rules in "Measurement method", section "Rules for parts
 not built yet". Rows R18 to R22 come from a third review, of the move of
 every published view to the extracted netlist, each checked against the
-plan, the kit's Liberty and the measured costs. This table names no people
-or meetings.
+plan, the kit's Liberty and the measured costs. Rows R23 to R25 come from
+the work on the IBIS min and max columns, each worked from the cost count,
+a run or the signoff configuration. This table names no people or meetings.
 
 What is built
 -------------
 
 ``osib ibis`` writes the IBIS 3.2 file of sky130_fd_io__top_gpiov2 (strong,
-strong_slow, opendrain, input) and of sky130_fd_io__top_xres4v2 (input) at
-tt, from the kit's layout extracted with capacitance. ``osib bench`` runs the
+strong_slow, opendrain, input) and of sky130_fd_io__top_xres4v2 (input) with
+typ, min and max columns, from the kit's layout extracted with capacitance. ``osib bench`` runs the
 same benches for one configuration, and ``osib kit`` compares a few arcs
 with the kit's shipped Liberty. Built so far:
 
@@ -34,7 +35,11 @@ with the kit's shipped Liberty. Built so far:
   version
 * the I-V sweep, with the clamp current split by range, and pulldown and
   pullup less both clamps, and the summed-table check
-* C_comp from an AC sweep, with a charge check from a transient step
+* C_comp from an AC sweep, with charge checks from a 0.2 V step and from
+  a full swing each way
+* the typ, min and max columns (tt, ss at 100 °C and ff at -40 °C, VDDIO by
+  the nominal), on one I-V axis whose every row is a swept point of each
+  column
 * V-T waveforms with their steady-level checks, into 50 Ω to GND and to
   VDDIO for 3-state models and into 50 Ω and 500 Ω to VDDIO for
   Open_drain, resampled to at most 100 rows per table
@@ -277,8 +282,11 @@ Findings
      - Each column sweeps from VDDIO(column) - 2·VDDIO(max) to 2·VDDIO(max)
        on a step that divides every column's VDDIO offset (0.15 V and 73
        rows at 3.3 V).
-     - Not built yet (only the typ column is measured). On the pending
-       list.
+     - tests/measure.test (measure-12 to measure-15: the steps and rows at
+       1.8, 3.3 and 5.0 V, a made-up pair that a step divides and one that
+       none does, every written row of every column against its own swept
+       point), tests/bench.test (bench-9f, the sweep of each column), and
+       the summed-table check at every column.
    * - R15
      - IBIS at typ for every model, strong at min and max, replay, scale,
        the arc grid and signoff's runs of the same benches come to about
@@ -288,8 +296,8 @@ Findings
        ibis`` with signoff's header and are the build, and identical decks
        in one run are run once. The cost of our runs and signoff's together
        is held by a test.
-     - tests/session.test (the CI sample within 2 cores for 50 minutes)
-       and the stage times that the CI script prints.
+     - tests/session.test (the CI sample within 2 cores for 50 minutes,
+       row R23) and the stage times that the CI script prints.
    * - R16
      - With VDDIO set by ``alter`` but a bench still saying ``alterparam
        vddio``, nothing in the netlist reads the parameter. Every point
@@ -366,3 +374,29 @@ Findings
        each replaced device by its extracted name.
      - tests/netlist.test (netlist-10 and netlist-15 with an in-range
        device of the same model, netlist-16 with one device too few).
+   * - R23
+     - The CI sample of every configuration at typ and strong at typ, min
+       and max, with gpiov2 strong at typ on the extracted netlist and the
+       rest on the schematic one, counts 9441 core-s against the 6000 that
+       2 cores buy in 50 minutes. One extracted driver configuration at one
+       column is about 3400 core-s, and its V-T retry at twice the window
+       another 1338.
+     - high
+     - The CI sample takes gpiov2 input at typ on the extracted netlist (the
+       published pad capacitance and trip points), gpiov2 strong at typ, min
+       and max and strong_slow and opendrain at typ on the schematic
+       netlist, and xres4v2 at all three columns on the extracted one. The
+       extracted driver models are written by the main job and stand on the
+       pending list as not judged in CI.
+     - tests/session.test (session-5)
+   * - R25
+     - signoff runs a bench command once per corner with a header that
+       loads that corner's models. Given that header for every column, the
+       min and max columns would run the tt models at ss and ff voltages and
+       temperatures, and their tables would pass every check.
+     - high
+     - The header given with ``-header`` serves the typ column only. The
+       min and max columns load the kit's ss and ff sections of
+       sky130.lib.spice by osib's own ``.lib`` line, and [Source] names
+       them.
+     - tests/bench.test (bench-9b)

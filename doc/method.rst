@@ -10,8 +10,9 @@ reads the figures back from the log and from wrdata files. ``osib ibis``
 runs the benches of every configuration of a pad together and writes the
 IBIS file, and ``osib bench`` runs those of one configuration.
 
-The figures below come from these runs, all at tt_tt_025C_1v80_3v30 (VDDIO
-3.3 V, VCCD 1.8 V, 25 °C) with ngspice 45:
+The figures below come from these runs with ngspice 45, at
+tt_tt_025C_1v80_3v30 (VDDIO 3.3 V, VCCD 1.8 V, 25 °C) where a run has one
+column:
 
 * run A: ``bin/osib bench gpiov2`` (strong) in the work tree
 * run D: ``bin/osib ibis gpiov2`` in the work tree, every configuration,
@@ -32,6 +33,10 @@ The figures below come from these runs, all at tt_tt_025C_1v80_3v30 (VDDIO
   work tree
 * run S2: ``bin/osib ibis gpiov2 -modes strong -netlist schematic -jobs 2``
   on the prepared schematic with the layout changes, in the work tree
+* run S3: ``bin/osib ibis gpiov2 -modes strong -netlist schematic -jobs 3``
+  with the typ, min and max columns, in the work tree
+* run XR2: ``bin/osib ibis xres4v2 -jobs 1`` with the typ, min and max
+  columns, extracted netlist, in the work tree
 * run C: the cost probe, hand-written decks from the strong bench's cache
   entries run on both netlists and on variants of the extracted one
 
@@ -339,8 +344,9 @@ Benches
        to VDDIO/2
      - PAD voltage
    * - iv
-     - ``dc`` of a source on PAD from -VDDIO to 2·VDDIO in 100 points, in the
-       high-Z, low and high states
+     - ``dc`` of a source on PAD from VDDIO - 2·VDDIO(max) to 2·VDDIO(max)
+       on the step of the shared axis (below), in the high-Z, low and high
+       states
      - current into PAD
    * - ac
      - ``ac dec 5`` from 1 MHz to 100 MHz, 1 V AC on PAD, driver off, at 17
@@ -349,6 +355,10 @@ Benches
    * - charge
      - ``tran`` of 30 ns with a 20 ps step, PAD moved from VDDIO - 0.1 V to
        VDDIO + 0.1 V in 1 ns, driver off
+     - PAD voltage and current
+   * - swing
+     - ``tran`` of 60 ns with a 50 ps step, PAD moved from 0 to VDDIO in
+       1 ns at 1 ns and back in 1 ns at 30 ns, driver off
      - PAD voltage and current
    * - vt
      - ``tran`` over the V-T window, OUT edge from 0 to VCCD in 100 ps at
@@ -359,7 +369,8 @@ Benches
        off (Input models only)
      - PAD voltage and the input buffer's output
 
-Every configuration runs modes, iv, ac and charge. A 3-state model adds vt
+Every configuration runs modes, iv, ac, charge and swing at each column
+(see IBIS columns). A 3-state model adds vt
 into 50 Ω to GND and to VDDIO, an Open_drain model vt into 50 Ω and 500 Ω
 to VDDIO, and an Input model thresholds. The iv states are high-Z, low and
 high for 3-state, high-Z and low for Open_drain, and high-Z alone for
@@ -392,25 +403,49 @@ read float. In run E it sits at 1.650 V.
 Clamps and drivers
 ~~~~~~~~~~~~~~~~~~
 
-One DC sweep per state runs from -VDDIO to 2·VDDIO in 100 points (0.1 V
-steps at 3.3 V), with the same points in all states (article sections
-"[Power_Clamp] and [GND_Clamp]" and "[Pulldown] and [Pullup]").
+The three columns of an IBIS I-V table share one voltage axis, from
+-VDDIO(max) to 2·VDDIO(max), where VDDIO(max) is the highest VDDIO of the
+columns (see IBIS columns). [Pullup] and [POWER_clamp] are written against
+VDDIO minus the pad voltage, with each column's own VDDIO, so a column's
+row at axis value u sits at pad voltage VDDIO(column) - u. Each column
+therefore sweeps PAD from VDDIO(column) - 2·VDDIO(max) to 2·VDDIO(max), and
+the step must divide the span 3·VDDIO(max) and every column's offset
+VDDIO(max) - VDDIO(column). We take the smallest whole-mV step that does so
+in at most 100 rows (Design review, R14):
+
+=======  ======================  =======  ====  ===========================
+nominal  VDDIO typ, min, max     step     rows  sweeps (points)
+=======  ======================  =======  ====  ===========================
+1.8 V    1.80, 1.65, 1.95 V      75 mV    79    81, 83, 79
+3.3 V    3.30, 3.00, 3.60 V      150 mV   73    75, 77, 73
+5.0 V    5.00, 4.50, 5.50 V      250 mV   67    69, 71, 67
+=======  ======================  =======  ====  ===========================
+
+A set of columns whose offsets no such step divides is refused. Every
+written row of every column is read at a swept point of its own column and
+never interpolated, and the run stops if the sweep ran any other voltage
+than the one asked. ``osib bench`` and ``osib ibis -columns typ`` have one
+column, whose axis runs from -VDDIO to 2·VDDIO (100 rows at 3.3 V). The
+sweep uses the same points in all states (article sections "[Power_Clamp]
+and [GND_Clamp]" and "[Pulldown] and [Pullup]").
 
 * The high-Z pad current is split by range at VDDIO. [GND_clamp] holds it
-  from -VDDIO to VDDIO and zero above, and [POWER_clamp] holds it above
+  for PAD up to VDDIO and zero above, and [POWER_clamp] holds it above
   VDDIO and zero below. An IBIS simulator adds both tables in all states,
   and this split adds back to the sweep at each point.
 * [Pulldown] is the low-state current less both clamps, and [Pullup] is the
-  high-state current less both clamps, point by point.
-* [Pullup] and [POWER_clamp] are written against VDDIO minus the pad
-  voltage.
+  high-state current less both clamps, point by point. Because the clamps
+  split the high-Z current exactly, this is the state's current less the
+  high-Z current at the same pad voltage.
 
-The summed tables are checked against the transistor sweep at -VDDIO, 0,
-VDDIO and 2·VDDIO in the high-Z, low and high states. Each point must agree
-within 5% or 1 µA, whichever is larger. The check point that comes closest
-to the bound sets the reported figure. In the run all twelve points agree to
-rounding (worst 7.3e-13 of the bound), as they must, because the split is
-exact by construction. The check is there to catch a table counted twice.
+The summed tables of each column are checked against that column's sweep at
+-VDDIO, 0, VDDIO and 2·VDDIO of the column in the high-Z, low and high
+states. Each point must agree within 5% or 1 µA, whichever is larger. The
+check point that comes closest to the bound sets the reported figure. All
+points agree to rounding (worst 1.9e-10 of the bound over the three columns
+of run S3), as they must, because the split is exact by construction. The
+check is there to catch a table counted twice. The currents at the four
+voltages in run A (typ, 100-point axis):
 
 =======  ===========  ===========  ===========  ==========
 state    -3.3 V       0 V          3.3 V        6.6 V
@@ -456,26 +491,47 @@ about the same bias gives the AC value back. We therefore take C_comp with
 the pad at VDDIO and only report the other biases (mean over the swing
 0.58 pF).
 
-The charge check moves PAD by 0.2 V about VDDIO (3.2 V to 3.4 V) in a
-transient run with the driver off. The capacitance is the integral of the
-pad current, less the DC current taken as linear in the pad voltage between
-the two levels, divided by the step. C_comp must agree with it within 5%.
+Three transient charges with the driver off check C_comp at each column:
 
-=====================  ===============  ===============
-figure                 gpiov2 (run A)   xres4v2 (run E)
-=====================  ===============  ===============
-C_comp at 3.3 V        0.6056 pF        0.2249 pF
-charge, 3.2 to 3.4 V   0.5959 pF        0.2359 pF
-difference             1.63%            4.69%
-=====================  ===============  ===============
+* a 0.2 V step about VDDIO (3.2 V to 3.4 V at 3.3 V) in 1 ns, held for
+  29 ns
+* a full swing from 0 to VDDIO in 1 ns, held for 29 ns, which is the
+  charge that a rising edge moves
+* the swing back from VDDIO to 0 in the same way, the falling edge
 
-The four gpiov2 configurations share their driver-off state, and their
-C_comp and charge agree to the fourth digit in run D. The xres4v2 pad
-stays near 0.24 pF from 1.65 to 3.09 V and drops to 0.225 pF exactly at
-VDDIO, so the charge of the step about VDDIO, which averages over
-3.2 to 3.4 V, sits 4.7% above the AC value. That is within the bound but
-close to it, and the full-swing charge check that comes with the min and
-max columns will show whether VDDIO is the right bias for this pad.
+Each capacitance is the integral of the pad current, less the DC current
+taken as linear in the pad voltage between the two levels, over the step.
+C_comp must agree with each within 5%. The mean of the small-signal C(V)
+over the swing is reported and not written. Worked by hand on a C(V) of
+1 pF (1 - 0.1 V) over a 3.3 V swing, the charge gives 0.835 pF each way
+(tests/measure.test, measure-38).
+
+======================  =========  =========  =========  =========  =========  =========
+figure                  strong typ strong min strong max xres typ   xres min   xres max
+======================  =========  =========  =========  =========  =========  =========
+run                     S3         S3         S3         XR2        XR2        XR2
+netlist                 schematic  schematic  schematic  extracted  extracted  extracted
+C_comp at VDDIO         0.6061 pF  0.6500 pF  0.5978 pF  1.0790 pF  1.1287 pF  1.0369 pF
+0.2 V step              0.5960 pF  0.5956 pF  0.6044 pF  1.0788 pF  1.1247 pF  1.0376 pF
+swing, rising           0.6193 pF  0.6072 pF  0.6198 pF  1.0560 pF  1.0920 pF  0.9966 pF
+swing, falling          0.6027 pF  0.6049 pF  0.6232 pF  1.0502 pF  1.0919 pF  1.0169 pF
+worst difference        2.12%      9.13%      4.08%      2.74%      3.37%      4.04%
+mean C(V), 0 to VDDIO   0.5776 pF  0.5750 pF  0.5846 pF  1.0388 pF  1.0783 pF  1.0002 pF
+======================  =========  =========  =========  =========  =========  =========
+
+The min column of strong on the schematic netlist misses all three checks.
+Its AC capacitance is 0.608 pF at 2.81 V and 0.650 pF exactly at VDDIO
+(3.00 V at ss and 100 °C), while every charge lies between 0.596 and
+0.607 pF. At every column the value at exactly VDDIO departs from the
+bias one step below it: by -1.5% at tt, -4.1% at ff and +6.9% at ss. We
+have not traced which device gives this. A min or max column that misses
+any of its checks is left out of the file, NA in every table of that model
+and out of C_comp's least and greatest, and [Notes] and the report say why.
+This column is left out and stands on the pending list with its measured
+errors. The other columns pass, the mean C(V) lies
+4 to 6% under the full-swing charge, and the xres4v2 pad, whose AC value
+dips at VDDIO in the older schematic run E, agrees with its swing within
+2.2 to 4.0% on the extracted netlist.
 
 Input thresholds
 ~~~~~~~~~~~~~~~~
@@ -486,10 +542,22 @@ driver off, and the output of the input buffer is observed: IN against
 VCCD/2 for gpiov2, XRES_H_N against VDDIO/2 for xres4v2. The rising trip
 point is the PAD voltage at which the output crosses its level on the way
 up, and the falling trip point the one on the way down, each interpolated
-between samples. Exactly one crossing is allowed on each side. Vinh is the
-rising trip point and Vinl the falling one. Over several corners Vinh is
-the highest rising and Vinl the lowest falling trip point, so that every
-corner switches inside them.
+between samples. Exactly one crossing is allowed on each side. The ramp
+runs at each column, and Vinh is the highest rising trip point and Vinl
+the lowest falling trip point over the columns, so that every corner
+switches inside them. The table below is the typ column of the older runs
+D and E. In run XR2 (extracted, three columns) the xres4v2 trip points are:
+
+=======  ==============  ===============
+column   rising          falling
+=======  ==============  ===============
+typ      1.8287 V        1.3451 V
+min      1.6866 V        1.2590 V
+max      1.9421 V        1.4144 V
+=======  ==============  ===============
+
+so the file's Vinh is 1.9421 V (the ff column) and Vinl 1.2590 V (the ss
+column).
 
 ==========  ==============  ===============  ==========  =============
 pad         Vinh (rising)   Vinl (falling)   hysteresis  widest sample
@@ -606,6 +674,64 @@ The ``.meas`` values agree within 0.0005%. The 80% points of both [Ramp]
 edges fall near the knee where the slow tails begin, and this makes their dt
 long against the fast edges into the other fixture.
 
+IBIS columns
+------------
+
+Every IBIS table has typ, min and max columns, and each column is a full
+set of benches at its own corner:
+
+======  ===========  =============  ======  ==========================
+column  models       temperature    VCCD    VDDIO
+======  ===========  =============  ======  ==========================
+typ     corner given corner given   corner  corner, or ``-vddio``
+min     ss section   100 °C         1.60 V  by nominal (table below)
+max     ff section   -40 °C         1.95 V  by nominal (table below)
+======  ===========  =============  ======  ==========================
+
+kit/corners.tcl holds the VDDIO of min and max by the nominal VDDIO of typ:
+3.00 and 3.60 V at 3.3 V (3.00 V is the VDDIO of the kit's
+ss_ss_100C_1v60_3v00 corner), 1.65 and 1.95 V at 1.8 V, and 4.50 and
+5.50 V at 5.0 V. A nominal that the table lacks is refused with the list of
+those it holds, so ``-corner ss`` (1.65 V) needs ``-vddio 1.8`` or
+``-columns typ``. The min and max columns are named as the kit names its
+corners (ss_ss_100C_1v60_3v00, ff_ff_n40C_1v95_3v60), and each loads its
+section of sky130.lib.spice with osib's own ``.lib`` line. signoff's header
+loads one corner, so with ``-header`` it serves the typ column only (Design
+review, R25). [Voltage Range] and [Temperature Range] follow the columns.
+
+As the IBIS 3.2 specification defines them, the I-V, [Ramp] and waveform
+columns hold the slow-weak and the fast-strong corner, whatever their
+values, while C_comp's min and max hold its least and greatest value over
+the three columns. The slow corner's C_comp can be the greatest, and then
+it is written under max. Vinh and Vinl are taken over the columns (see
+Input thresholds).
+
+The columns of a configuration run in one session list. A V-T point that
+is short in any column is run again at twice its window in every column,
+because the columns of a waveform table share one time axis. In run S3 the
+fall_vdd edge of the min column was short, so fall_vdd ran again in all
+three, which is why its typ ramp reads 5.6458 ns there against 5.6232 ns
+in run S2 (the 20 to 80% points of a longer window's own swing).
+
+Run S3, strong on the schematic netlist (``bin/osib ibis gpiov2 -modes
+strong -netlist schematic -jobs 3``, work tree):
+
+=========================  ================  ================  ================
+figure                     typ               min               max
+=========================  ================  ================  ================
+dV/dt_r                    0.9109/1.6094n    0.6669/2.1127n    1.2062/5.9233n
+dV/dt_f                    1.5438/5.6458n    1.2282/12.153n    1.8166/3.4574n
+V-T levels, share of bound 0.027             0.183             0.031
+summed tables, worst       1.8e-10           9.4e-11           1.9e-10
+cut table, % of swing      0.051             0.068             0.047
+=========================  ================  ================  ================
+
+The max column's rising edge into 50 Ω to GND is slower from 20 to 80%
+than the typ one. At ff and -40 °C the pad reaches 0.73 V within 2 ns of
+the input edge and then climbs slowly towards its 2.01 V end, so the 80%
+point (1.61 V) comes only at about 9 ns. The C_comp figures of each column are in the
+C_comp section.
+
 The IBIS file
 -------------
 
@@ -620,17 +746,17 @@ simulations give the same file.
 * [Source] names osib, the ngspice version, the model file and section (or
   signoff's header), the netlist and every stand-in.
 * [Notes] say which netlist the tables come from (the extracted one has no
-  wiring resistance, the schematic one no pad metal), that only typ is
-  measured, that no golden ibischk is installed and
+  wiring resistance, the schematic one no pad metal), the corner of each
+  column and the shared axis, that no golden ibischk is installed and
   which checks stand in, the package statement, how the other models are
   chosen, the timing load and, for Open_drain, why both fixtures go to
   VDDIO.
 * [Package] holds the values of packages/NAME.tcl with ``-package NAME``.
   No such file is shipped, because no package has been measured, so the
   files written here hold zeros and say so.
-* Each table has typ, min and max columns. Only typ is measured in this
-  release, and min and max hold NA. V_fixture_min and V_fixture_max are
-  written together with those columns.
+* Each table has typ, min and max columns (see IBIS columns).
+  V_fixture_min and V_fixture_max follow the VDDIO of the min and max
+  columns for a fixture to VDDIO, and are 0 V for a fixture to GND.
 * Vmeas is VDDIO/2 for 3-state and Open_drain models. The timing load is
   Cref of 15 pF, the capacitive load of the replay. A 3-state model has
   Rref of 1 MΩ to Vref of 0 V, which stands for no resistive load, and an
@@ -638,13 +764,17 @@ simulations give the same file.
   use.
 * Vinl and Vinh come from the input thresholds of an Input model.
 
-An I-V table holds the 100 sweep points as simulated. A waveform of some
-540 samples is cut to at most 100 rows, the IBIS 3.2 limit (1000 came with
-IBIS 4.0). Rows are always simulated samples. Starting from the first and
-last sample, the sample furthest from the piecewise-linear table so far is
-added until the rows run out. The written table must then stay within 1%
-of the swing of every simulated sample. In run D the worst table is
-0.024% off (opendrain fall_vdd).
+An I-V table holds the swept points of the shared axis as simulated. A
+waveform of some 540 samples is cut to at most 100 rows, the IBIS 3.2 limit
+(1000 came with IBIS 4.0). The columns of one waveform table share its time
+axis, so they are first put on every time at which any column was sampled,
+each column linear between its own samples. Starting from the first and
+last time, the time at which any column lies furthest from its
+piecewise-linear table so far is added until the rows run out. A row is a
+simulated sample of at least one column. The written table must then stay
+within 1% of the swing of every simulated sample of every column. In run D
+(typ only) the worst table is 0.024% off (opendrain fall_vdd), and in run
+S3 (strong, three columns) 0.068% (min column).
 
 The file is checked three ways before the command ends:
 

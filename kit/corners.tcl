@@ -23,3 +23,17 @@ set aliases {
     ss ss_ss_100C_1v60_1v65
     ff ff_ff_n40C_1v95_5v50
 }
+
+# IBIS COLUMNS
+# typ is the corner and VDDIO given. min and max are the slow and fast
+# extremes, and take their VDDIO by the nominal VDDIO of typ.
+set columns {
+    min {process ss temp 100 vccd 1.60}
+    max {process ff temp -40 vccd 1.95}
+}
+
+set column_vddio {
+    1.80 {min 1.65 max 1.95}
+    3.30 {min 3.00 max 3.60}
+    5.00 {min 4.50 max 5.50}
+}

@@ -66,7 +66,66 @@ test bench-9 {each configuration has the benches of its Model_type} -body {
             list $mode [dict keys [osib::bench::chunks [osib::bench::setup gpiov2 [list -jobs 1 -mode $mode -netlist schematic]]]]
         }
     }
-} -result {{strong {modes iv ac charge vt}} {strong_slow {modes iv ac charge vt}} {opendrain {modes iv ac charge vt}} {input {modes iv ac charge thresholds}}}
+} -result {{strong {modes iv ac charge swing vt}} {strong_slow {modes iv ac charge swing vt}} {opendrain {modes iv ac charge swing vt}} {input {modes iv ac charge swing thresholds}}}
+
+# IBIS COLUMNS
+proc column_bases {argv names} {
+    osib::bench::columns [osib::bench::base gpiov2 [osib::options $argv [osib::bench::common_options]]] $names
+}
+
+test bench-9b {typ, min and max columns at 3.3 V nominal, with their own models and one shared axis} -body {
+    in_scratch {
+        lmap column [column_bases {-jobs 1 -netlist schematic -header /dev/null} {typ min max}] {
+            list [dict get $column column] [dict get $column corner name] [dict get $column corner process] \
+                [dict get $column vddio] [dict get $column vccd] [dict get $column temp] \
+                [expr {[dict get $column header] ne ""}] [dict get $column shared step] [dict get $column shared rows]
+        }
+    }
+} -result {{typ tt_tt_025C_1v80_3v30 tt 3.3 1.80 25 1 0.15 73} {min ss_ss_100C_1v60_3v00 ss 3.00 1.60 100 0 0.15 73} {max ff_ff_n40C_1v95_3v60 ff 3.60 1.95 -40 0 0.15 73}}
+
+test bench-9c {a nominal VDDIO outside the column table is refused with the list} -body {
+    in_scratch {
+        fails_with "no IBIS min and max columns for a nominal VDDIO of 2.5 V (known: 1.80, 3.30, 5.00)" {
+            column_bases {-jobs 1 -netlist schematic -vddio 2.5} {typ min max}
+        }
+    }
+} -result ok
+
+test bench-9d {the typ column alone needs no table entry and keeps its own 100-row axis} -body {
+    in_scratch {
+        set column [lindex [column_bases {-jobs 1 -netlist schematic -vddio 2.5} {typ}] 0]
+        list [dict get $column shared step] [dict get $column shared rows]
+    }
+} -result {0.1 76}
+
+test bench-9e {columns out of order, repeated or unknown are refused} -body {
+    in_scratch {
+        list [fails_with "the IBIS columns are typ, then*" {column_bases {-jobs 1 -netlist schematic} {min typ}}] \
+            [fails_with "the IBIS columns are typ, then*" {column_bases {-jobs 1 -netlist schematic} {typ max max}}] \
+            [fails_with "unknown IBIS column 'slow'*" {column_bases {-jobs 1 -netlist schematic} {typ slow}}]
+    }
+} -result {ok ok ok}
+
+test bench-9f {each column sweeps from its VDDIO less 7.2 V to 7.2 V} -body {
+    in_scratch {
+        lmap column [column_bases {-jobs 1 -netlist schematic} {typ min max}] {
+            set chunk [osib::bench::iv_chunk [osib::bench::configure $column strong]]
+            lindex [regexp -inline -line {^dc Vsweep .*$} [dict get $chunk deck]] 0
+        }
+    }
+} -result {{dc Vsweep -3.9 7.2 0.15} {dc Vsweep -4.2 7.2 0.15} {dc Vsweep -3.6 7.2 0.15}}
+
+test bench-9g {only the iv deck leaves the HSPICE mode, after the netlist is read and before its first sweep} -body {
+    in_scratch {
+        set setup [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]
+        set lines [split [dict get [osib::bench::iv_chunk $setup] deck] \n]
+        set switch [lsearch $lines "set ngbehavior=a"]
+        set source [lsearch $lines "source compat.ng"]
+        set others [lmap {role chunk} [osib::bench::chunks $setup] {expr {$role ne "iv" && [string match *ngbehavior* [dict get $chunk deck]] ? $role : [continue]}}]
+        list [expr {$switch > [lsearch $lines .control]}] [expr {$source > $switch}] \
+            [expr {$source < [lsearch -glob $lines "dc Vsweep*"]}] $others
+    }
+} -result {1 1 1 {}}
 
 test bench-10 {every configuration of a pad shares one modes deck} -body {
     in_scratch {

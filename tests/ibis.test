@@ -4,16 +4,18 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 # Pulldown of 20 ohm, pullup of 40 ohm to VDDIO, no clamp current between
 # 0 V and VDDIO, so the tables are linear there and every level below can
 # be worked by hand.
-proc synthetic_tables {vddio} {
-    set vs {}
-    for {set k 0} {$k < 100} {incr k} {
-        lappend vs [expr {-$vddio + 3.0 * $vddio * $k / 99}]
+proc synthetic_tables {vddio {vddios ""}} {
+    if {$vddios eq ""} {
+        set vddios [list $vddio]
     }
+    set shared [osib::measure::shared_axis $vddios 100]
+    set sweep [osib::measure::column_sweep $shared $vddio]
+    set vs [lmap k [lsearch -all [lrepeat [dict get $sweep count] x] x] {expr {([dict get $sweep start_mv] + $k * [dict get $sweep step_mv]) / 1000.0}}]
     set highz [lmap v $vs {expr {$v < 0 ? -0.02 * $v * $v : $v > $vddio ? 0.02 * ($v - $vddio) ** 2 : 0.0}}]
     set sweeps [dict create highz $highz \
         low [lmap v $vs i $highz {expr {$i + $v / 20.0}}] \
         high [lmap v $vs i $highz {expr {$i + ($v - $vddio) / 40.0}}]]
-    osib::measure::ibis_tables $vs $sweeps $vddio
+    osib::measure::ibis_tables $shared $sweep $vs $sweeps $vddio
 }
 
 proc synthetic_setup {type drives} {
@@ -57,6 +59,67 @@ test ibis-5 {a 3-state model is taken into 50 ohm to GND and to VDDIO} -body {
 test ibis-6 {an Input model has no V-T waveforms} -body {
     fails_with "*has no driver*" {osib::bench::vt_waves [synthetic_setup Input {}]}
 } -result ok
+
+# COLUMNS
+# Results of an Input model at three columns, enough for osib::ibis::model
+proc column_result {column vddio temp ccomp vinh vinl {charge_error 1.0}} {
+    dict create setup [dict create column $column mode input vddio $vddio temp $temp config {model_type Input drives {}}] \
+        ccomp [dict create value $ccomp] tables [synthetic_tables $vddio {3.3 3.0 3.6}] \
+        thresholds [dict create rising $vinh falling $vinl] \
+        sum_worst 1e-12 ccomp_error $charge_error ccomp_rise_error 2.0 ccomp_fall_error 3.0
+}
+
+test ibis-6b {C_comp greater at the slow corner lands in max, and smaller in min, in both orders} -body {
+    set slow_high [osib::ibis::model [list [column_result typ 3.3 25 2.0e-12 1.8 1.4] \
+        [column_result min 3.0 100 2.2e-12 1.7 1.3] [column_result max 3.6 -40 1.9e-12 1.9 1.5]]]
+    set slow_low [osib::ibis::model [list [column_result typ 3.3 25 2.0e-12 1.8 1.4] \
+        [column_result min 3.0 100 1.9e-12 1.7 1.3] [column_result max 3.6 -40 2.2e-12 1.9 1.5]]]
+    list [dict get $slow_high c_comp] [dict get $slow_low c_comp]
+} -result {{2.0e-12 1.9e-12 2.2e-12} {2.0e-12 1.9e-12 2.2e-12}}
+
+test ibis-6c {the slow corner's I-V table stays in the min column where its current is larger} -body {
+    set typ [column_result typ 3.3 25 2.0e-12 1.8 1.4]
+    set slow [column_result min 3.0 100 2.1e-12 1.7 1.3]
+    set fast [column_result max 3.6 -40 1.9e-12 1.9 1.5]
+    # the slow corner's clamp currents made larger than both others at every row
+    lassign [dict get $slow tables gnd_clamp] axis currents
+    dict set slow tables gnd_clamp [list $axis [lmap i $currents {expr {$i * 10.0 - 1.0}}]]
+    set model [osib::ibis::model [list $typ $fast $slow]]
+    set table [lindex [dict get $model iv] [lsearch [lmap t [dict get $model iv] {dict get $t key}] gnd_clamp]]
+    list [expr {[dict get $table min] eq [lindex [dict get $slow tables gnd_clamp] 1]}] \
+        [expr {[dict get $table max] eq [lindex [dict get $fast tables gnd_clamp] 1]}] \
+        [dict get $model temperature] [dict get $model voltage]
+} -result {1 1 {25 100 -40} {3.3 3.0 3.6}}
+
+test ibis-6d {Vinh is the highest rising and Vinl the lowest falling trip point over the columns} -body {
+    set model [osib::ibis::model [list [column_result typ 3.3 25 2e-12 1.8 1.4] \
+        [column_result min 3.0 100 2e-12 1.95 1.35] [column_result max 3.6 -40 2e-12 1.7 1.2]]]
+    list [dict get $model vinh] [dict get $model vinl]
+} -result {1.95 1.2}
+
+test ibis-6e {a typ column alone leaves min and max NA} -body {
+    set model [osib::ibis::model [list [column_result typ 3.3 25 2e-12 1.8 1.4]]]
+    list [dict get $model c_comp] [dict get [lindex [dict get $model iv] 0] min]
+} -result {{2e-12 NA NA} NA}
+
+test ibis-6f {results without a typ column, or with one column twice, are refused} -body {
+    list [fails_with "no typ column*" {osib::ibis::model [list [column_result min 3.0 100 2e-12 1.8 1.4]]}] \
+        [fails_with "two results of the typ column" {osib::ibis::model [list [column_result typ 3.3 25 2e-12 1.8 1.4] [column_result typ 3.3 25 2e-12 1.8 1.4]]}]
+} -result {ok ok}
+
+test ibis-6g {a min or max column just past a bound is left out and listed, one just inside is kept} -body {
+    set typ [column_result typ 3.3 25 2.0e-12 1.8 1.4]
+    set model [osib::ibis::model [list $typ [column_result min 3.0 100 2.6e-12 1.7 1.3 5.01] [column_result max 3.6 -40 1.9e-12 1.9 1.5 4.99]]]
+    set other [osib::ibis::model [list $typ [column_result min 3.0 100 2.6e-12 1.7 1.3 4.99] [column_result max 3.6 -40 1.9e-12 1.9 1.5 5.01]]]
+    list [dict keys [dict get $model left_out]] [dict get $model c_comp] [dict get $model vinl] \
+        [expr {[dict get [lindex [dict get $model iv] 0] min] eq "NA"}] \
+        [dict keys [dict get $other left_out]] [dict get $other c_comp] [dict get $other vinh]
+} -result {min {2.0e-12 1.9e-12 2.0e-12} 1.4 1 max {2.0e-12 2.0e-12 2.6e-12} 1.8}
+
+test ibis-6h {a typ column past a bound is kept, so that its own row fails} -body {
+    set model [osib::ibis::model [list [column_result typ 3.3 25 2.0e-12 1.8 1.4 9.0]]]
+    list [dict get $model left_out] [dict get $model c_comp]
+} -result {{} {2.0e-12 NA NA}}
 
 # PACKAGE
 set cases [file join $tests_dir cases packages]

@@ -3,8 +3,19 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 # SYNTHETIC PAD
 # Ground diode below 0 V, power diode above VDDIO and an optional linear
 # leakage, as current into the pin.
-proc synthetic_axis {vddio count} {
-    lmap k [lsearch -all [lrepeat $count x] x] {expr {-$vddio + 3.0 * $vddio * $k / ($count - 1)}}
+# Pad voltages of one column's sweep on a shared axis
+proc synthetic_pads {sweep} {
+    lmap k [lsearch -all [lrepeat [dict get $sweep count] x] x] {expr {([dict get $sweep start_mv] + $k * [dict get $sweep step_mv]) / 1000.0}}
+}
+
+# Shared axis, sweep, pad voltages, sweeps and tables of one column
+proc synthetic_column {vddios vddio leakage rlow rhigh} {
+    set shared [osib::measure::shared_axis $vddios 100]
+    set sweep [osib::measure::column_sweep $shared $vddio]
+    set pads [synthetic_pads $sweep]
+    set sweeps [synthetic_sweeps $pads $vddio $leakage $rlow $rhigh]
+    dict create shared $shared sweep $sweep pads $pads sweeps $sweeps \
+        tables [osib::measure::ibis_tables $shared $sweep $pads $sweeps $vddio]
 }
 
 proc synthetic_highz {vs vddio leakage} {
@@ -85,45 +96,133 @@ test measure-11 {crossing fails when the level is never reached} -body {
     fails_with "*never crosses 3 V (rise)*" {osib::measure::crossing $wave_ts $wave_vs 3.0 rise}
 } -result ok
 
-# CLAMP SPLIT
-test measure-12 {clamp tables add back to the high-Z sweep at every point} -body {
-    set vs [lmap k [lsearch -all [lrepeat 37 x] x] {expr {-3.0 + 0.25 * $k}}]
-    set highz [synthetic_highz $vs 3.0 1e-6]
-    lassign [osib::measure::clamp_split $vs $highz 3.0] gnd power
+# SHARED AXIS
+test measure-12 {3.3 V nominal: 0.15 V step, 73 rows, columns swept from VDDIO - 7.2 V to 7.2 V} -body {
+    set shared [osib::measure::shared_axis {3.3 3.0 3.6} 100]
+    list [dict get $shared step] [dict get $shared rows] [lindex [dict get $shared axis] 0] [lindex [dict get $shared axis] end] \
+        [lmap v {3.3 3.0 3.6} {set sweep [osib::measure::column_sweep $shared $v]; list [dict get $sweep start] [dict get $sweep count]}]
+} -result {0.15 73 -3.6 7.2 {{-3.9 75} {-4.2 77} {-3.6 73}}}
+
+test measure-13 {1.8 and 5.0 V nominal steps and rows} -body {
+    lmap vddios {{1.8 1.65 1.95} {5.0 4.5 5.5}} {
+        set shared [osib::measure::shared_axis $vddios 100]
+        list [dict get $shared step] [dict get $shared rows]
+    }
+} -result {{0.075 79} {0.25 67}}
+
+test measure-13b {a made-up pair whose offsets a step divides: 2.2, 2.5 and 2.8 V} -body {
+    set shared [osib::measure::shared_axis {2.5 2.2 2.8} 100]
+    list [dict get $shared step] [dict get $shared rows]
+} -result {0.1 85}
+
+test measure-13c {a pair whose offsets no step of at most 100 rows divides is refused} -body {
+    fails_with "no whole-mV step divides*3.3, 3.001, 3.6 V within 100 rows" {osib::measure::shared_axis {3.3 3.001 3.6} 100}
+} -result ok
+
+test measure-13d {row limit: 3.3 and 3.2 V take a 0.1 V step in exactly 100 rows, and a limit of 99 is refused} -body {
+    list [dict get [osib::measure::shared_axis {3.3 3.2} 100] rows] \
+        [fails_with "no whole-mV step*" {osib::measure::shared_axis {3.3 3.2} 99}]
+} -result {100 ok}
+
+test measure-13e {a VDDIO that is no whole count of mV, or garbled, is refused} -body {
+    list [fails_with "*not a positive whole count of mV" {osib::measure::shared_axis {3.3 3.0005} 100}] \
+        [fails_with "*VDDIO*" {osib::measure::shared_axis {3.3 high} 100}] \
+        [fails_with "*one VDDIO or more" {osib::measure::shared_axis {} 100}]
+} -result {ok ok ok}
+
+test measure-13f {a pad voltage off the sweep, or a sweep that ran elsewhere, is refused} -body {
+    set shared [osib::measure::shared_axis {3.3 3.0 3.6} 100]
+    set sweep [osib::measure::column_sweep $shared 3.3]
+    set pads [synthetic_pads $sweep]
+    set moved [lreplace $pads 2 2 [expr {[lindex $pads 2] + 0.01}]]
+    list [osib::measure::swept_index $sweep $pads -3.6] \
+        [fails_with "-3.525 V is not a swept point" {osib::measure::swept_index $sweep $pads -3.525}] \
+        [fails_with "the sweep ran -3.59 V where -3.6 V was asked" {osib::measure::swept_index $sweep $moved -3.6}] \
+        [fails_with "7.35 V is not a swept point" {osib::measure::swept_index $sweep $pads 7.35}]
+} -result {2 ok ok ok}
+
+# Every written row of every column is the current of a swept point of
+# that column. The currents below are sines of the pad voltage that differ
+# by column and state, so an interpolated or shifted row would not match.
+proc column_current {column state v} {
+    expr {sin(7.0 * $v + $column) * 1e-3 * (1 + [lsearch {highz low high} $state])}
+}
+
+proc written_mismatches {vddios} {
+    set shared [osib::measure::shared_axis $vddios 100]
     set wrong {}
-    foreach v $vs i $highz g $gnd p $power {
-        if {$g + $p != $i || ($v > 3.0 && $g != 0.0) || ($v <= 3.0 && $p != 0.0)} {
-            lappend wrong $v
+    foreach vddio $vddios column {1 2 3} {
+        set sweep [osib::measure::column_sweep $shared $vddio]
+        set pads [synthetic_pads $sweep]
+        set sweeps [dict create]
+        foreach state {highz low high} {
+            dict set sweeps $state [lmap v $pads {column_current $column $state $v}]
+        }
+        set tables [osib::measure::ibis_tables $shared $sweep $pads $sweeps $vddio]
+        foreach key {gnd_clamp power_clamp pulldown pullup} {
+            lassign [dict get $tables $key] axis currents
+            if {$axis ne [dict get $shared axis]} {
+                lappend wrong "$vddio $key axis"
+            }
+            foreach v $axis i $currents {
+                set pad [expr {$key in {gnd_clamp pulldown} ? $v : $vddio - $v}]
+                set highz [column_current $column highz $pad]
+                switch $key {
+                    gnd_clamp   {set want [expr {$pad <= $vddio + 1e-9 ? $highz : 0.0}]}
+                    power_clamp {set want [expr {$pad > $vddio + 1e-9 ? $highz : 0.0}]}
+                    pulldown    {set want [expr {[column_current $column low $pad] - $highz}]}
+                    pullup      {set want [expr {[column_current $column high $pad] - $highz}]}
+                }
+                if {abs($i - $want) > 1e-15} {
+                    lappend wrong "$vddio $key $v"
+                }
+            }
         }
     }
-    list [llength $gnd] [llength $power] $wrong
-} -result {37 37 {}}
+    list [dict get $shared rows] [llength $wrong] [lrange $wrong 0 3]
+}
 
-test measure-13 {clamp split changes table exactly past VDDIO} -body {
-    lassign [osib::measure::clamp_split {2.75 3.0 3.25} {-1e-3 2e-3 5e-3} 3.0] gnd power
-    list $gnd $power
-} -result {{-1e-3 2e-3 0.0} {0.0 0.0 5e-3}}
+test measure-14 {every written row of every column is a swept point of its own column, 3.3 V nominal} -body {
+    written_mismatches {3.3 3.0 3.6}
+} -result {73 0 {}}
+
+test measure-15 {every written row of every column is a swept point of its own column, made-up pair} -body {
+    written_mismatches {2.5 2.2 2.8}
+} -result {85 0 {}}
+
+test measure-15b {the clamp split puts the pad current at VDDIO into GND_clamp and above it into POWER_clamp} -body {
+    set column [synthetic_column {3.0} 3.0 1e-6 20.0 25.0]
+    set highz [dict get $column sweeps highz]
+    set pads [dict get $column pads]
+    lassign [dict get $column tables gnd_clamp] axis gnd
+    lassign [dict get $column tables power_clamp] - power
+    set at_vddio [lsearch -real $axis 3.0]
+    set zero [lsearch -real $axis 0.0]
+    list [expr {[lindex $gnd $at_vddio] == [lindex $highz [lsearch -real $pads 3.0]]}] [lindex $power $zero] \
+        [lindex $gnd [expr {$at_vddio + 1}]] [expr {[lindex $power [expr {$zero - 1}]] == [lindex $highz [lsearch -real $pads 3.1]]}]
+} -result {1 0.0 0.0 1}
 
 # IBIS TABLES
 set vddio 3.0
-set axis [synthetic_axis $vddio 100]
-set sweeps [synthetic_sweeps $axis $vddio 1e-6 20.0 25.0]
-set tables [osib::measure::ibis_tables $axis $sweeps $vddio]
+set column [synthetic_column [list $vddio] $vddio 1e-6 20.0 25.0]
+set axis [dict get $column pads]
+set sweeps [dict get $column sweeps]
+set tables [dict get $column tables]
 
-test measure-14 {pulldown table gives the 20 ohm resistor back} -body {
+test measure-16 {pulldown table gives the 20 ohm resistor back} -body {
     lassign [dict get $tables pulldown] vs currents
-    list [expr {$vs eq $axis}] [all_near $currents [lmap v $axis {expr {$v / 20.0}}] 1e-12]
-} -result {1 ok}
+    list [lindex $vs 0] [lindex $vs end] [all_near $currents [lmap v $vs {expr {$v / 20.0}}] 1e-12]
+} -result {-3.0 6.0 ok}
 
-test measure-15 {pullup table is against VDDIO less the pad voltage and gives 25 ohm back} -body {
+test measure-16b {pullup table is against VDDIO less the pad voltage and gives 25 ohm back} -body {
     lassign [dict get $tables pullup] us currents
     list [expr {$us eq [lsort -real -increasing $us]}] [lindex $us 0] [lindex $us end] \
         [all_near $currents [lmap u $us {expr {-$u / 25.0}}] 1e-12]
 } -result {1 -3.0 6.0 ok}
 
-test measure-16 {POWER_clamp table is against VDDIO less the pad voltage} -body {
+test measure-16c {POWER_clamp table is against VDDIO less the pad voltage} -body {
     lassign [dict get $tables power_clamp] us currents
-    set wants [lmap u $us {expr {$u < 0 ? 0.02 * $u * $u + 1e-6 * ($vddio - $u) : 0.0}}]
+    set wants [lmap u $us {expr {$u < -1e-9 ? 0.02 * $u * $u + 1e-6 * ($vddio - $u) : 0.0}}]
     list [expr {$us eq [lsort -real -increasing $us]}] [all_near $currents $wants 1e-12]
 } -result {1 ok}
 
@@ -140,6 +239,12 @@ test measure-17 {table_current rebuilds every state at -VDDIO, 0, VDDIO and 2 VD
     return $wrong
 } -result {}
 
+test measure-17b {the typ column of a shared axis rebuilds its sweep at its own four voltages} -body {
+    set typ [synthetic_column {3.3 3.0 3.6} 3.3 1e-6 20.0 25.0]
+    set voltages {-3.3 0.0 3.3 6.6}
+    expr {[lindex [osib::measure::summed_check [dict get $typ tables] [dict get $typ pads] [dict get $typ sweeps] 3.3 $voltages] 0] < 1e-9}
+} -result 1
+
 # SUMMED CHECK
 set check_voltages [list -$vddio 0.0 $vddio [expr {2 * $vddio}]]
 
@@ -153,9 +258,9 @@ test measure-18 {summed check of exact tables is zero to rounding} -body {
 } -result 1
 
 test measure-19 {summed check catches POWER_clamp counted again in GND_clamp} -body {
-    lassign [osib::measure::clamp_split $axis [dict get $sweeps highz] $vddio] gnd power
+    lassign [dict get $tables gnd_clamp] vs gnd
     set doubled $tables
-    dict set doubled gnd_clamp [list $axis [lmap g $gnd p $power {expr {$g + $p}}]]
+    dict set doubled gnd_clamp [list $vs [lmap v $vs g $gnd {expr {$v > $vddio ? [osib::measure::interp $v $axis [dict get $sweeps highz]] : $g}}]]
     expr {[lindex [osib::measure::summed_check $doubled $axis $sweeps $vddio $check_voltages] 0] > 1}
 } -result 1
 
@@ -168,8 +273,7 @@ test measure-21 {summed check floor of 1 uA on 1 nA} -body {
 } -result {1 1}
 
 # STEADY LEVELS
-set level_axis [synthetic_axis 3.3 100]
-set level_tables [osib::measure::ibis_tables $level_axis [synthetic_sweeps $level_axis 3.3 0.0 20.0 25.0] 3.3]
+set level_tables [dict get [synthetic_column {3.3} 3.3 0.0 20.0 25.0] tables]
 
 test measure-22 {low state into 50 ohm to 3.3 V} -body {
     near [osib::measure::steady_level $level_tables low 3.3 3.3 50.0] [expr {3.3 * 20.0 / 70.0}] 1e-9
@@ -179,12 +283,66 @@ test measure-23 {high state into 50 ohm to ground} -body {
     near [osib::measure::steady_level $level_tables high 3.3 0.0 50.0] [expr {3.3 * 50.0 / 75.0}] 1e-9
 } -result 1
 
+test measure-23b {a column below VDDIO(max) finds its level inside the range that its tables share} -body {
+    set min [synthetic_column {3.3 3.0 3.6} 3.0 0.0 20.0 25.0]
+    near [osib::measure::steady_level [dict get $min tables] high 3.0 0.0 50.0] [expr {3.0 * 50.0 / 75.0}] 1e-9
+} -result 1
+
 test measure-24 {a state that never meets the fixture} -body {
-    set sink [synthetic_sweeps $level_axis 3.3 0.0 20.0 25.0]
+    set column [synthetic_column {3.3} 3.3 0.0 20.0 25.0]
+    set sink [dict get $column sweeps]
     dict set sink low [lmap i [dict get $sink highz] {expr {$i + 1.0}}]
-    set sink_tables [osib::measure::ibis_tables $level_axis $sink 3.3]
+    set sink_tables [osib::measure::ibis_tables [dict get $column shared] [dict get $column sweep] [dict get $column pads] $sink 3.3]
     fails_with "the low tables meet the fixture*0 times" {osib::measure::steady_level $sink_tables low 3.3 3.3 50.0}
 } -result ok
+
+# FULL-SWING CHARGE
+# C(V) = 1 pF (1 - 0.1 V) with a leakage of 1 uS, the pad swung from 0 to
+# 3.3 V and back by raised-cosine edges of 1 ns. The charge over either edge
+# is 1 pF (3.3 - 0.1 * 3.3^2 / 2), so the capacitance is 1 pF (1 - 0.165)
+# = 0.835 pF for both, and the leakage drops out with the DC line.
+proc swing_wave {} {
+    set pi 3.14159265358979323846
+    set ts {}
+    set vs {}
+    set is {}
+    for {set k 0} {$k <= 6000} {incr k} {
+        set t [expr {$k * 1e-11}]
+        if {$t < 1e-9} {
+            set v 0.0
+            set slope 0.0
+        } elseif {$t < 2e-9} {
+            set x [expr {($t - 1e-9) / 1e-9}]
+            set v [expr {3.3 * (1 - cos($pi * $x)) / 2}]
+            set slope [expr {3.3 * $pi * sin($pi * $x) / 2e-9}]
+        } elseif {$t < 31e-9} {
+            set v 3.3
+            set slope 0.0
+        } elseif {$t < 32e-9} {
+            set x [expr {($t - 31e-9) / 1e-9}]
+            set v [expr {3.3 * (1 + cos($pi * $x)) / 2}]
+            set slope [expr {-3.3 * $pi * sin($pi * $x) / 2e-9}]
+        } else {
+            set v 0.0
+            set slope 0.0
+        }
+        lappend ts $t
+        lappend vs $v
+        lappend is [expr {1e-12 * (1 - 0.1 * $v) * $slope + 1e-6 * $v}]
+    }
+    list $ts $vs $is
+}
+
+test measure-38 {full-swing charge of a nonlinear C(V), rising and falling, worked by hand} -body {
+    lassign [osib::measure::swing_capacitance {*}[swing_wave] 30e-9] rise fall
+    list [near $rise 0.835e-12 1e-3] [near $fall 0.835e-12 1e-3]
+} -result {1 1}
+
+test measure-39 {the split must leave samples on both sides, and the current must be a number} -body {
+    lassign [swing_wave] ts vs is
+    list [fails_with "the swing has no samples on one side of 1 s" {osib::measure::swing_capacitance $ts $vs $is 1.0}] \
+        [expr {[catch {osib::measure::swing_capacitance $ts $vs [lreplace $is 5 5 x] 30e-9}]}]
+} -result {ok 1}
 
 # LEVEL BOUND
 test measure-25 {level bound of 2% of a 1 V swing} -body {

@@ -216,4 +216,45 @@ test resample-22 {a garbled table or a table whose time runs back fails} -body {
         }]
 } -result {ok ok}
 
+# COLUMNS ON ONE TIME AXIS
+# typ ramps from 1 to 2 ns on a 0.1 ns grid, min from 1.5 to 3 ns on a
+# 0.25 ns grid, both flat outside. The table must hold the corners of both
+# edges, and each column must lie on its own samples exactly.
+proc grid_ramp {step t0 t1 top} {
+    set ts {}
+    set vs {}
+    set count [expr {round(4e-9 / $step)}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set t [expr {$k * $step}]
+        lappend ts $t
+        lappend vs [expr {$t <= $t0 ? 0.0 : $t >= $t1 ? $top : $top * ($t - $t0) / ($t1 - $t0)}]
+    }
+    list $ts $vs
+}
+
+test resample-23 {two columns share the time axis and keep the corners of both edges} -body {
+    set typ [grid_ramp 1e-10 1e-9 2e-9 3.3]
+    set min [grid_ramp 2.5e-10 1.5e-9 3e-9 3.0]
+    lassign [osib::measure::resample_columns [list $typ $min] 100 3.2] table_ts columns
+    list [lmap t $table_ts {format %.2f [expr {$t * 1e9}]}] \
+        [expr {[osib::measure::resample_error {*}$typ $table_ts [lindex $columns 0]] < 1e-9}] \
+        [expr {[osib::measure::resample_error {*}$min $table_ts [lindex $columns 1]] < 1e-9}]
+} -result {{0.00 1.00 1.50 2.00 3.00 4.00} 1 1}
+
+test resample-24 {one column alone resamples as before, in either order of two} -body {
+    set typ [grid_ramp 1e-10 1e-9 2e-9 3.3]
+    set min [grid_ramp 2.5e-10 1.5e-9 3e-9 3.0]
+    lassign [osib::measure::resample_columns [list $min $typ] 100 3.2] table_ts
+    list [lmap t [lindex [osib::measure::resample {*}$typ 100 3.2] 0] {format %.2f [expr {$t * 1e9}]}] \
+        [lmap t $table_ts {format %.2f [expr {$t * 1e9}]}]
+} -result {{0.00 1.00 2.00 4.00} {0.00 1.00 1.50 2.00 3.00 4.00}}
+
+test resample-25 {columns over other time spans are refused} -body {
+    set typ [grid_ramp 1e-10 1e-9 2e-9 3.3]
+    lassign $typ ts vs
+    fails_with "the columns of a waveform table span other times*" {
+        osib::measure::resample_columns [list $typ [list [lrange $ts 0 end-1] [lrange $vs 0 end-1]]] 100 3.2
+    }
+} -result ok
+
 cleanupTests

@@ -76,6 +76,18 @@ test session-3f {each netlist has its own rates, and a netlist without rates fai
 } -result {1 ok ok xres4v2/extracted extracted schematic}
 
 # COST
+test session-3g {process factors scale each unit at ss and ff, and an unknown process fails} -body {
+    set points [list [dict create temp 25 params {} cost {dc_point 100 tran_step 1000}]]
+    set rates [dict get $osib::session::rates schematic]
+    set cost {{process} {osib::session::cost [dict create label x netlist schematic process $process points $::points]}}
+    set want_tt [expr {[dict get $rates load] + 100 * [dict get $rates dc_point] + 1000 * [dict get $rates tran_step]}]
+    set want_ff [expr {[dict get $rates load] + 100 * 4.7 * [dict get $rates dc_point] + 1000 * 1.1 * [dict get $rates tran_step]}]
+    set want_ss [expr {[dict get $rates load] + 100 * 1.5 * [dict get $rates dc_point] + 1000 * [dict get $rates tran_step]}]
+    list [expr {abs([apply $cost tt] - $want_tt) < 1e-9}] [expr {abs([apply $cost ff] - $want_ff) < 1e-9}] \
+        [expr {abs([apply $cost ss] - $want_ss) < 1e-9}] \
+        [fails_with "no cost factors for the sf process (known: tt, ss, ff)" {apply $cost sf}]
+} -result {1 1 1 ok}
+
 test session-4 {cost is the sum of load, resets and analysis units} -body {
     set rates [dict get $osib::session::rates schematic]
     set points [list \
@@ -103,26 +115,31 @@ test session-4b {params given again in another order cost no reset, as the deck 
 } -result {2 1}
 
 # BUDGET
-# Every chunk that CI simulates, where signoff's benches are the build:
-# gpiov2 strong and xres4v2 on the extracted netlist, gpiov2 opendrain on
-# the schematic one, a retry of every V-T chunk at twice its
-# window, and the modes chunk of tests/modes.test, which runs again with
-# our own header. Identical decks run once. The extracted chunks are
-# counted from schematic decks named as extracted, because the cost
-# depends on the points and the netlist's rates only, and the extraction
-# runs after the unit tests.
-test session-5 {the CI sample fits 2 cores for 50 minutes} -body {
-    in_scratch {
-        set decks [dict create]
-        foreach {pad modes netlist} {
-            gpiov2 {strong} extracted
-            gpiov2 {opendrain} schematic
-            xres4v2 {input} extracted
-        } {
-            set base [osib::bench::base $pad [dict merge [osib::bench::common_options] {jobs 2 netlist schematic}]]
-            dict set base netlist_name $netlist
+# Every chunk that CI simulates, where signoff's benches are the build, as
+# the configurations in signoff/ name them: gpiov2 input at typ on the
+# extracted netlist, gpiov2 strong at typ, min and max and strong_slow and
+# opendrain at typ on the schematic one, xres4v2 at typ, min and max on the
+# extracted one, a retry of every V-T chunk at twice its window,
+# and the modes chunk of tests/modes.test, which runs again with our own
+# header. Identical decks run once. The extracted chunks are counted from
+# schematic decks named as extracted, because the cost depends on the
+# points and the netlist's rates only, and the extraction runs after the
+# unit tests.
+set ci_sample {
+    gpiov2  input                  extracted typ
+    gpiov2  strong                 schematic {typ min max}
+    gpiov2  {strong_slow opendrain} schematic typ
+    xres4v2 input                  extracted {typ min max}
+}
+
+proc ci_chunks {sample} {
+    set decks [dict create]
+    foreach {pad modes netlist columns} $sample {
+        set base [osib::bench::base $pad [dict merge [osib::bench::common_options] {jobs 2 netlist schematic}]]
+        dict set base netlist_name $netlist
+        foreach column_base [osib::bench::columns $base $columns] {
             foreach mode $modes {
-                set setup [osib::bench::configure $base $mode]
+                set setup [osib::bench::configure $column_base $mode]
                 dict for {role chunk} [osib::bench::chunks $setup] {
                     dict set decks "$netlist [dict get $chunk deck]" $chunk
                     if {$role eq "vt"} {
@@ -132,13 +149,19 @@ test session-5 {the CI sample fits 2 cores for 50 minutes} -body {
                 }
             }
         }
-        set chunks [concat [dict values $decks] [list [osib::bench::modes_chunk [osib::bench::setup gpiov2 {-jobs 2 -netlist schematic}]]]]
+    }
+    concat [dict values $decks] [list [osib::bench::modes_chunk [osib::bench::setup gpiov2 {-jobs 2 -netlist schematic}]]]
+}
+
+test session-5 {the CI sample fits 2 cores for 50 minutes} -body {
+    in_scratch {
+        set chunks [ci_chunks $ci_sample]
         set total [osib::session::total_cost $chunks]
         set extracted [osib::session::total_cost [lmap chunk $chunks {expr {[string match *extracted [dict get $chunk netlist]] ? $chunk : [continue]}}]]
         puts "CI sample: [llength $chunks] chunks, [format %.0f $total] core-s estimated, [format %.0f $extracted] of them on the extracted netlist"
         list [llength $chunks] [expr {$total <= 2 * 50 * 60}]
     }
-} -result {18 1}
+} -result {58 1}
 
 # CACHE
 proc probe_chunk {label deck temp params} {

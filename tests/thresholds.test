@@ -121,6 +121,28 @@ test thresholds-15 {highest rising and lowest falling in different corners, in b
         [osib::measure::input_thresholds [list $low $high]]
 } -result {{vinh 1.9 vinl 1.2} {vinh 1.9 vinl 1.2}}
 
+# Three corners, each a hysteresis sweep of its own. Up trips at
+# 1.5 + 0.5 * 0.5/2 = 1.625, 2.0 + 0.5 * 0.5/2 = 2.125 and 1.0 + 0.125 = 1.125 V;
+# down trips at 0.625, 1.125 and 0.125 V (0.5 - 0.5 * 1.5/2).
+set corner_sweeps {
+    typ  {{0.0 0.0 0.0 0.0 2.0 2.0 2.0} {2.0 2.0 2.0 2.0 2.0 0.0 0.0}}
+    slow {{0.0 0.0 0.0 0.0 0.0 2.0 2.0} {2.0 2.0 2.0 2.0 0.0 0.0 0.0}}
+    fast {{0.0 0.0 0.0 2.0 2.0 2.0 2.0} {2.0 2.0 2.0 2.0 2.0 2.0 0.0}}
+}
+
+proc corner_limits {order} {
+    global corner_sweeps up_vs down_vs
+    set trips [lmap corner $order {
+        lassign [dict get $corner_sweeps $corner] up down
+        osib::measure::trip_points $up_vs $up $down_vs $down 0.5
+    }]
+    osib::measure::input_thresholds $trips
+}
+
+test thresholds-15b {three hysteresis sweeps: Vinh from the slow corner's rise, Vinl from the fast corner's fall, in every order} -body {
+    lsort -unique [lmap order {{typ slow fast} {typ fast slow} {slow typ fast} {slow fast typ} {fast typ slow} {fast slow typ}} {corner_limits $order}]
+} -result {{vinh 2.125 vinl 0.125}}
+
 test thresholds-16 {one corner gives its own trip points} -body {
     osib::measure::input_thresholds {{rising 1.625 falling 0.625}}
 } -result {vinh 1.625 vinl 0.625}

@@ -8,6 +8,7 @@ namespace eval osib::bench {
     variable vac 1.0
     variable charge_ramp {1e-9 1e-9 30e-9}
     variable charge_step 0.2
+    variable swing_steps 1200          ;# largest step of the full-swing run, as a share of its window
     variable rfixture 50.0
     variable opendrain_rfixture 500.0   ;# second Open_drain fixture and the reference pull-up
     variable steps_per_window 500
@@ -24,6 +25,7 @@ proc osib::bench::common_options {} {
 
 # Everything that the configurations of one pad share
 proc osib::bench::base {pad_name options} {
+    variable iv_points
     set kit [osib::kit::load [dict get $options kit]]
     set pad [osib::pad::load $pad_name]
     set corner [osib::kit::corner $kit [dict get $options corner]]
@@ -42,10 +44,45 @@ proc osib::bench::base {pad_name options} {
     if {$jobs eq ""} {
         set jobs [osib::session::default_jobs $netlist_name]
     }
-    dict create kit $kit pad $pad corner $corner \
+    dict create kit $kit pad $pad corner $corner column typ \
         vddio $vddio vccd [dict get $corner vccd] temp $temp jobs $jobs \
         header [dict get $options header] netlist $netlist netlist_name $netlist_name \
-        models [dict get $kit models] substitutions $substitutions
+        models [dict get $kit models] substitutions $substitutions \
+        shared [osib::measure::shared_axis [list $vddio] $iv_points]
+}
+
+# IBIS COLUMNS
+# One base per column, typ first. min and max load the kit's own .lib
+# section of their process, because a header given with -header (signoff's)
+# holds the typ corner only. Every column sweeps on the axis that the
+# columns share.
+proc osib::bench::columns {base names} {
+    variable iv_points
+    if {[lindex $names 0] ne "typ" || [llength [lsort -unique $names]] != [llength $names]} {
+        osib::fail "the IBIS columns are typ, then any of min and max, each once (not '[join $names ,]')"
+    }
+    set typ [dict merge [dict get $base corner] [dict create vddio [dict get $base vddio] temp [dict get $base temp]]]
+    set points [dict create typ $typ]
+    if {[llength $names] > 1} {
+        set points [osib::kit::columns [dict get $base kit] $typ]
+    }
+    set bases {}
+    foreach name $names {
+        if {![dict exists $points $name]} {
+            osib::fail "unknown IBIS column '$name' (known: typ, min, max)"
+        }
+        set point [dict get $points $name]
+        set column $base
+        if {$name ne "typ"} {
+            set column [dict merge $base [dict create column $name header "" \
+                corner [dict create name [dict get $point name] process [dict get $point process] \
+                    vccd [dict get $point vccd] vddio [dict get $point vddio] temp [dict get $point temp]] \
+                vddio [dict get $point vddio] vccd [dict get $point vccd] temp [dict get $point temp]]]
+        }
+        lappend bases $column
+    }
+    set shared [osib::measure::shared_axis [lmap column $bases {dict get $column vddio}] $iv_points]
+    lmap column $bases {dict set column shared $shared}
 }
 
 # -netlist is schematic or extracted, or a file that goes with -header as
@@ -140,13 +177,13 @@ proc osib::bench::solver {setup} {
     return "* SOLVER\n.option klu\n.option noopiter"
 }
 
-proc osib::bench::chunk {setup bench body fields points own} {
+proc osib::bench::chunk {setup bench body fields points own {prelude {}}} {
     set pad [dict get $setup pad]
     set label "[dict get $pad name].[dict get $setup corner name].[dict get $setup mode].$bench"
     set text [osib::deck::header $pad [dict get $setup corner] $bench $setup $own]
     append text [osib::deck::fill $body [dict merge [dict create pad [osib::deck::node [dict get $pad pad_pin]] solver [solver $setup]] $fields]]
-    append text \n [osib::deck::control $points] \n
-    set chunks [osib::session::chunks $label $points [osib::session::rate_key [dict get $pad name] [dict get $setup netlist_name]]]
+    append text \n [osib::deck::control $points $prelude] \n
+    set chunks [osib::session::chunks $label $points [osib::session::rate_key [dict get $pad name] [dict get $setup netlist_name]] [dict get $setup corner process]]
     if {[llength $chunks] != 1} {
         osib::fail "$label holds [llength $points] points, more than one chunk on the [dict get $setup netlist_name] netlist"
     }
@@ -191,9 +228,7 @@ proc osib::bench::mode_points {pad} {
 }
 
 proc osib::bench::sweep {setup} {
-    variable iv_points
-    set vddio [dict get $setup vddio]
-    list [expr {-$vddio}] [expr {2 * $vddio}] [expr {3 * $vddio / ($iv_points - 1)}]
+    osib::measure::column_sweep [dict get $setup shared] [dict get $setup vddio]
 }
 
 proc osib::bench::iv_states {setup} {
@@ -201,14 +236,25 @@ proc osib::bench::iv_states {setup} {
 }
 
 proc osib::bench::iv_chunk {setup} {
-    variable iv_points
-    lassign [sweep $setup] start stop step
+    set sweep [sweep $setup]
     set points {}
     foreach state [iv_states $setup] {
         lappend points [point $setup [levels $setup $state] \
-            [format "dc Vsweep %.12g %.12g %.12g" $start $stop $step] {"wrdata iv@.txt i(Vsweep)"} [list dc_point $iv_points]]
+            [format "dc Vsweep %.12g %.12g %.12g" [dict get $sweep start] [dict get $sweep stop] [dict get $sweep step]] \
+            {"wrdata iv@.txt i(Vsweep)"} [list dc_point [dict get $sweep count]]]
     }
-    chunk $setup iv iv.sp {} $points {}
+    chunk $setup iv iv.sp {} $points {} [dc_continuation]
+}
+
+# In the kit's HSPICE mode (ngbehavior=hsa) ngspice runs a whole operating
+# point, from the junction guess through gmin and source stepping, at every
+# point of a .dc sweep. Once the netlist is read, the mode is set back to
+# plain ngspice, which starts each point from the one before and steps only
+# where Newton fails. The models and the netlist are parsed before the
+# switch, so every device is the same. Sourcing a script is what makes
+# ngspice read the mode again.
+proc osib::bench::dc_continuation {} {
+    list "set ngbehavior=a" "echo *ng_script > compat.ng" "source compat.ng"
 }
 
 # Input trip points: PAD ramped slowly from 0 to VDDIO and back, the
@@ -361,7 +407,8 @@ proc osib::bench::vt_chunk {setup waves scale} {
 
 # Every chunk of one configuration, by role
 proc osib::bench::chunks {setup} {
-    set chunks [dict create modes [modes_chunk $setup] iv [iv_chunk $setup] ac [ac_chunk $setup] charge [charge_chunk $setup]]
+    set chunks [dict create modes [modes_chunk $setup] iv [iv_chunk $setup] ac [ac_chunk $setup] \
+        charge [charge_chunk $setup] swing [swing_chunk $setup]]
     switch [model_type $setup] {
         3-state - Open_drain {
             dict set chunks vt [vt_chunk $setup [vt_waves $setup] 1]
@@ -408,12 +455,21 @@ proc osib::bench::modes_result {setup entry} {
 }
 
 proc osib::bench::iv_result {setup entry} {
+    set sweep [sweep $setup]
     set sweeps [dict create]
     set index 0
     foreach state [iv_states $setup] {
         lassign [osib::ngspice::read_columns [file_in $entry iv$index.txt] 2] vs currents
         if {$index == 0} {
             set axis $vs
+            if {[llength $vs] != [dict get $sweep count]} {
+                osib::fail "the $state sweep has [llength $vs] points where [dict get $sweep count] were asked (file [file_in $entry iv$index.txt])"
+            }
+            set k 0
+            foreach v $vs {
+                osib::measure::swept_index $sweep $vs [expr {[dict get $sweep start] + $k * [dict get $sweep step]}]
+                incr k
+            }
         } elseif {$vs ne $axis} {
             osib::fail "the $state sweep has other voltages than the high-Z sweep"
         }
@@ -478,6 +534,40 @@ proc osib::bench::ccomp_result {setup entry} {
         count [dict get [lindex $rows end] count] bias [dict get [lindex $rows end] bias] rows $rows \
         mean [osib::measure::mean_over $biases $values] \
         low [tcl::mathfunc::min {*}$values] high [tcl::mathfunc::max {*}$values]
+}
+
+# Full swing with the driver off: PAD from 0 to VDDIO and back, each edge
+# followed by the same settling time as the small step. This is the
+# charge that an edge of the pad moves.
+proc osib::bench::swing_times {} {
+    variable charge_ramp
+    lassign $charge_ramp start rise window
+    dict create rise_start $start rise_stop [expr {$start + $rise}] \
+        fall_start $window fall_stop [expr {$window + $rise}] stop [expr {2 * $window}]
+}
+
+proc osib::bench::swing_chunk {setup} {
+    variable swing_steps
+    set node [osib::deck::node [dict get $setup pad pad_pin]]
+    set times [swing_times]
+    set fields [dict create top [osib::g [dict get $setup vddio]]]
+    dict for {name value} $times {
+        dict set fields $name [osib::g $value]
+    }
+    set stop [dict get $times stop]
+    set tmax [expr {$stop / $swing_steps}]
+    set points [list [point $setup [levels $setup highz] [format "tran %.6g %.6g 0 %.6g" $tmax $stop $tmax] \
+        [list "wrdata swing@.txt v($node) i(Vsweep)"] [list tran_step [expr {2 * $swing_steps}]]]]
+    chunk $setup swing swing.sp $fields $points {}
+}
+
+# Charge capacitance of the rising and the falling edge of the swing
+proc osib::bench::swing_result {entry} {
+    lassign [osib::ngspice::read_columns [file_in $entry swing0.txt] 4] ts vs times currents
+    if {$times ne $ts} {
+        osib::fail "swing0.txt has two time columns that differ"
+    }
+    osib::measure::swing_capacitance $ts $vs [lmap i $currents {expr {-$i}}] [dict get [swing_times] fall_start]
 }
 
 proc osib::bench::charge_result {entry} {
@@ -595,26 +685,32 @@ proc osib::bench::run_all {setups jobs} {
 
     # V-T WINDOWS
     # A short point is run once more at twice its window, all configurations
-    # in one session list.
+    # in one session list. The columns of one configuration share a table's
+    # time axis, so a wave short in any column is run again in every column.
     set all_waves {}
-    set retries {}
-    set shorts {}
+    set short_names [dict create]
     foreach setup $setups mine $by_setup {
         set waves [dict create]
-        set short {}
         if {[dict exists $mine vt]} {
             set waves [vt_result [dict get $mine vt] [vt_waves $setup]]
             foreach wave [vt_waves $setup] {
                 if {![vt_complete [dict get $waves [dict get $wave name]]]} {
-                    lappend short $wave
+                    dict lappend short_names [dict get $setup mode] [dict get $wave name]
                 }
             }
         }
         lappend all_waves $waves
-        lappend shorts $short
-        if {[llength $short]} {
+    }
+    set shorts {}
+    set retries {}
+    foreach setup $setups {
+        set short {}
+        if {[dict exists $short_names [dict get $setup mode]]} {
+            set names [dict get $short_names [dict get $setup mode]]
+            set short [lmap wave [vt_waves $setup] {expr {[dict get $wave name] in $names ? $wave : [continue]}}]
             lappend retries [vt_chunk $setup $short 2]
         }
+        lappend shorts $short
     }
     set retry_entries {}
     if {[llength $retries]} {
@@ -632,7 +728,7 @@ proc osib::bench::run_all {setups jobs} {
             foreach wave $short {
                 set name [dict get $wave name]
                 if {![vt_complete [dict get $again $name]]} {
-                    osib::fail "V-T $name of [dict get $setup mode] did not cross 20, 50 and 80% and settle within twice its window (deck [file join [dict get $retry_entry folder] deck.sp])"
+                    osib::fail "V-T $name of [dict get $setup mode] at [dict get $setup corner name] did not cross 20, 50 and 80% and settle within twice its window (deck [file join [dict get $retry_entry folder] deck.sp])"
                 }
                 dict set waves $name [dict get $again $name]
                 lappend retried $name
@@ -666,7 +762,7 @@ proc osib::bench::measure {setup entries waves retried} {
     # I-V
     set vddio [dict get $setup vddio]
     lassign [iv_result $setup [dict get $entries iv]] axis sweeps
-    set tables [osib::measure::ibis_tables $axis $sweeps $vddio]
+    set tables [osib::measure::ibis_tables [dict get $setup shared] [sweep $setup] $axis $sweeps $vddio]
     lassign [osib::measure::summed_check $tables $axis $sweeps $vddio [list [expr {-$vddio}] 0.0 $vddio [expr {2 * $vddio}]]] sum_worst sum_rows
     dict set result axis $axis
     dict set result sweeps $sweeps
@@ -677,9 +773,14 @@ proc osib::bench::measure {setup entries waves retried} {
     # C_COMP
     set ccomp [ccomp_result $setup [dict get $entries ac]]
     set charge [charge_result [dict get $entries charge]]
+    lassign [swing_result [dict get $entries swing]] rise fall
     dict set result ccomp $ccomp
     dict set result charge $charge
-    dict set result ccomp_error [expr {100.0 * abs([dict get $ccomp value] - $charge) / $charge}]
+    dict set result swing [dict create rise $rise fall $fall]
+    set written [dict get $ccomp value]
+    dict set result ccomp_error [expr {100.0 * abs($written - $charge) / $charge}]
+    dict set result ccomp_rise_error [expr {100.0 * abs($written - $rise) / $rise}]
+    dict set result ccomp_fall_error [expr {100.0 * abs($written - $fall) / $fall}]
 
     # INPUT THRESHOLDS
     if {[dict exists $entries thresholds]} {

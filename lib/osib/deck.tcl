@@ -89,8 +89,8 @@ proc osib::deck::param_changes {points} {
 # changes, then option temp and every alter, then the analysis. reset
 # drops an earlier option temp and every earlier alter, so nothing may
 # be set before it.
-proc osib::deck::control {points} {
-    set lines {.control {set num_threads=1}}
+proc osib::deck::control {points {prelude {}}} {
+    set lines [concat {.control {set num_threads=1}} $prelude]
     set index 0
     foreach point $points changed [param_changes $points] {
         lappend lines "* point $index"

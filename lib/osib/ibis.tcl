@@ -5,6 +5,16 @@ namespace eval osib::ibis {
     variable cref 15e-12
     variable text_column 16
     variable line_limit 80
+
+    # Bounds of the checks that each column must meet, by figure
+    variable gates {
+        iv_sum_worst_share 1
+        ccomp_charge_error_pct 5
+        ccomp_rise_error_pct 5
+        ccomp_fall_error_pct 5
+        vt_level_worst_share 1
+        ramp_meas_worst_pct 1
+    }
 }
 
 # NUMBERS
@@ -68,19 +78,34 @@ proc osib::ibis::package_load {name {folder ""}} {
 }
 
 # MODELS
-# One [Model] from the figures of one configuration. Only the typ column
-# is measured in this release; min and max stay NA.
-proc osib::ibis::model {result} {
+# One [Model] from the figures of one configuration at each column, typ
+# first. The I-V, ramp and waveform columns hold the typ, slow-weak and
+# fast-strong corners. C_comp's min and max hold its least and greatest
+# values over the columns (IBIS 3.2 specification, section 6, C_comp).
+proc osib::ibis::model {results} {
     variable cref
-    variable version
-    variable resample_bound
-    set setup [dict get $result setup]
+    set columns [column_results $results]
+
+    # A min or max column that misses a check is left out (NA) and listed.
+    # The typ column is always written, and its checks fail the run.
+    set left_out [dict create]
+    foreach column {min max} {
+        if {[dict exists $columns $column]} {
+            set misses [column_misses [dict get $columns $column]]
+            if {[llength $misses]} {
+                dict set left_out $column $misses
+                dict unset columns $column
+            }
+        }
+    }
+    set typ [dict get $columns typ]
+    set setup [dict get $typ setup]
     set type [dict get $setup config model_type]
     set vddio [dict get $setup vddio]
-    set pad [dict get $setup pad]
     set model [dict create name [dict get $setup mode] type $type \
-        temperature [list [dict get $setup temp] NA NA] voltage [list $vddio NA NA] \
-        c_comp [list [dict get $result ccomp value] NA NA]]
+        temperature [column_values $columns {apply {{result} {dict get $result setup temp}}}] \
+        voltage [column_values $columns {apply {{result} {dict get $result setup vddio}}}] \
+        c_comp [ccomp_values $columns] left_out $left_out]
 
     if {$type in {3-state Open_drain}} {
         dict set model polarity Non-Inverting
@@ -95,45 +120,138 @@ proc osib::ibis::model {result} {
             dict set model vref $vddio
         }
     }
-    if {[dict exists $result thresholds]} {
-        dict set model vinl [dict get $result thresholds vinl]
-        dict set model vinh [dict get $result thresholds vinh]
+    if {[dict exists $typ thresholds]} {
+        set trips [lmap result [dict values $columns] {dict get $result thresholds}]
+        set limits [osib::measure::input_thresholds $trips]
+        dict set model vinl [dict get $limits vinl]
+        dict set model vinh [dict get $limits vinh]
     }
 
     # I-V TABLES
-    set tables [dict get $result tables]
     set iv {}
     foreach {key keyword} {pulldown Pulldown pullup Pullup gnd_clamp {GND Clamp} power_clamp {POWER Clamp}} {
-        if {[dict exists $tables $key]} {
-            lassign [dict get $tables $key] vs currents
-            lappend iv [dict create key $key keyword $keyword axis $vs typ $currents min NA max NA]
+        if {[dict exists $typ tables $key]} {
+            set table [dict create key $key keyword $keyword axis [lindex [dict get $typ tables $key] 0]]
+            foreach column {typ min max} {
+                if {[dict exists $columns $column]} {
+                    lassign [dict get $columns $column tables $key] axis currents
+                    if {$axis ne [dict get $table axis]} {
+                        osib::fail "the $column column of $keyword has another axis than typ"
+                    }
+                    dict set table $column $currents
+                } else {
+                    dict set table $column NA
+                }
+            }
+            lappend iv $table
         }
     }
     dict set model iv $iv
 
     # RAMP AND WAVEFORMS
-    if {[dict exists $result ramps]} {
+    if {[dict exists $typ ramps]} {
         set ramp [dict create r_load $osib::bench::rfixture]
-        foreach {edge name} [dict get $result ramp_waves] {
-            set figures [dict get $result ramps $name]
-            dict set ramp $edge [dict create typ [list [dict get $figures dv] [dict get $figures dt]] min NA max NA]
+        foreach {edge name} [dict get $typ ramp_waves] {
+            foreach column {typ min max} {
+                if {[dict exists $columns $column]} {
+                    set figures [dict get $columns $column ramps $name]
+                    dict set ramp $edge $column [list [dict get $figures dv] [dict get $figures dt]]
+                } else {
+                    dict set ramp $edge $column NA
+                }
+            }
         }
         dict set model ramp $ramp
-
-        set limit [osib::measure::waveform_row_limit $version]
-        set waves {}
-        foreach wave [osib::bench::vt_waves $setup] {
-            lassign [dict get $result waves [dict get $wave name]] ts vs
-            lassign [osib::measure::resample $ts $vs $limit $version] rts rvs
-            set error [osib::measure::resample_error $ts $vs $rts $rvs]
-            lappend waves [dict create name [dict get $wave name] \
-                keyword [expr {[dict get $wave sense] eq "rise" ? "Rising Waveform" : "Falling Waveform"}] \
-                r_fixture [dict get $wave rfixture] v_fixture [expr {[dict get $wave fixture] eq "gnd" ? 0.0 : $vddio}] \
-                axis $rts typ $rvs min NA max NA samples [llength $ts] error $error bound $resample_bound]
-        }
-        dict set model waves $waves
+        dict set model waves [waveform_tables $columns]
     }
     return $model
+}
+
+# Checks of one column that miss their bound, as {figure value bound}
+proc osib::ibis::column_misses {result} {
+    variable gates
+    set values [dict create iv_sum_worst_share [dict get $result sum_worst] \
+        ccomp_charge_error_pct [dict get $result ccomp_error] \
+        ccomp_rise_error_pct [dict get $result ccomp_rise_error] \
+        ccomp_fall_error_pct [dict get $result ccomp_fall_error]]
+    if {[dict exists $result level_worst]} {
+        dict set values vt_level_worst_share [dict get $result level_worst]
+    }
+    if {[dict exists $result ramps]} {
+        set errors {}
+        dict for {name ramp} [dict get $result ramps] {
+            lappend errors [dict get $ramp dv_error] [dict get $ramp dt_error]
+        }
+        dict set values ramp_meas_worst_pct [expr {100 * [osib::measure::worst $errors]}]
+    }
+    set misses {}
+    dict for {figure value} $values {
+        if {$value > [dict get $gates $figure]} {
+            lappend misses [list $figure $value [dict get $gates $figure]]
+        }
+    }
+    return $misses
+}
+
+# Results by column name
+proc osib::ibis::column_results {results} {
+    set columns [dict create]
+    foreach result $results {
+        set column [dict get $result setup column]
+        if {[dict exists $columns $column]} {
+            osib::fail "two results of the $column column"
+        }
+        dict set columns $column $result
+    }
+    if {![dict exists $columns typ]} {
+        osib::fail "no typ column among the results"
+    }
+    return $columns
+}
+
+proc osib::ibis::column_values {columns command} {
+    lmap column {typ min max} {
+        if {[dict exists $columns $column]} {{*}$command [dict get $columns $column]} else {string cat NA}
+    }
+}
+
+# typ at the typ column, min and max the least and greatest over all
+proc osib::ibis::ccomp_values {columns} {
+    set values [lmap result [dict values $columns] {dict get $result ccomp value}]
+    set typ [dict get $columns typ ccomp value]
+    if {[llength $values] == 1} {
+        return [list $typ NA NA]
+    }
+    list $typ [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]
+}
+
+# One table per wave, its columns resampled onto one time axis
+proc osib::ibis::waveform_tables {columns} {
+    variable version
+    variable resample_bound
+    set setup [dict get $columns typ setup]
+    set limit [osib::measure::waveform_row_limit $version]
+    set waves {}
+    foreach wave [osib::bench::vt_waves $setup] {
+        set name [dict get $wave name]
+        set present [lmap column {typ min max} {expr {[dict exists $columns $column] ? $column : [continue]}}]
+        set simulated [lmap column $present {lrange [dict get $columns $column waves $name] 0 1}]
+        lassign [osib::measure::resample_columns $simulated $limit $version] table_ts table_columns
+        set table [dict create name $name \
+            keyword [expr {[dict get $wave sense] eq "rise" ? "Rising Waveform" : "Falling Waveform"}] \
+            r_fixture [dict get $wave rfixture] axis $table_ts bound $resample_bound \
+            typ NA min NA max NA samples [dict create] errors [dict create]]
+        foreach column $present vs $table_columns pair $simulated {
+            dict set table $column $vs
+            dict set table samples $column [llength [lindex $pair 0]]
+            dict set table errors $column [osib::measure::resample_error {*}$pair $table_ts $vs]
+            set vfixture [expr {[dict get $wave fixture] eq "gnd" ? 0.0 : [dict get $columns $column setup vddio]}]
+            dict set table [dict get {typ v_fixture min v_fixture_min max v_fixture_max} $column] $vfixture
+        }
+        dict set table error [osib::measure::worst [dict values [dict get $table errors]]]
+        lappend waves $table
+    }
+    return $waves
 }
 
 # TEXT
@@ -344,7 +462,7 @@ proc osib::ibis::model_text {model} {
 
 # COMMAND
 proc osib::ibis::options {} {
-    dict merge [osib::bench::common_options] {modes "" out gen/ibis package ""}
+    dict merge [osib::bench::common_options] {modes "" out gen/ibis package "" columns typ,min,max}
 }
 
 proc osib::ibis::no_package {} {
@@ -373,21 +491,31 @@ proc osib::ibis::run {pad_name argv} {
 
     # the extracted netlist may run signoff extract, so it comes last
     set base [osib::bench::base $pad_name $options]
-    set setups [lmap mode $modes {osib::bench::configure $base $mode}]
+    set column_bases [osib::bench::columns $base [split [dict get $options columns] ,]]
+    set setups {}
+    foreach mode $modes {
+        foreach column_base $column_bases {
+            lappend setups [osib::bench::configure $column_base $mode]
+        }
+    }
 
     set results [osib::bench::run_all $setups [dict get $base jobs]]
-    set models [lmap result $results {model $result}]
+    set by_mode [dict create]
+    foreach result $results {
+        dict lappend by_mode [dict get $result setup mode] $result
+    }
+    set models [lmap mode $modes {model [dict get $by_mode $mode]}]
 
     # FILE
     set file_name [string tolower $pad_name].ibs
     set file [file join [dict get $options out] $file_name]
-    lassign [text $file_name [dict get $pad subckt] $pad $models [notes $base $models $package] [source_text $base] $package] content summary
+    lassign [text $file_name [dict get $pad subckt] $pad $models [notes $base $column_bases $models $package] [source_text $base $column_bases] $package] content summary
     osib::write_file $file $content
 
     # CHECKS
     set problems [osib::ibischeck::check $file]
     set peers [osib::peers::check $file $summary]
-    set report [osib::report::ibis $base $results $models $package $file $problems $peers]
+    set report [osib::report::ibis $base $column_bases [lmap mode $modes {dict get $by_mode $mode}] $models $package $file $problems $peers]
     osib::write_file [file join [dict get $options out] [string tolower $pad_name].ibis_report.md] [dict get $report text]
     if {[llength $problems]} {
         osib::fail "$file breaks [llength $problems] syntax rules, the first: [dict get [lindex $problems 0] message] (line [dict get [lindex $problems 0] line])"
@@ -396,30 +524,59 @@ proc osib::ibis::run {pad_name argv} {
     return $report
 }
 
-proc osib::ibis::source_text {base} {
+proc osib::ibis::source_text {base column_bases} {
     set text "osib with [osib::ngspice_version]."
     if {[dict get $base header] ne ""} {
         append text " Models from the header [file tail [dict get $base header]]"
     } else {
         append text " Models from [file tail [dict get $base models]] section [dict get $base corner process]"
     }
-    append text " at [dict get $base corner name]. Netlist [dict get $base netlist_name] ([file tail [osib::kit::netlist_file [dict get $base netlist]]]), [osib::kit::netlist_words [dict get $base netlist_name]]"
+    append text " at [dict get $base corner name]"
+    set others [lrange $column_bases 1 end]
+    if {[llength $others]} {
+        append text ", and from [file tail [dict get $base models]] sections [join [lmap other $others {dict get $other corner process}] { and }] for the [join [lmap other $others {dict get $other column}] { and }] columns"
+    }
+    append text ". Netlist [dict get $base netlist_name] ([file tail [osib::kit::netlist_file [dict get $base netlist]]]), [osib::kit::netlist_words [dict get $base netlist_name]]"
     set count [llength [dict get $base substitutions]]
     if {$count} {
-        append text " with $count stand-in[expr {$count > 1 ? "s" : ""}]: "
+        append text ". Stand-in[expr {$count > 1 ? "s" : ""}] ($count): "
         append text [join [lmap line [dict get $base substitutions] {string map {" -> " " by "} $line}] "; "]
     }
     append text .
 }
 
-proc osib::ibis::notes {base models package} {
+proc osib::ibis::column_words {column_base} {
+    format "%s at %s C, VCCD %s V and VDDIO %s V" [dict get $column_base corner process] [osib::g [dict get $column_base temp]] \
+        [format %.2f [dict get $column_base vccd]] [format %.2f [dict get $column_base vddio]]
+}
+
+proc osib::ibis::columns_note {column_bases} {
+    set typ [lindex $column_bases 0]
+    set text "The typ column is [column_words $typ]."
+    if {[llength $column_bases] == 1} {
+        return "$text Only the typ column is measured in this file. The min and max columns are NA."
+    }
+    foreach column_base [lrange $column_bases 1 end] {
+        append text " The [dict get $column_base column] column is [column_words $column_base]."
+    }
+    set step [dict get $typ shared step]
+    append text " The I-V, Ramp and waveform columns hold these corners, and C_comp's min and max are its least and greatest value over them. The I-V columns share one axis on a [format %.3f $step] V step, so that every row of every column, the pullup and POWER Clamp rows at the column's own VDDIO less the axis, is a swept point of its own corner."
+    return $text
+}
+
+proc osib::ibis::notes {base column_bases models package} {
     set notes {}
     if {[dict get $base netlist_name] eq "schematic"} {
         lappend notes "Every table comes from ngspice runs of the kit's schematic netlist, which has no layout parasitics, so C_comp and the edges are those of the transistors alone."
     } else {
-        lappend notes "Every table comes from ngspice runs of [osib::kit::netlist_words [dict get $base netlist_name]]. The extraction has no wiring resistance."
+        lappend notes "Every table comes from ngspice runs of [osib::kit::netlist_words [dict get $base netlist_name]]."
     }
-    lappend notes "Only the typ column is measured in this release. The min and max columns are NA."
+    lappend notes [columns_note $column_bases]
+    foreach model $models {
+        dict for {column misses} [dict get $model left_out] {
+            lappend notes "The $column column of [dict get $model name] is left out (NA), because [join [lmap miss $misses {lassign $miss figure value bound; format "%s is %.3g against %g" $figure $value $bound}] {, }]."
+        }
+    }
     lappend notes "No golden ibischk is installed. osib checks this file with its own IBIS 3.2 syntax rules and reads it back with two peer parsers, pyibis-ami and eda-ibis-parser."
     if {[dict get $package name] eq ""} {
         lappend notes "No package was given, so the Package keyword holds zeros."

@@ -16,6 +16,8 @@ proc osib::kit::load {name} {
         }
         dict set kit corners [$tables eval {set corners}]
         dict set kit aliases [$tables eval {set aliases}]
+        dict set kit columns [$tables eval {set columns}]
+        dict set kit column_vddio [$tables eval {set column_vddio}]
         dict set kit substitutions [$tables eval {set substitutions}]
         $tables eval [list source [osib::path kit layout.tcl]]
         $tables eval [list source [osib::path kit extracted.tcl]]
@@ -36,6 +38,39 @@ proc osib::kit::corner {kit name} {
         osib::fail "unknown corner '$name' (known: [join [concat [dict keys $aliases] [dict keys [dict get $kit corners]]] {, }])"
     }
     return [dict merge [dict get $kit corners $name] [dict create name $name]]
+}
+
+# IBIS COLUMNS
+# Points of the typ, min and max columns, each a corner dict with its
+# VDDIO, VCCD and temperature. min and max are named as the kit names its
+# corners.
+proc osib::kit::columns {kit typ} {
+    set nominal [dict get $typ vddio]
+    set match ""
+    foreach key [dict keys [dict get $kit column_vddio]] {
+        if {abs($key - $nominal) < 1e-9} {
+            set match $key
+        }
+    }
+    if {$match eq ""} {
+        osib::fail "no IBIS min and max columns for a nominal VDDIO of [osib::g $nominal] V (known: [join [dict keys [dict get $kit column_vddio]] {, }])"
+    }
+    set result [dict create typ $typ]
+    foreach column {min max} {
+        set point [dict get $kit columns $column]
+        dict set point vddio [dict get $kit column_vddio $match $column]
+        dict set point name [corner_name $point]
+        dict set result $column $point
+    }
+    return $result
+}
+
+proc osib::kit::corner_name {point} {
+    set process [dict get $point process]
+    set temp [dict get $point temp]
+    set temp_word [expr {$temp < 0 ? [format n%02d [expr {-$temp}]] : [format %03d $temp]}]
+    set volts [lmap key {vccd vddio} {string map {. v} [format %.2f [dict get $point $key]]}]
+    format %s_%s_%sC_%s_%s $process $process $temp_word {*}$volts
 }
 
 # PREPARED NETLIST

@@ -3,7 +3,7 @@ namespace eval osib {}
 proc osib::usage {} {
     join {
         "usage: osib bench PAD \[-mode M\] \[-corner C\] \[-vddio V\] \[-temp T\] \[-jobs N\] \[-kit K\] \[-netlist schematic|extracted\] \[-header FILE -netlist FILE\]"
-        "       osib ibis PAD \[-modes M1,M2\] \[-out DIR\] \[-package NAME\] \[-corner C\] \[-vddio V\] \[-temp T\] \[-jobs N\] \[-kit K\] \[-netlist schematic|extracted\] \[-header FILE -netlist FILE\]"
+        "       osib ibis PAD \[-modes M1,M2\] \[-columns typ,min,max\] \[-out DIR\] \[-package NAME\] \[-corner C\] \[-vddio V\] \[-temp T\] \[-jobs N\] \[-kit K\] \[-netlist schematic|extracted\] \[-header FILE -netlist FILE\]"
         "       osib netlist PAD \[-netlist schematic|extracted\] \[-kit K\]"
         "       osib kit PAD \[-corner C\] \[-netlist schematic|extracted\] \[-jobs N\] \[-out DIR\] \[-kit K\] \[-header FILE -netlist FILE\]"
     } \n

@@ -45,40 +45,114 @@ proc osib::measure::crossing {ts vs level sense {start -1e99}} {
     osib::fail "the waveform never crosses [osib::g $level] V ($sense)"
 }
 
-# CLAMPS AND DRIVERS
-# The high-Z pad current is split by range, so the two clamp tables add
-# back to the sweep exactly: GND_clamp up to VDDIO, POWER_clamp above.
-proc osib::measure::clamp_split {vs currents vddio} {
-    set gnd {}
-    set power {}
-    foreach v $vs i $currents {
-        if {$v <= $vddio} {
-            lappend gnd $i
-            lappend power 0.0
-        } else {
-            lappend gnd 0.0
-            lappend power $i
+# SHARED I-V AXIS
+# The columns of an I-V table share one axis from -VDDIO(max) to
+# 2 VDDIO(max). The pullup and POWER_clamp rows of a column sit at its own
+# VDDIO minus the axis, so the step must divide every column's offset from
+# VDDIO(max) as well as the span. The smallest whole-mV step that does so
+# within the row limit is taken, so every row of every column is a swept
+# point.
+proc osib::measure::millivolts {volts} {
+    set volts [osib::number $volts "a VDDIO"]
+    set mv [expr {round(1000.0 * $volts)}]
+    if {abs(1000.0 * $volts - $mv) > 1e-6 || $mv <= 0} {
+        osib::fail "VDDIO [osib::g $volts] V is not a positive whole count of mV"
+    }
+    return $mv
+}
+
+proc osib::measure::gcd {a b} {
+    while {$b} {
+        lassign [list $b [expr {$a % $b}]] a b
+    }
+    return $a
+}
+
+proc osib::measure::shared_axis {vddios limit} {
+    if {![llength $vddios]} {
+        osib::fail "a shared axis needs one VDDIO or more"
+    }
+    set mvs [lmap v $vddios {millivolts $v}]
+    set top [tcl::mathfunc::max {*}$mvs]
+    set span [expr {3 * $top}]
+    set divisor $span
+    foreach mv $mvs {
+        set divisor [gcd $divisor [expr {$top - $mv}]]
+    }
+    set least [expr {($span + $limit - 2) / ($limit - 1)}]
+    set step ""
+    for {set d $least} {$d <= $divisor} {incr d} {
+        if {$divisor % $d == 0} {
+            set step $d
+            break
         }
     }
-    list $gnd $power
-}
-
-proc osib::measure::less_clamps {currents gnd power} {
-    lmap i $currents g $gnd p $power {expr {$i - $g - $p}}
-}
-
-# IBIS tables as written: voltages and currents into the pin, with the
-# pullup and POWER_clamp referred to VDDIO (VDDIO minus the pad voltage).
-proc osib::measure::ibis_tables {vs sweeps vddio} {
-    lassign [clamp_split $vs [dict get $sweeps highz] $vddio] gnd power
-    set tables [dict create]
-    dict set tables gnd_clamp [list $vs $gnd]
-    dict set tables power_clamp [list [lreverse [lmap v $vs {expr {$vddio - $v}}]] [lreverse $power]]
-    if {[dict exists $sweeps low]} {
-        dict set tables pulldown [list $vs [less_clamps [dict get $sweeps low] $gnd $power]]
+    if {$step eq ""} {
+        osib::fail "no whole-mV step divides the span of [osib::g [expr {$span / 1000.0}]] V and the offsets of VDDIO [join [lmap v $vddios {osib::g $v}] {, }] V within $limit rows"
     }
-    if {[dict exists $sweeps high]} {
-        dict set tables pullup [list [lreverse [lmap v $vs {expr {$vddio - $v}}]] [lreverse [less_clamps [dict get $sweeps high] $gnd $power]]]
+    set rows [expr {$span / $step + 1}]
+    dict create step_mv $step top_mv $top rows $rows step [expr {$step / 1000.0}] \
+        axis [lmap k [lsearch -all [lrepeat $rows x] x] {expr {(-$top + $k * $step) / 1000.0}}]
+}
+
+# Sweep of one column: from its VDDIO less 2 VDDIO(max) to 2 VDDIO(max)
+proc osib::measure::column_sweep {shared vddio} {
+    set mv [millivolts $vddio]
+    set top [dict get $shared top_mv]
+    set step [dict get $shared step_mv]
+    if {$mv > $top || ($top - $mv) % $step} {
+        osib::fail "VDDIO [osib::g $vddio] V is not a column of the shared axis"
+    }
+    set start [expr {$mv - 2 * $top}]
+    set count [expr {(2 * $top - $start) / $step + 1}]
+    dict create start [expr {$start / 1000.0}] stop [expr {2 * $top / 1000.0}] step [dict get $shared step] \
+        count $count start_mv $start step_mv $step
+}
+
+# Index of a pad voltage among the swept points, which must hold it
+proc osib::measure::swept_index {sweep pads volts} {
+    set offset [expr {1000.0 * $volts - [dict get $sweep start_mv]}]
+    set index [expr {round($offset / [dict get $sweep step_mv])}]
+    if {abs($offset - $index * [dict get $sweep step_mv]) > 1e-3 || $index < 0 || $index >= [llength $pads]} {
+        osib::fail "[osib::g $volts] V is not a swept point"
+    }
+    if {abs([lindex $pads $index] - $volts) > 1e-6} {
+        osib::fail "the sweep ran [osib::g [lindex $pads $index]] V where [osib::g $volts] V was asked"
+    }
+    return $index
+}
+
+# CLAMPS AND DRIVERS
+# IBIS tables of one column on the shared axis: voltages and currents
+# into the pin, with the pullup and POWER_clamp referred to the column's
+# VDDIO (VDDIO minus the pad voltage). Every row is read at a swept point,
+# never interpolated. The clamps split the high-Z current at VDDIO, so a
+# driver table is its state's current less the high-Z current.
+proc osib::measure::ibis_tables {shared sweep pads sweeps vddio} {
+    set vddio_mv [millivolts $vddio]
+    set highz [dict get $sweeps highz]
+    set columns [dict create gnd_clamp {} power_clamp {}]
+    foreach state {low high} key {pulldown pullup} {
+        if {[dict exists $sweeps $state]} {
+            dict set columns $key {}
+        }
+    }
+    foreach v [dict get $shared axis] {
+        set at_pad [swept_index $sweep $pads $v]
+        set at_rail [swept_index $sweep $pads [expr {$vddio - $v}]]
+        set pad_mv [expr {round(1000.0 * $v)}]
+        dict lappend columns gnd_clamp [expr {$pad_mv <= $vddio_mv ? [lindex $highz $at_pad] : 0.0}]
+        dict lappend columns power_clamp [expr {$pad_mv < 0 ? [lindex $highz $at_rail] : 0.0}]
+        if {[dict exists $columns pulldown]} {
+            dict lappend columns pulldown [expr {[lindex [dict get $sweeps low] $at_pad] - [lindex $highz $at_pad]}]
+        }
+        if {[dict exists $columns pullup]} {
+            dict lappend columns pullup [expr {[lindex [dict get $sweeps high] $at_rail] - [lindex $highz $at_rail]}]
+        }
+    }
+    set tables [dict create]
+    dict for {key currents} $columns {
+        dict set tables $key [list [dict get $shared axis] $currents]
     }
     return $tables
 }
@@ -115,9 +189,11 @@ proc osib::measure::summed_check {tables vs sweeps vddio voltages} {
 # Pad voltage where the state's current meets the fixture's
 proc osib::measure::steady_level {tables state vddio vfixture rfixture} {
     set axis [lindex [dict get $tables gnd_clamp] 0]
+    set rail_axis [lindex [dict get $tables power_clamp] 0]
     set roots {}
     set previous ""
     foreach v $axis {
+        if {$vddio - $v < [lindex $rail_axis 0] || $vddio - $v > [lindex $rail_axis end]} continue
         set excess [expr {[table_current $tables $state $v $vddio] - ($vfixture - $v) / $rfixture}]
         if {$previous ne ""} {
             lassign $previous v0 e0
@@ -196,6 +272,29 @@ proc osib::measure::charge_capacitance {ts vs currents} {
         set charge [expr {$charge + 0.5 * ($a + $b) * ([lindex $ts $k] - [lindex $ts $k-1])}]
     }
     expr {$charge / $step}
+}
+
+# Charge capacitance of each edge of a full swing, split at the start of
+# the falling edge: {rise fall}
+proc osib::measure::swing_capacitance {ts vs currents split} {
+    set rise {{} {} {}}
+    set fall {{} {} {}}
+    foreach t $ts v $vs i $currents {
+        if {$t <= $split} {
+            lset rise 0 end+1 $t
+            lset rise 1 end+1 $v
+            lset rise 2 end+1 $i
+        }
+        if {$t >= $split} {
+            lset fall 0 end+1 $t
+            lset fall 1 end+1 $v
+            lset fall 2 end+1 $i
+        }
+    }
+    if {[llength [lindex $rise 0]] < 2 || [llength [lindex $fall 0]] < 2} {
+        osib::fail "the swing has no samples on one side of [osib::g $split] s"
+    }
+    list [charge_capacitance {*}$rise] [charge_capacitance {*}$fall]
 }
 
 # RAMP
@@ -320,32 +419,53 @@ proc osib::measure::waveform_columns {ts vs what} {
     list $ts $vs
 }
 
-# Sample between first and last that lies furthest from their chord, as
-# {index deviation}, or {} where there is none in between
-proc osib::measure::furthest_sample {ts vs first last} {
+# Sample between first and last that lies furthest from their chord in
+# any column, as {index deviation}, or {} where there is none in between
+proc osib::measure::furthest_sample {ts columns first last} {
     if {$last - $first < 2} {
         return {}
     }
     set t0 [lindex $ts $first]
-    set v0 [lindex $vs $first]
-    set slope [expr {([lindex $vs $last] - $v0) / ([lindex $ts $last] - $t0)}]
+    set span [expr {[lindex $ts $last] - $t0}]
     set worst -1.0
     set index -1
-    for {set k [expr {$first + 1}]} {$k < $last} {incr k} {
-        set deviation [expr {abs([lindex $vs $k] - $v0 - $slope * ([lindex $ts $k] - $t0))}]
-        if {$deviation > $worst} {
-            set worst $deviation
-            set index $k
+    foreach vs $columns {
+        set v0 [lindex $vs $first]
+        set slope [expr {([lindex $vs $last] - $v0) / $span}]
+        for {set k [expr {$first + 1}]} {$k < $last} {incr k} {
+            set deviation [expr {abs([lindex $vs $k] - $v0 - $slope * ([lindex $ts $k] - $t0))}]
+            if {$deviation > $worst} {
+                set worst $deviation
+                set index $k
+            }
         }
     }
     list $index $worst
 }
 
+# One waveform on the time samples of another, linear between its own
+proc osib::measure::on_times {ts vs times} {
+    set values {}
+    set k 1
+    set last [expr {[llength $ts] - 1}]
+    foreach t $times {
+        while {$k < $last && [lindex $ts $k] < $t} {
+            incr k
+        }
+        set t0 [lindex $ts $k-1]
+        set v0 [lindex $vs $k-1]
+        lappend values [expr {$v0 + ([lindex $vs $k] - $v0) * ($t - $t0) / ([lindex $ts $k] - $t0)}]
+    }
+    return $values
+}
+
 # Greedy refinement from the two end samples: the sample furthest from the
 # table so far is added until the rows run out or every sample lies on the
 # table. Deviations below a billionth of the voltage range are rounding and
-# end the refinement.
-proc osib::measure::resample {ts vs rows version} {
+# end the refinement. Columns of one table (typ, min, max) share its time
+# axis, so they are first put on every time that any of them was sampled
+# at, and a row is placed where any column needs it.
+proc osib::measure::resample_columns {waves rows version} {
     set limit [waveform_row_limit $version]
     if {![string is entier -strict $rows] || $rows < 2} {
         osib::fail "a waveform table needs two or more rows, not '$rows'"
@@ -353,12 +473,31 @@ proc osib::measure::resample {ts vs rows version} {
     if {$rows > $limit} {
         osib::fail "$rows rows exceed the $limit that IBIS $version allows in a waveform table"
     }
-    lassign [waveform_columns $ts $vs "waveform"] ts vs
-    set rounding [expr {1e-9 * ([tcl::mathfunc::max {*}$vs] - [tcl::mathfunc::min {*}$vs])}]
+    if {![llength $waves]} {
+        osib::fail "a waveform table needs one column or more"
+    }
+    set checked [lmap wave $waves {waveform_columns {*}$wave "waveform"}]
+    set first_ts [lindex $checked 0 0]
+    foreach wave $checked {
+        set ts [lindex $wave 0]
+        if {abs([lindex $ts 0] - [lindex $first_ts 0]) > 1e-15 || abs([lindex $ts end] - [lindex $first_ts end]) > 1e-15} {
+            osib::fail "the columns of a waveform table span other times ([osib::g [lindex $ts 0]] to [osib::g [lindex $ts end]] s against [osib::g [lindex $first_ts 0]] to [osib::g [lindex $first_ts end]] s)"
+        }
+    }
+    if {[llength $checked] == 1} {
+        set ts $first_ts
+    } else {
+        set ts [lsort -real -unique [concat {*}[lmap wave $checked {lindex $wave 0}]]]
+    }
+    set columns [lmap wave $checked {
+        if {[lindex $wave 0] eq $ts} {lindex $wave 1} else {on_times {*}$wave $ts}
+    }]
+    set all [concat {*}$columns]
+    set rounding [expr {1e-9 * ([tcl::mathfunc::max {*}$all] - [tcl::mathfunc::min {*}$all])}]
 
     # segments as {first last index deviation}
     set last [expr {[llength $ts] - 1}]
-    set segments [list [list 0 $last {*}[furthest_sample $ts $vs 0 $last]]]
+    set segments [list [list 0 $last {*}[furthest_sample $ts $columns 0 $last]]]
     set kept [list 0 $last]
     while {[llength $kept] < $rows} {
         set worst $rounding
@@ -376,12 +515,17 @@ proc osib::measure::resample {ts vs rows version} {
         lassign [lindex $segments $pick] first end index
         lappend kept $index
         set segments [lreplace $segments $pick $pick \
-            [list $first $index {*}[furthest_sample $ts $vs $first $index]] \
-            [list $index $end {*}[furthest_sample $ts $vs $index $end]]]
+            [list $first $index {*}[furthest_sample $ts $columns $first $index]] \
+            [list $index $end {*}[furthest_sample $ts $columns $index $end]]]
     }
 
     set kept [lsort -integer $kept]
-    list [lmap k $kept {lindex $ts $k}] [lmap k $kept {lindex $vs $k}]
+    list [lmap k $kept {lindex $ts $k}] [lmap vs $columns {lmap k $kept {lindex $vs $k}}]
+}
+
+proc osib::measure::resample {ts vs rows version} {
+    lassign [resample_columns [list [list $ts $vs]] $rows $version] table_ts table_columns
+    list $table_ts [lindex $table_columns 0]
 }
 
 # Worst distance of the samples from the table, as a share of the swing

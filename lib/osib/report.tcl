@@ -56,8 +56,9 @@ proc osib::report::body {result} {
     }
     lappend lines "  over the swing: mean [pf [dict get $ccomp mean]] pF, least [pf [dict get $ccomp low]], greatest [pf [dict get $ccomp high]]"
     lappend lines "  C_comp with the pad parked at VDDIO ([osib::g [dict get $ccomp bias]] V): [pf [dict get $ccomp value]] pF, spread over [dict get $ccomp count] frequencies [format %.2f [expr {100 * [dict get $ccomp spread]}]]%"
-    lappend lines "  charge of a 0.2 V step about VDDIO in a transient run, less the DC current: [pf [dict get $result charge]] pF"
-    lappend lines "  difference [format %.2f [dict get $result ccomp_error]]% (bound 5%)"
+    lappend lines "  charge of a 0.2 V step about VDDIO in a transient run, less the DC current: [pf [dict get $result charge]] pF, C_comp [format %.2f [dict get $result ccomp_error]]% off (bound 5%)"
+    lappend lines "  charge of a full swing from 0 to VDDIO: [pf [dict get $result swing rise]] pF, C_comp [format %.2f [dict get $result ccomp_rise_error]]% off (bound 5%)"
+    lappend lines "  charge of a full swing from VDDIO to 0: [pf [dict get $result swing fall]] pF, C_comp [format %.2f [dict get $result ccomp_fall_error]]% off (bound 5%)"
 
     if {[dict exists $result thresholds]} {
         set trips [dict get $result thresholds]
@@ -97,10 +98,14 @@ proc osib::report::figures {result} {
         ccomp_least_pf [pf [dict get $ccomp low]] \
         ccomp_greatest_pf [pf [dict get $ccomp high]] \
         charge_pf [pf [dict get $result charge]] \
-        ccomp_charge_error_pct [dict get $result ccomp_error]]
+        ccomp_charge_error_pct [dict get $result ccomp_error] \
+        swing_rise_pf [pf [dict get $result swing rise]] \
+        swing_fall_pf [pf [dict get $result swing fall]] \
+        ccomp_rise_error_pct [dict get $result ccomp_rise_error] \
+        ccomp_fall_error_pct [dict get $result ccomp_fall_error]]
     if {[dict exists $result thresholds]} {
         set trips [dict get $result thresholds]
-        lappend figures vinh_v [dict get $trips vinh] vinl_v [dict get $trips vinl] \
+        lappend figures rising_trip_v [dict get $trips rising] falling_trip_v [dict get $trips falling] \
             hysteresis_mv [expr {round(1e4 * ([dict get $trips rising] - [dict get $trips falling])) / 10.0}] \
             threshold_step_mv [expr {1e3 * [dict get $trips step]}]
     }
@@ -141,21 +146,30 @@ proc osib::report::bench {result} {
 }
 
 # CHECKS OF ONE MODEL
-# Each row: figure, value, bound and what the bound means
+# Each row: figure, value, bound and what the bound means, for one column.
+# The resample row stands only for a column that the file holds.
 proc osib::report::model_checks {result model} {
+    set gates $osib::ibis::gates
     set figures [figures $result]
+    set column [dict get $result setup column]
     set rows {}
     lappend rows [list drive_modes_wrong [dict get $figures drive_modes_wrong] 0 "configurations whose DC bench disagrees with their drive-mode code"]
-    lappend rows [list iv_points [dict get $figures iv_points] 100 "rows in each I-V table"]
-    lappend rows [list iv_sum_worst_share [dict get $figures iv_sum_worst_share] 1 "tables summed against the transistor sweep, share of 5% or 1 uA"]
-    lappend rows [list ccomp_charge_error_pct [dict get $figures ccomp_charge_error_pct] 5 "C_comp against the charge of a 0.2 V step, %"]
-    if {[dict exists $model waves]} {
-        lappend rows [list vt_level_worst_share [dict get $figures vt_level_worst_share] 1 "V-T start and end levels against the tables and fixture, share of 2% of swing or 10 mV"]
-        lappend rows [list ramp_meas_worst_pct [dict get $figures ramp_meas_worst_pct] 1 "\[Ramp\] dV and dt against ngspice .meas, %"]
-        set errors [lmap wave [dict get $model waves] {dict get $wave error}]
-        set rows_written [lmap wave [dict get $model waves] {llength [dict get $wave axis]}]
+    lappend rows [list iv_points [llength [dict get [lindex [dict get $model iv] 0] axis]] 100 "rows in each I-V table"]
+    foreach {figure about} {
+        iv_sum_worst_share "tables summed against the transistor sweep, share of 5% or 1 uA"
+        ccomp_charge_error_pct "C_comp against the charge of a 0.2 V step, %"
+        ccomp_rise_error_pct "C_comp against the charge of a full swing from 0 to VDDIO, %"
+        ccomp_fall_error_pct "C_comp against the charge of a full swing from VDDIO to 0, %"
+        vt_level_worst_share "V-T start and end levels against the tables and fixture, share of 2% of swing or 10 mV"
+        ramp_meas_worst_pct "\[Ramp\] dV and dt against ngspice .meas, %"
+    } {
+        if {[dict exists $figures $figure]} {
+            lappend rows [list $figure [dict get $figures $figure] [dict get $gates $figure] $about]
+        }
+    }
+    if {[dict exists $model waves] && ![dict exists $model left_out $column]} {
+        set errors [lmap wave [dict get $model waves] {dict get $wave errors $column}]
         lappend rows [list vt_resample_worst_pct [expr {100 * [osib::measure::worst $errors]}] [expr {100 * $osib::ibis::resample_bound}] "written V-T table against the simulated edge, % of swing"]
-        lappend rows [list vt_rows_max [osib::measure::worst $rows_written] [osib::measure::waveform_row_limit $osib::ibis::version] "rows in each V-T table"]
     }
     return $rows
 }
@@ -172,7 +186,7 @@ proc osib::report::md_row {args} {
 }
 
 # Report of osib ibis: markdown for the file, and the figures for signoff
-proc osib::report::ibis {base results models package file problems peers} {
+proc osib::report::ibis {base column_bases results models package file problems peers} {
     set pad [dict get $base pad]
     set corner [dict get $base corner]
     set lines {}
@@ -187,7 +201,7 @@ proc osib::report::ibis {base results models package file problems peers} {
     } else {
         lappend lines "- Package: [dict get $package name] ([dict get $package source])."
     }
-    lappend lines "- Only the typ column is measured. The min and max columns are NA."
+    lappend lines "- [osib::ibis::columns_note $column_bases]"
     lappend lines "- No golden ibischk is installed. osib applies its own IBIS 3.2 syntax rules and reads the file back with two peer parsers, pyibis-ami and eda-ibis-parser. The parser that the specification names, pybis, is not served as an IBIS parser (the PyPI package of that name is a client for another system)."
     if {[llength $models] > 1} {
         lappend lines "- The PAD pin uses the first model. No \[Model Selector\] is written in this release."
@@ -195,31 +209,56 @@ proc osib::report::ibis {base results models package file problems peers} {
 
     # MODELS
     set all_figures {}
-    set sessions 0
-    foreach result $results model $models {
+    foreach column_results $results model $models {
         set name [dict get $model name]
-        set setup [dict get $result setup]
         lappend lines "" "## Model $name ([dict get $model type])" ""
-        lappend lines [md_row check figure bound margin] [md_row --- --- --- ---]
-        foreach row [model_checks $result $model] {
-            lassign $row figure value bound about
-            lappend lines [md_row $about "$figure = [osib::g $value]" $bound [margin $value $bound]]
-        }
-        if {[dict exists $model waves]} {
-            lappend lines "" [md_row "V-T table" R_fixture V_fixture "samples" "rows written" "worst error, % of swing"] [md_row --- --- --- --- --- ---]
-            foreach wave [dict get $model waves] {
-                lappend lines [md_row [dict get $wave name] [osib::g [dict get $wave r_fixture]] [osib::g [dict get $wave v_fixture]] \
-                    [dict get $wave samples] [llength [dict get $wave axis]] [format %.4f [expr {100 * [dict get $wave error]}]]]
+        lappend lines [md_row column check figure bound margin] [md_row --- --- --- --- ---]
+        foreach result $column_results {
+            set column [dict get $result setup column]
+            set figures [figures $result]
+            set left [dict exists $model left_out $column]
+            foreach row [model_checks $result $model] {
+                lassign $row figure value bound about
+                lappend lines [md_row [expr {$left ? "$column (left out)" : $column}] $about "${column}_$figure = [osib::g $value]" $bound [margin $value $bound]]
+                dict set figures $figure $value
+            }
+
+            # a column left out of the file prints only that fact
+            lappend all_figures ${name}_${column}_left_out $left
+            if {!$left} {
+                foreach {figure value} $figures {
+                    lappend all_figures ${name}_${column}_$figure $value
+                }
             }
         }
-        lappend lines "" "```" {*}[body $result] "```"
-        set figures [figures $result]
-        foreach row [model_checks $result $model] {
-            lassign $row figure value
-            dict set figures $figure $value
+        dict for {column misses} [dict get $model left_out] {
+            lappend lines "" "The $column column is left out of the file (NA in every table, and out of C_comp's least and greatest), because it misses: [join [lmap miss $misses {lassign $miss figure value bound; format "%s = %s (bound %s)" $figure [osib::g $value] $bound}] {, }]."
         }
-        foreach {figure value} $figures {
-            lappend all_figures ${name}_$figure $value
+        lappend lines "" [md_row "written value" typ min max] [md_row --- --- --- ---]
+        lappend lines [md_row "C_comp, pF" {*}[lmap value [dict get $model c_comp] {expr {$value eq "NA" ? "NA" : [pf $value]}}]]
+        lappend lines [md_row "temperature, C" {*}[lmap value [dict get $model temperature] {expr {$value eq "NA" ? "NA" : [osib::g $value]}}]]
+        lappend lines [md_row "VDDIO, V" {*}[lmap value [dict get $model voltage] {expr {$value eq "NA" ? "NA" : [osib::g $value]}}]]
+        foreach column {typ min max} value [dict get $model c_comp] {
+            if {$value ne "NA"} {
+                lappend all_figures ${name}_ccomp_${column}_pf [pf $value]
+            }
+        }
+        if {[dict exists $model vinh]} {
+            lappend lines "" "Vinh [format %.4f [dict get $model vinh]] V is the highest rising trip point and Vinl [format %.4f [dict get $model vinl]] V the lowest falling trip point over the columns."
+            lappend all_figures ${name}_vinh_v [dict get $model vinh] ${name}_vinl_v [dict get $model vinl]
+        }
+        if {[dict exists $model waves]} {
+            set rows_written [lmap wave [dict get $model waves] {llength [dict get $wave axis]}]
+            lappend all_figures ${name}_vt_rows_max [osib::measure::worst $rows_written]
+            lappend lines "" [md_row "V-T table" R_fixture "V_fixture typ, min, max" "samples typ, min, max" "rows written" "worst error, % of swing"] [md_row --- --- --- --- --- ---]
+            foreach wave [dict get $model waves] {
+                set fixtures [lmap key {v_fixture v_fixture_min v_fixture_max} {expr {[dict exists $wave $key] ? [osib::g [dict get $wave $key]] : "NA"}}]
+                lappend lines [md_row [dict get $wave name] [osib::g [dict get $wave r_fixture]] [join $fixtures {, }] \
+                    [join [dict values [dict get $wave samples]] {, }] [llength [dict get $wave axis]] [format %.4f [expr {100 * [dict get $wave error]}]]]
+            }
+        }
+        foreach result $column_results {
+            lappend lines "" "### Column [dict get $result setup column]: [point_line [dict get $result setup]]" "" "```" {*}[body $result] "```"
         }
     }
 

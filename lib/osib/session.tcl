@@ -4,22 +4,33 @@ namespace eval osib::session {
 
     # Core-seconds per unit for each netlist, from ngspice 45 on one thread
     # at tt in the kit's HSPICE mode, with six to eight processes at once on
-    # this 8-core machine. Schematic: a load took 12 to 14 s, a 100-point DC
-    # sweep 78 to 95 s, 17 AC sweeps of 11 points 33 to 36 s with the load,
-    # four V-T runs of 1000 counted steps 123 to 127 s. Extracted, from the
-    # chunk times of gpiov2 strong (run X1, Sparse 1.3, rshunt): 8 operating
-    # points 110 s, three DC sweeps of 100 points 1544 s, the charge run of
-    # 3000 counted steps 333 s, four V-T runs 1342 s, and under KLU 17 AC
+    # this 8-core machine. Schematic: a load took 12 to 14 s, 17 AC sweeps of
+    # 11 points 33 to 36 s with the load, four V-T runs of 1000 counted
+    # steps 123 to 127 s. Extracted, from the chunk times of gpiov2 strong
+    # (run X1, Sparse 1.3, rshunt): 8 operating points 110 s, the charge run
+    # of 3000 counted steps 333 s, four V-T runs 1342 s, and under KLU 17 AC
     # sweeps 62 s (run X2) and an OUT to PAD arc of 1000 counted steps 58 to
     # 60 s (run K2). The V-T steps cost three times the others on the
     # extracted netlist, because the fall into 50 ohm to VDDIO starts from an
-    # operating point that fails every stepping.
+    # operating point that fails every stepping. A DC point is the 75-point
+    # sweep that starts each point from the one before (run P): 30 s a
+    # sweep on the schematic netlist and 130 s on the extracted one.
     # The xres4v2 layout is much smaller: its five extracted chunks took 11
     # to 23 s each with the load (run XR1), so it has rates of its own.
     variable rates {
-        schematic {load 14.0 reset 25.0 op_point 0.9 dc_point 0.9 ac_point 0.11 tran_step 0.03 vt_step 0.03 klu_step 0.03}
-        extracted {load 18.0 op_point 11.5 dc_point 5.1 ac_point 0.24 tran_step 0.105 vt_step 0.33 klu_step 0.041}
+        schematic {load 14.0 reset 25.0 op_point 0.9 dc_point 0.15 ac_point 0.11 tran_step 0.03 vt_step 0.03 klu_step 0.03}
+        extracted {load 18.0 op_point 11.5 dc_point 0.6 ac_point 0.24 tran_step 0.105 vt_step 0.33 klu_step 0.041}
         xres4v2/extracted {load 12.0 op_point 1.0 dc_point 0.1 ac_point 0.02 tran_step 0.005}
+    }
+
+    # Factors on the tt rates at the other processes. At ff and -40 C every
+    # operating point steps its gmin: the modes and AC chunks of run S3 took
+    # 73 and 115 s against 22 and 35 s at ss, and a DC sweep 3.7 times
+    # (schematic) and 4.7 times (extracted) its tt time in run P.
+    variable process_factors {
+        tt {}
+        ss {dc_point 1.5}
+        ff {op_point 8.0 ac_point 5.0 dc_point 4.7 tran_step 1.1 vt_step 1.3}
     }
 
     # resident memory of one ngspice process per netlist, in bytes
@@ -29,17 +40,17 @@ namespace eval osib::session {
 # A chunk is one pad, corner, configuration and bench with at most
 # max_points points and at most max_chunk_seconds of estimated cost, each
 # point a dict for osib::deck::control plus its own cost counts.
-proc osib::session::chunks {label points netlist} {
+proc osib::session::chunks {label points netlist {process tt}} {
     variable max_points
     variable max_chunk_seconds
     set chunks {}
     set current {}
     foreach point $points {
-        set trial [dict create netlist $netlist points [concat $current [list $point]]]
+        set trial [dict create netlist $netlist process $process points [concat $current [list $point]]]
         if {[llength $current] && ([llength $current] >= $max_points || [cost $trial] > $max_chunk_seconds)} {
-            lappend chunks [dict create label $label.[llength $chunks] netlist $netlist points $current]
+            lappend chunks [dict create label $label.[llength $chunks] netlist $netlist process $process points $current]
             set current {}
-            set trial [dict create netlist $netlist points [list $point]]
+            set trial [dict create netlist $netlist process $process points [list $point]]
         }
         if {[cost $trial] > $max_chunk_seconds} {
             osib::fail "a point of $label alone is estimated at [format %.0f [cost $trial]] core-s on the $netlist netlist, over the chunk cap of [format %.0f $max_chunk_seconds]"
@@ -47,7 +58,7 @@ proc osib::session::chunks {label points netlist} {
         lappend current $point
     }
     if {[llength $current]} {
-        lappend chunks [dict create label $label.[llength $chunks] netlist $netlist points $current]
+        lappend chunks [dict create label $label.[llength $chunks] netlist $netlist process $process points $current]
     }
     return $chunks
 }
@@ -72,6 +83,7 @@ proc osib::session::rates {netlist} {
 proc osib::session::cost {chunk} {
     set netlist [dict get $chunk netlist]
     set rates [rates $netlist]
+    set factors [process_factors [expr {[dict exists $chunk process] ? [dict get $chunk process] : "tt"}]]
     set seconds [rate $rates load $netlist]
     set points [dict get $chunk points]
     foreach point $points changed [osib::deck::param_changes $points] {
@@ -79,10 +91,19 @@ proc osib::session::cost {chunk} {
             set seconds [expr {$seconds + [rate $rates reset $netlist]}]
         }
         dict for {unit count} [dict get $point cost] {
-            set seconds [expr {$seconds + $count * [rate $rates $unit $netlist]}]
+            set factor [expr {[dict exists $factors $unit] ? [dict get $factors $unit] : 1.0}]
+            set seconds [expr {$seconds + $count * $factor * [rate $rates $unit $netlist]}]
         }
     }
     return $seconds
+}
+
+proc osib::session::process_factors {process} {
+    variable process_factors
+    if {![dict exists $process_factors $process]} {
+        osib::fail "no cost factors for the $process process (known: [join [dict keys $process_factors] {, }])"
+    }
+    dict get $process_factors $process
 }
 
 proc osib::session::rate {rates unit netlist} {
