@@ -389,6 +389,20 @@ Findings
        extracted driver models are written by the main job and stand on the
        pending list as not judged in CI.
      - tests/session.test (session-5)
+   * - R24
+     - In the kit's HSPICE mode (ngbehavior=hsa) ngspice runs a whole
+       operating point at every point of a ``.dc`` sweep. A 75-point sweep
+       of the three states then took 13,070 Newton iterations on the
+       schematic netlist and 23,770 on the extracted one at tt, and the ff
+       column at -40 °C of strong's I-V chunk ran about 30 minutes on the
+       schematic netlist. Three columns of every configuration would not fit
+       CI.
+     - high
+     - The iv deck sets ngbehavior back to plain ngspice once the netlist is
+       read, so that each point starts from the one before: 1,991 and 2,123
+       iterations at tt, with every current within 0.035% or 10 pA of the
+       sweep from scratch (run P of "Measurement method").
+     - tests/bench.test (bench-9g), run P
    * - R25
      - signoff runs a bench command once per corner with a header that
        loads that corner's models. Given that header for every column, the

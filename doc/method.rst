@@ -39,6 +39,10 @@ column:
   columns, extracted netlist, in the work tree
 * run C: the cost probe, hand-written decks from the strong bench's cache
   entries run on both netlists and on variants of the extracted one
+* run P: the DC probe, osib's iv decks of gpiov2 strong at the three
+  columns (75, 77 and 73 points, three states) run by hand on both
+  netlists with one change at a time, with ``rusage`` after each sweep and
+  six to eight processes at once on this machine
 
 Runs A, D and E predate the layout changes of the schematic netlist (see
 Netlists). Those changes touch metal shorts of at most 0.148 ohm.
@@ -279,36 +283,71 @@ the run.
 The cost of a chunk list is counted before it runs, at the rates of the
 chunk's netlist, in core-seconds for ngspice 45 on one thread at tt:
 
-==========================  =========  =========
-unit                        schematic  extracted
-==========================  =========  =========
-model and netlist load      14         18
-reset after alterparam      25         none yet
-operating point             0.9        11.5
-DC sweep point              0.9        5.1
-AC frequency point (KLU)    0.11       0.24
-transient step              0.03       0.105
-V-T transient step          0.03       0.33
-arc transient step (KLU)    0.03       0.041
-==========================  =========  =========
+==========================  =========  =========  ============
+unit                        schematic  extracted  factor at ff
+==========================  =========  =========  ============
+model and netlist load      14         18         1
+reset after alterparam      25         none yet   1
+operating point             0.9        11.5       8
+DC sweep point              0.15       0.6        4.7
+AC frequency point (KLU)    0.11       0.24       5
+transient step              0.03       0.105      1.1
+V-T transient step          0.03       0.33       1.3
+arc transient step (KLU)    0.03       0.041      1
+==========================  =========  =========  ============
 
 The schematic rates come from the chunk times that run D printed, with five
 ngspice processes at once on this 8-core machine. The extracted rates come
 from the chunk times of runs X1, X2 and K2 with six to eight processes at
 once: 8 operating points took 110 s, three DC sweeps of 100 points 1544 s,
 the charge run 333 s, four V-T runs 1342 s, 17 AC sweeps 62 s and an OUT to
-PAD arc 58 to 60 s, each with its load. A V-T step costs three times a
+PAD arc 58 to 60 s, each with its load. The DC rates are run P's tt sweeps
+(30 s and 130 s for 225 points). At ff and -40 °C every operating point
+steps its gmin, so the rates carry factors by process: at ff those of the
+table, from run S3's modes and AC chunks (73 and 115 s against 22 and 35 s
+at ss) and run P's sweeps, and at ss 1.5 on a DC point (run P, extracted). A V-T step costs three times a
 charge step on the extracted netlist, because the fall into 50 Ω to VDDIO
 starts from an operating point that fails every stepping and falls back to
 a transient operating point. No extracted bench issues a ``reset`` yet, so
 that rate is not measured, and a chunk that would need it is refused. A
 chunk holds at most 1800 estimated core-seconds, so that no chunk outlasts
 CI on one core, and a point over that alone is refused. The CI sample comes
-to an estimate of 5473 core-s, 4830 of them on the extracted netlists,
+to an estimate of 4656 core-s, 1502 of them on the extracted netlists,
 against a budget of 2 cores for 50 minutes (tests/session.test). The rates
-were taken with the machine loaded. In CI run CI4 the gpiov2 strong chunks,
-which the count puts at 4730 core-s with a V-T retry that was not needed,
-ran in 1617 s on 2 cores.
+were taken with the machine loaded.
+
+DC sweeps
+~~~~~~~~~
+
+In the kit's HSPICE mode (``ngbehavior=hsa``, which the models need when
+they are read) ngspice runs a whole operating point, from the junction
+guess through gmin and source stepping, at every point of a ``.dc`` sweep.
+The iv deck therefore sets ``ngbehavior=a`` after the netlist is read and
+sources an empty script, which makes ngspice read the mode again. Each
+point then starts from the one before and steps only where Newton fails.
+No other bench changes mode. Run P, the three states of strong at each
+column (Newton iterations, with the seconds of analysis):
+
+=============  ========================  ========================  ============
+column         schematic, before/after   extracted, before/after   per point
+=============  ========================  ========================  ============
+typ (tt)       13,070 / 1,991 (158/30)   23,770 / 2,123 (1123/130) 58 to 8.8
+min (ss)       13,606 / 2,578 (221/38)   57,421 / 2,973 (3387/201) 59 to 11.2
+max (ff)       120,329 / 7,515 (1931/111) not finished / 9,440 (605) 549 to 34
+=============  ========================  ========================  ============
+
+The per-point figures are the schematic netlist's. The old 100-point sweep
+from -3.3 to 6.6 V took 18,825 iterations (63 a point). Every current of
+every state agrees within 0.035% or 10 pA, whichever is larger, with the
+sweep from scratch at tt on both netlists and at ss on the schematic one
+(bound 0.1% or 10 pA). Tried and not adopted:
+
+* KLU on the extracted netlist cut the sweep to 41 s, but moved 21 high-Z
+  currents below 1 nA by more than 0.1% or 10 pA (up to 17%).
+* a downward sweep took 19% fewer iterations at tt and 20% more at ff
+* ``.option itl2`` of 200 and 400 at ff took 10,114 and 15,904 iterations
+  against 7,515
+* two sweeps from 0 V joined at a grid point took 2,930 iterations at tt
 
 Cache
 -----
@@ -833,52 +872,71 @@ not gated.
 Figures held in CI
 ------------------
 
-``osib ibis`` prints the figures of each model with the model's name in
-front (strong_ccomp_charge_error_pct), then those of the file. The signoff
-configurations hold them through their spec rows, one set per model.
+``osib ibis`` prints the figures of each model and column with the model's
+and the column's name in front (strong_min_ccomp_charge_error_pct), then
+those of the model (strong_ccomp_max_pf, input_vinh_v, strong_vt_rows_max)
+and of the file. A column left out of the file prints only
+MODEL_COLUMN_left_out = 1. The signoff configurations hold the figures
+through their spec rows, one set per model and column.
 
-==================  ===================================  ========
-spec row            figure                               bound
-==================  ===================================  ========
-MODEL_iv_points     iv_points                            100
-MODEL_iv_sum        iv_sum_worst_share                   1
-MODEL_ccomp_charge  ccomp_charge_error_pct               5
-MODEL_vt_levels     vt_level_worst_share                 1
-MODEL_ramp_meas     ramp_meas_worst_pct                  1
-MODEL_vt_resample   vt_resample_worst_pct                1
-MODEL_vt_rows       vt_rows_max                          100
-drive_modes         drive_modes_wrong                    0
-ibis_syntax         ibis_syntax_problems                 0
-peer_*_read         peer_pyibis_ami_failed, ...          0
-peer_*              peer_pyibis_ami_mismatches, ...      0
-==================  ===================================  ========
+==========================  ===================================  ========
+spec row                    figure                               bound
+==========================  ===================================  ========
+MODEL_COLUMN_iv_points      iv_points                            100
+MODEL_COLUMN_iv_sum         iv_sum_worst_share                   1
+MODEL_COLUMN_ccomp_charge   ccomp_charge_error_pct               5
+MODEL_COLUMN_ccomp_rise     ccomp_rise_error_pct                 5
+MODEL_COLUMN_ccomp_fall     ccomp_fall_error_pct                 5
+MODEL_COLUMN_vt_levels      vt_level_worst_share                 1
+MODEL_COLUMN_ramp_meas      ramp_meas_worst_pct                  1
+MODEL_COLUMN_vt_resample    vt_resample_worst_pct                1
+MODEL_COLUMN_drive_modes    drive_modes_wrong                    0
+MODEL_vt_rows               vt_rows_max                          100
+ibis_syntax                 ibis_syntax_problems                 0
+peer_*_read                 peer_pyibis_ami_failed, ...          0
+peer_*                      peer_pyibis_ami_mismatches, ...      0
+==========================  ===================================  ========
 
 The V-T rows stand only for the models that have waveforms. CI judges
-gpiov2 strong and xres4v2 input on the extracted netlist (signoff/gpiov2.toml
-and signoff/xres4v2.toml) and gpiov2 opendrain on the schematic netlist
-(signoff/gpiov2_schematic.toml), and signoff's benches write the files. The
-gpiov2 strong values come from CI run CI4 (``.ci/run`` in a fresh clone of
-commit a35df96, HOME empty, two cores), whose gpiov2 stage passed in 1617 s.
-The other two come from ``signoff run`` of their configurations in the work
-tree at commit 5ae1281, the decks of which CI simulates again.
+gpiov2 input at typ and xres4v2 at all three columns on the extracted
+netlist (signoff/gpiov2.toml and signoff/xres4v2.toml), and gpiov2 strong at
+all three columns and strong_slow and opendrain at typ on the schematic
+netlist (signoff/gpiov2_schematic.toml), whose two benches write
+gen/ibis/schematic and gen/ibis/schematic_typ. The min column of strong on
+the schematic netlist is left out (see C_comp), so that configuration has
+no rows for it.
 
-==================  ========  ========  =====  ========  ================  ================  ========  ========
-model               C_comp    charge    error  V-T lev.  dV/dt_r           dV/dt_f           .meas     cut table
-==================  ========  ========  =====  ========  ================  ================  ========  ========
-strong, extracted   2.0297pF  2.0278pF  0.09%  0.170     0.8572/2.1676n    1.5514/8.0970n    0.0016%   0.010%
-opendrain, schem.   0.6061pF  0.5961pF  1.68%  0.020     1.5439/0.2360n    1.5433/61.064n    0.0004%   0.022%
-xres input, extr.   1.0790pF  1.0788pF  0.02%
-==================  ========  ========  =====  ========  ================  ================  ========  ========
+The values below come from CI run CI10 (``.ci/run`` in a fresh clone of
+commit 61241f5, HOME empty, two cores), which passed in 2318 s with
+SIGNOFF PASS in all three configurations: gpiov2 extracted 571 s (11 of 11
+rows), gpiov2 schematic 1335 s (49 of 49 rows, faults 4 of 4), xres4v2
+153 s (23 of 23 rows). C_comp's three charge errors are the 0.2 V step and
+the full swing up and down, V-T lev. is the worst steady-level error as a
+share of its bound, .meas the worst difference of [Ramp] from ngspice's own
+measure, and cut table the worst departure of a written V-T table from its
+simulated edge, as a share of the swing.
 
-V-T lev. is the worst steady-level error as a share of its bound, .meas the
-worst difference of dV and dt from ngspice's own measure, and cut table the
-worst departure of a written V-T table from its simulated edge, as a share
-of the swing. The summed tables agree with the sweeps to 1e-12 of their
-bound in every model. Vinh and Vinl of xres4v2 on the extracted netlist are
-1.8287 V and 1.3451 V (484 mV of hysteresis). The own syntax rules found
-nothing in any file. pyibis-ami compared 43 items of gpiov2.ibs and
-eda-ibis-parser 105, 34 and 96 of the schematic opendrain file, and 24 and
-34 of xres4v2.ibs, with no mismatch.
+=======================  ========  ===================  =====  ================  ================  ========  ======
+model, column, netlist   C_comp    charge errors        V-T    dV/dt_r           dV/dt_f           .meas     cut
+=======================  ========  ===================  =====  ================  ================  ========  ======
+strong typ, schem.       0.6061pF  1.70, 2.12, 0.58%    0.027  0.9109/1.6094n    1.5438/5.6458n    0.0007%   0.022%
+strong min, schem.       0.6500pF  9.13, 7.05, 7.44%    0.183  left out          left out
+strong max, schem.       0.5978pF  1.09, 3.56, 4.08%    0.031  1.2062/5.9233n    1.8166/3.4574n    0.0010%   0.018%
+strong_slow typ, schem.  0.6061pF  1.70, 2.12, 0.58%    0.022  0.9113/40.015n    1.5426/45.774n    0.0007%   0.019%
+opendrain typ, schem.    0.6061pF  1.68, 2.12, 0.57%    0.020  1.5439/0.2360n    1.5433/61.064n    0.0004%   0.022%
+input typ, extr.         2.0297pF  0.10, 2.49, 2.73%
+xres typ, extr.          1.0790pF  0.02, 2.18, 2.74%
+xres min, extr.          1.1287pF  0.35, 3.36, 3.37%
+xres max, extr.          1.0369pF  0.06, 4.04, 1.97%
+=======================  ========  ===================  =====  ================  ================  ========  ======
+
+The summed tables agree with the sweeps to 2e-10 of their bound in every
+column. The written C_comp of strong on the schematic netlist is 0.6061,
+0.5978 and 0.6061 pF (typ, least, greatest, the min column left out), and
+of xres4v2 1.0790, 1.0369 and 1.1287 pF. Vinh and Vinl are 1.8519 V and
+1.2720 V for gpiov2 (typ only) and 1.9421 V and 1.2590 V for xres4v2 over
+its three columns. The own syntax rules found nothing in any file, and
+neither peer found a mismatch.
 
 On the schematic netlist (run S2) gpiov2 strong has a C_comp of 0.6061 pF
 against a charge of 0.5960 pF (1.70%) and ramps of 0.9109 V in 1.6094 ns

@@ -103,6 +103,13 @@ test measure-12 {3.3 V nominal: 0.15 V step, 73 rows, columns swept from VDDIO -
         [lmap v {3.3 3.0 3.6} {set sweep [osib::measure::column_sweep $shared $v]; list [dict get $sweep start] [dict get $sweep count]}]
 } -result {0.15 73 -3.6 7.2 {{-3.9 75} {-4.2 77} {-3.6 73}}}
 
+test measure-12b {the same step and rows whatever the order of the columns} -body {
+    lsort -unique [lmap order {{3.3 3.0 3.6} {3.6 3.0 3.3} {3.0 3.6 3.3}} {
+        set shared [osib::measure::shared_axis $order 100]
+        list [dict get $shared step] [dict get $shared rows]
+    }]
+} -result {{0.15 73}}
+
 test measure-13 {1.8 and 5.0 V nominal steps and rows} -body {
     lmap vddios {{1.8 1.65 1.95} {5.0 4.5 5.5}} {
         set shared [osib::measure::shared_axis $vddios 100]

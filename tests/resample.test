@@ -257,4 +257,10 @@ test resample-25 {columns over other time spans are refused} -body {
     }
 } -result ok
 
+# A waveform on other times: 0, 10, 30, 60 V at 0, 1, 2, 4 s, so every
+# interval has its own slope
+test resample-26 {on_times off the samples, in the last interval and at both ends} -body {
+    osib::measure::on_times {0.0 1.0 2.0 4.0} {0.0 10.0 30.0 60.0} {0.0 0.5 1.5 3.0 4.0}
+} -result {0.0 5.0 20.0 45.0 60.0}
+
 cleanupTests

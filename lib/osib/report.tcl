@@ -63,7 +63,7 @@ proc osib::report::body {result} {
     if {[dict exists $result thresholds]} {
         set trips [dict get $result thresholds]
         lappend lines "" "Input thresholds (PAD ramped from 0 to VDDIO and back at [format %.2f [expr {1e-3 * [dict get $setup vddio] / $osib::bench::threshold_ramp}]] mV/us, samples at most [format %.1f [expr {1e3 * [dict get $trips step]}]] mV apart, [dict get $trips pin] crossing [osib::g [dict get $trips level]] V)"
-        lappend lines [format "  rising trip %.4f V (Vinh), falling trip %.4f V (Vinl), hysteresis %.1f mV" \
+        lappend lines [format "  rising trip %.4f V, falling trip %.4f V, hysteresis %.1f mV" \
             [dict get $trips rising] [dict get $trips falling] [expr {1e3 * ([dict get $trips rising] - [dict get $trips falling])}]]
     }
 

@@ -2,7 +2,7 @@
 
 osib characterises the sky130 IO pads from the kit's transistor netlist with ngspice and writes the views that a pad integrator needs. It is a Tcl 8.6 program. Every figure comes from an ngspice run that osib writes and runs itself, and runs are cached by a hash of the deck, so a rerun with nothing changed starts no simulator.
 
-This release writes the IBIS file of sky130_fd_io__top_gpiov2 (strong, strong_slow, opendrain and input) and of sky130_fd_io__top_xres4v2 (input) at the typical corner, by the method of the reference article "IBIS Modeling: Why and How to Create Your Own IBIS Model", and compares a few timing arcs of gpiov2 with the kit's shipped Liberty. Every view is taken from the kit's layout extracted with capacitance (see Netlists). The other commands of the specification (replay, scale, sheet) are not built yet, and signoff/pending lists each of them with every other part that is not met or not built.
+This release writes the IBIS file of sky130_fd_io__top_gpiov2 (strong, strong_slow, opendrain and input) and of sky130_fd_io__top_xres4v2 (input) with typ, min and max columns (tt, ss at 100 C and ff at -40 C), by the method of the reference article "IBIS Modeling: Why and How to Create Your Own IBIS Model", and compares a few timing arcs of gpiov2 with the kit's shipped Liberty. Every view is taken from the kit's layout extracted with capacitance (see Netlists). The other commands of the specification (replay, scale, sheet) are not built yet, and signoff/pending lists each of them with every other part that is not met or not built.
 
 ## Commands
 
@@ -14,16 +14,16 @@ The tests:
 
     tclsh8.6 tests/all.tcl
 
-`.ci/run` installs what these need, runs the tests, then runs `signoff run` on signoff/gpiov2.toml and signoff/xres4v2.toml and prints signoff/pending. The signoff benches run `osib ibis` with signoff's own model header, so in CI they are the build and every deck is simulated once.
+`.ci/run` installs what these need, runs the tests, extracts both pads, then runs `signoff run` on signoff/gpiov2.toml, signoff/gpiov2_schematic.toml and signoff/xres4v2.toml and prints signoff/pending. The signoff benches run `osib ibis` with signoff's own model header, so in CI they are the build and every deck is simulated once.
 
 | command | does |
 |---|---|
-| `osib ibis PAD [-modes M1,M2] [-out DIR] [-package NAME] [-vddio V] [-corner C]` | runs the benches of each configuration, writes DIR/PAD.ibs and DIR/PAD.ibis_report.md, checks the file with the own syntax rules and both peer parsers, prints the figures |
+| `osib ibis PAD [-modes M1,M2] [-columns typ,min,max] [-out DIR] [-package NAME] [-vddio V] [-corner C]` | runs the benches of each configuration, writes DIR/PAD.ibs and DIR/PAD.ibis_report.md, checks the file with the own syntax rules and both peer parsers, prints the figures |
 | `osib bench PAD [-mode M] [-corner C] [-vddio V] [-temp T]` | runs the benches of one configuration and prints the report and figures |
 | `osib kit PAD [-netlist N] [-out DIR]` | simulates the kit comparison arcs of kit/arcs.tcl and writes DIR/kit_compare_PAD_CORNER.md (default samples/) |
 | `osib netlist PAD [-netlist N]` | writes the netlist (by default the extracted one, which runs `signoff extract` where needed) and prints its path |
 
-`-modes` defaults to every configuration of the pad, `-out` to gen/ibis and `-vddio` to the corner's VDDIO. `-package NAME` reads packages/NAME.tcl (R_pkg, L_pkg and C_pkg with typ, min and max, and the source of the values). No package file is shipped, because none has been measured. Without one, [Package] holds zeros and the file and the report say so. `-netlist` is `extracted` (the default) or `schematic`. `-jobs N` sets the number of ngspice processes. By default it is one per core, or fewer where the available memory holds fewer ngspice processes of the netlist (about 1.2 GB each on the extracted one). `-header FILE -netlist FILE` replace the model section and the netlist, as signoff does, and the netlist is then named by the file it includes.
+`-modes` defaults to every configuration of the pad, `-columns` to all three, `-out` to gen/ibis and `-vddio` to the corner's VDDIO. The min and max columns take their VDDIO from kit/corners.tcl by the nominal VDDIO of typ (3.00 and 3.60 V at 3.3 V, 1.65 and 1.95 V at 1.8 V, 4.50 and 5.50 V at 5.0 V), and any other nominal is refused unless `-columns typ` is given. A min or max column that misses one of its checks is left out (NA) and the file says why. `-package NAME` reads packages/NAME.tcl (R_pkg, L_pkg and C_pkg with typ, min and max, and the source of the values). No package file is shipped, because none has been measured. Without one, [Package] holds zeros and the file and the report say so. `-netlist` is `extracted` (the default) or `schematic`. `-jobs N` sets the number of ngspice processes. By default it is one per core, or fewer where the available memory holds fewer ngspice processes of the netlist (about 1.2 GB each on the extracted one). `-header FILE -netlist FILE` replace the model section and the netlist, as signoff does, and the netlist is then named by the file it includes.
 
 ## Tools
 
@@ -46,17 +46,18 @@ Each configuration becomes one [Model], and the PAD pin carries the first one. T
 | bench | analysis | 3-state | Open_drain | Input |
 |---|---|---|---|---|
 | modes | operating point per configuration, pad through 10 kohm to VDDIO/2 | yes | yes | yes |
-| iv | DC sweep of PAD from -VDDIO to 2 VDDIO in 100 points | high-Z, low, high | high-Z, low | high-Z |
+| iv | DC sweep of PAD from VDDIO - 2 VDDIO(max) to 2 VDDIO(max) on the step of the shared axis (0.15 V at 3.3 V) | high-Z, low, high | high-Z, low | high-Z |
 | ac | AC at 17 biases from 0 to VDDIO, 1 to 100 MHz, driver off | yes | yes | yes |
 | charge | transient 0.2 V step about VDDIO, driver off | yes | yes | yes |
+| swing | transient full swing from 0 to VDDIO and back, driver off | yes | yes | yes |
 | vt | transient fast OUT edge, both edges | 50 ohm to GND and to VDDIO | 50 and 500 ohm to VDDIO | no |
 | thresholds | slow triangle ramp on PAD, up and down, input buffer output observed | no | no | yes |
 
-The checks and their bounds are the rows of the signoff configurations, one set per model:
+Each bench runs at each column. The checks and their bounds are the rows of the signoff configurations, one set per model and column:
 
 | row | bound |
 |---|---|
-| C_comp against the charge of a transient step at the same bias | within 5% |
+| C_comp against the charge of a 0.2 V step about VDDIO, and of a full swing each way | within 5% each |
 | start and end levels of the V-T waveforms against the I-V tables and the fixture | 2% of the swing, or 10 mV below a 0.5 V swing |
 | clamp and driver tables summed against the transistor sweep at -VDDIO, 0, VDDIO, 2 VDDIO | 5% or 1 uA |
 | dV and dt of each 20 to 80% edge against ngspice .meas | 1% |
@@ -86,15 +87,15 @@ Work is split into chunks of one pad, corner, configuration and bench with at mo
 
 ## The CI sample
 
-CI extracts both pads on every landing and then runs the signoff configurations, whose benches write the IBIS files with signoff's model header. The extracted netlist costs several times the schematic one per simulation, so only the published configuration that matters most runs on it in CI. The rest of the sample gives breadth on the schematic netlist, in configurations that write no Liberty.
+CI extracts both pads on every landing and then runs the signoff configurations, whose benches write the IBIS files with signoff's model header for the typ column. The extracted netlist costs several times the schematic one per simulation, so the driver configurations run on the schematic netlist in CI, in configurations that write no Liberty.
 
-| configuration | netlist | pads and models | why |
+| configuration | netlist | pads, models and columns | why |
 |---|---|---|---|
-| signoff/gpiov2.toml | extracted | gpiov2 strong | the published view, its IBIS gates and the planted faults |
-| signoff/gpiov2_schematic.toml | schematic | gpiov2 opendrain | the Open_drain model's IBIS gates |
-| signoff/xres4v2.toml | extracted | xres4v2 input | the second pad's published view, an Input model |
+| signoff/gpiov2.toml | extracted | gpiov2 input, typ | the published pad capacitance with its three charge checks and the trip points |
+| signoff/gpiov2_schematic.toml | schematic | gpiov2 strong at typ, min and max, strong_slow and opendrain at typ, and the planted faults | every driver configuration and the min and max columns |
+| signoff/xres4v2.toml | extracted | xres4v2 input, typ, min and max | the second pad's published view |
 
-One model of each Model_type is judged in CI. The extracted gpiov2 strong configuration takes about 4700 of the 6000 core-seconds that 2 cores buy in 50 minutes, by the cost count of tests/session.test, so gpiov2 strong_slow and input are left out of the CI sample and stand on signoff/pending. The xres4v2 layout is small, and its five benches on the extracted netlist took 90 core-seconds in all. The main job (`bin/osib ibis gpiov2 && bin/osib ibis xres4v2`) writes every configuration of both pads from the extracted netlist. Its opendrain V-T runs on the extracted netlist take far longer than the cost count states (over 50 minutes for the first of four points), and that stands on signoff/pending too.
+The cost count of tests/session.test puts this sample at 4656 core-seconds against the 6000 that 2 cores buy in 50 minutes. One extracted driver configuration at one column counts about 3600 core-seconds with its V-T retry, so the extracted driver models are written by the main job and not judged in CI, and that stands on signoff/pending. The main job (`bin/osib ibis gpiov2 && bin/osib ibis xres4v2`) writes every configuration of both pads at all three columns from the extracted netlist. Its opendrain V-T runs on the extracted netlist take far longer than the cost count states (over 50 minutes for the first of four points), and that stands on signoff/pending too.
 
 ## Layout
 
