@@ -377,10 +377,10 @@ Findings
    * - R23
      - The CI sample of every configuration at typ and strong at typ, min
        and max, with gpiov2 strong at typ on the extracted netlist and the
-       rest on the schematic one, counts 9441 core-s against the 6000 that
-       2 cores buy in 50 minutes. One extracted driver configuration at one
-       column is about 3400 core-s, and its V-T retry at twice the window
-       another 1338.
+       rest on the schematic one, counts 7551 core-s against the 6000 that
+       2 cores buy in 50 minutes, with the DC sweeps of R24 (9441 before).
+       The extracted gpiov2 strong configuration at one column counts
+       3671 core-s, 1338 of them its V-T retry at twice the window.
      - high
      - The CI sample takes gpiov2 input at typ on the extracted netlist (the
        published pad capacitance and trip points), gpiov2 strong at typ, min
@@ -400,8 +400,9 @@ Findings
      - high
      - The iv deck sets ngbehavior back to plain ngspice once the netlist is
        read, so that each point starts from the one before: 1,991 and 2,123
-       iterations at tt, with every current within 0.035% or 10 pA of the
-       sweep from scratch (run P of "Measurement method").
+       iterations at tt and 7,515 at ff on the schematic netlist, with every
+       current within 0.1% or 10 pA of the sweep from scratch (run P of
+       "Measurement method").
      - tests/bench.test (bench-9g), run P
    * - R25
      - signoff runs a bench command once per corner with a header that

@@ -37,6 +37,9 @@ column:
   with the typ, min and max columns, in the work tree
 * run XR2: ``bin/osib ibis xres4v2 -jobs 1`` with the typ, min and max
   columns, extracted netlist, in the work tree
+* run X3: ``bin/osib ibis gpiov2 -modes strong,input -jobs 4`` with the
+  typ, min and max columns, extracted netlist, in the work tree at commit
+  61241f5 (39 minutes on 4 cores with the machine loaded)
 * run C: the cost probe, hand-written decks from the strong bench's cache
   entries run on both netlists and on variants of the extracted one
 * run P: the DC probe, osib's iv decks of gpiov2 strong at the three
@@ -338,15 +341,25 @@ max (ff)       120,329 / 7,515 (1931/111) not finished / 9,440 (605) 549 to 34
 
 The per-point figures are the schematic netlist's. The old 100-point sweep
 from -3.3 to 6.6 V took 18,825 iterations (63 a point). Every current of
-every state agrees within 0.035% or 10 pA, whichever is larger, with the
-sweep from scratch at tt on both netlists and at ss on the schematic one
-(bound 0.1% or 10 pA). Tried and not adopted:
+every state agrees with the sweep from scratch within 0.1% or 10 pA,
+whichever is larger, at tt and ss on both netlists and at ff on the
+schematic one. The closest is 0.87 of that bound, at 4.95 V driving high
+at ff, which is the Newton tolerance of two converged solutions. The
+extracted sweep from scratch at ff had not finished after 100 minutes.
+Most points now take 3 to 6 iterations. The rest sits at the first point,
+near the input buffer's trip points (1.95 to 2.4 V) and, at ff, at the
+first three points (-3.6 to -3.3 V), which still step their gmin and take
+80% of that sweep. Tried and not adopted:
 
 * KLU on the extracted netlist cut the sweep to 41 s, but moved 21 high-Z
-  currents below 1 nA by more than 0.1% or 10 pA (up to 17%).
-* a downward sweep took 19% fewer iterations at tt and 20% more at ff
+  currents below 1 nA by more than 0.1% or 10 pA (up to 0.3 nA, 17%).
+* ``.option noopiter`` on the extracted netlist saved 5 to 13% and cost the
+  schematic netlist 11% at ss.
+* a downward sweep took 12 to 19% fewer iterations at tt and 20% more at
+  ff, and was not equal at two points at ff
 * ``.option itl2`` of 200 and 400 at ff took 10,114 and 15,904 iterations
-  against 7,515
+  against 7,515, and ``itl1``, ``gminsteps``, ``srcsteps`` and ``.nodeset``
+  saved nothing
 * two sweeps from 0 V joined at a grid point took 2,930 iterations at tt
 
 Cache
@@ -558,6 +571,25 @@ worst difference        2.12%      9.13%      4.08%      2.74%      3.37%      4
 mean C(V), 0 to VDDIO   0.5776 pF  0.5750 pF  0.5846 pF  1.0388 pF  1.0783 pF  1.0002 pF
 ======================  =========  =========  =========  =========  =========  =========
 
+On the extracted netlist, which the published files come from, every
+column passes (run X3):
+
+======================  =========  =========  =========  =========  =========  =========
+figure                  strong typ strong min strong max input typ  input min  input max
+======================  =========  =========  =========  =========  =========  =========
+C_comp at VDDIO         2.0297 pF  2.1020 pF  1.9785 pF  2.0297 pF  2.1163 pF  1.9785 pF
+0.2 V step              2.0278 pF  2.0833 pF  1.9796 pF  2.0278 pF  2.0832 pF  1.9796 pF
+swing, rising           1.9804 pF  2.0425 pF  1.9360 pF  1.9804 pF  2.0427 pF  1.9362 pF
+swing, falling          1.9759 pF  2.0288 pF  1.9459 pF  1.9757 pF  2.0293 pF  1.9460 pF
+worst difference        2.72%      3.61%      2.19%      2.73%      4.29%      2.19%
+mean C(V), 0 to VDDIO   1.9493 pF  1.9960 pF  1.9296 pF  1.9494 pF  1.9965 pF  1.9296 pF
+======================  =========  =========  =========  =========  =========  =========
+
+So the written C_comp of strong is 2.0297 pF typ, 1.9785 pF least (the ff
+column) and 2.1020 pF greatest (the ss column), which IBIS writes under
+min and max as its least and greatest values. The driver-off state of
+input (OE_N high, DM 001) differs from strong's at ss by 0.7%.
+
 The min column of strong on the schematic netlist misses all three checks.
 Its AC capacitance is 0.608 pF at 2.81 V and 0.650 pF exactly at VDDIO
 (3.00 V at ss and 100 °C), while every charge lies between 0.596 and
@@ -751,6 +783,22 @@ because the columns of a waveform table share one time axis. In run S3 the
 fall_vdd edge of the min column was short, so fall_vdd ran again in all
 three, which is why its typ ramp reads 5.6458 ns there against 5.6232 ns
 in run S2 (the 20 to 80% points of a longer window's own swing).
+
+Run X3, strong on the extracted netlist:
+
+=========================  ================  ================  ================
+figure                     typ               min               max
+=========================  ================  ================  ================
+dV/dt_r                    0.8572/2.1676n    0.6205/2.8899n    1.1474/6.3149n
+dV/dt_f                    1.5514/8.0970n    1.2395/13.205n    1.8220/4.9862n
+V-T levels, share of bound 0.162             0.590             0.030
+summed tables, worst       1.8e-10           9.6e-11           1.9e-10
+cut table, % of swing      0.052             0.070             0.048
+=========================  ================  ================  ================
+
+The gpiov2 input trip points in run X3 are 1.8519 and 1.2720 V at typ,
+1.7410 and 1.1986 V at min and 1.9586 and 1.3387 V at max, so the file's
+Vinh is 1.9586 V (ff) and Vinl 1.1986 V (ss).
 
 Run S3, strong on the schematic netlist (``bin/osib ibis gpiov2 -modes
 strong -netlist schematic -jobs 3``, work tree):
