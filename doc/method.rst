@@ -131,15 +131,14 @@ match, and the kit's own schematic does not match. osib writes a prepared
 schematic (build/netlist/CELL.prepared.sp) from the kit's netlist with the
 changes of kit/layout.tcl, each with its reason:
 
-==========================================  =======  =======
-change                                      gpiov2   xres4v2
-==========================================  =======  =======
-RI8 stub moved off the ring to a floating     2        4
-net, as the layout draws it
-esd_nfet_g5v0d10v5 W 5.4 to 5.57 um           shared   shared
-metal2 option straps at their drawn size      72       78
-metal1 shorts and stubs at their drawn size   115      148
-==========================================  =======  =======
+=============================================  ======  =======
+change                                         gpiov2  xres4v2
+=============================================  ======  =======
+RI8 stub moved off the ring to a floating net  2       4
+esd_nfet_g5v0d10v5 W 5.4 to 5.57 um            shared  shared
+metal2 option straps at their drawn size       72      78
+metal1 shorts and stubs at their drawn size    115     148
+=============================================  ======  =======
 
 A change by instance path clones every shared cell on the path, so that it
 reaches that placement alone. Every changed resistor is a metal short of at
@@ -331,21 +330,22 @@ point then starts from the one before and steps only where Newton fails.
 No other bench changes mode. Run P, the three states of strong at each
 column (Newton iterations, with the seconds of analysis):
 
-=============  ========================  ========================  ============
-column         schematic, before/after   extracted, before/after   per point
-=============  ========================  ========================  ============
-typ (tt)       13,070 / 1,991 (158/30)   23,770 / 2,123 (1123/130) 58 to 8.8
-min (ss)       13,606 / 2,578 (221/38)   57,421 / 2,973 (3387/201) 59 to 11.2
-max (ff)       120,329 / 7,515 (1931/111) not finished / 9,440 (605) 549 to 34
-=============  ========================  ========================  ============
+========  ==========================  ==========================  ==========
+column    schematic, before/after     extracted, before/after     per point
+========  ==========================  ==========================  ==========
+typ (tt)  13,070 / 1,991 (158/30)     23,770 / 2,123 (1123/130)   58 to 8.8
+min (ss)  13,606 / 2,578 (221/38)     57,421 / 2,973 (3387/201)   59 to 11.2
+max (ff)  120,329 / 7,515 (1931/111)  121,670 / 9,440 (6670/605)  549 to 34
+========  ==========================  ==========================  ==========
 
 The per-point figures are the schematic netlist's. The old 100-point sweep
 from -3.3 to 6.6 V took 18,825 iterations (63 a point). Every current of
 every state agrees with the sweep from scratch within 0.1% or 10 pA,
-whichever is larger, at tt and ss on both netlists and at ff on the
-schematic one. The closest is 0.87 of that bound, at 4.95 V driving high
-at ff, which is the Newton tolerance of two converged solutions. The
-extracted sweep from scratch at ff had not finished after 100 minutes.
+whichever is larger, at tt and ss on both netlists, at ff on the
+schematic one, and at ff on the extracted one by the probe's own
+comparison. The closest is 0.87 of that bound, at 4.95 V driving high at
+ff on the schematic netlist, which is the Newton tolerance of two converged
+solutions. The extracted sweep from scratch at ff took 1 h 51 min.
 Most points now take 3 to 6 iterations. The rest sits at the first point,
 near the input buffer's trip points (1.95 to 2.4 V) and, at ff, at the
 first three points (-3.6 to -3.3 V), which still step their gmin and take
@@ -558,32 +558,32 @@ over the swing is reported and not written. Worked by hand on a C(V) of
 1 pF (1 - 0.1 V) over a 3.3 V swing, the charge gives 0.835 pF each way
 (tests/measure.test, measure-38).
 
-======================  =========  =========  =========  =========  =========  =========
-figure                  strong typ strong min strong max xres typ   xres min   xres max
-======================  =========  =========  =========  =========  =========  =========
-run                     S3         S3         S3         XR2        XR2        XR2
-netlist                 schematic  schematic  schematic  extracted  extracted  extracted
-C_comp at VDDIO         0.6061 pF  0.6500 pF  0.5978 pF  1.0790 pF  1.1287 pF  1.0369 pF
-0.2 V step              0.5960 pF  0.5956 pF  0.6044 pF  1.0788 pF  1.1247 pF  1.0376 pF
-swing, rising           0.6193 pF  0.6072 pF  0.6198 pF  1.0560 pF  1.0920 pF  0.9966 pF
-swing, falling          0.6027 pF  0.6049 pF  0.6232 pF  1.0502 pF  1.0919 pF  1.0169 pF
-worst difference        2.12%      9.13%      4.08%      2.74%      3.37%      4.04%
-mean C(V), 0 to VDDIO   0.5776 pF  0.5750 pF  0.5846 pF  1.0388 pF  1.0783 pF  1.0002 pF
-======================  =========  =========  =========  =========  =========  =========
+=====================  ==========  ==========  ==========  =========  =========  =========
+figure                 strong typ  strong min  strong max  xres typ   xres min   xres max
+=====================  ==========  ==========  ==========  =========  =========  =========
+run                    S3          S3          S3          XR2        XR2        XR2
+netlist                schematic   schematic   schematic   extracted  extracted  extracted
+C_comp at VDDIO        0.6061 pF   0.6500 pF   0.5978 pF   1.0790 pF  1.1287 pF  1.0369 pF
+0.2 V step             0.5960 pF   0.5956 pF   0.6044 pF   1.0788 pF  1.1247 pF  1.0376 pF
+swing, rising          0.6193 pF   0.6072 pF   0.6198 pF   1.0560 pF  1.0920 pF  0.9966 pF
+swing, falling         0.6027 pF   0.6049 pF   0.6232 pF   1.0502 pF  1.0919 pF  1.0169 pF
+worst difference       2.12%       9.13%       4.08%       2.74%      3.37%      4.04%
+mean C(V), 0 to VDDIO  0.5776 pF   0.5750 pF   0.5846 pF   1.0388 pF  1.0783 pF  1.0002 pF
+=====================  ==========  ==========  ==========  =========  =========  =========
 
 On the extracted netlist, which the published files come from, every
 column passes (run X3):
 
-======================  =========  =========  =========  =========  =========  =========
-figure                  strong typ strong min strong max input typ  input min  input max
-======================  =========  =========  =========  =========  =========  =========
-C_comp at VDDIO         2.0297 pF  2.1020 pF  1.9785 pF  2.0297 pF  2.1163 pF  1.9785 pF
-0.2 V step              2.0278 pF  2.0833 pF  1.9796 pF  2.0278 pF  2.0832 pF  1.9796 pF
-swing, rising           1.9804 pF  2.0425 pF  1.9360 pF  1.9804 pF  2.0427 pF  1.9362 pF
-swing, falling          1.9759 pF  2.0288 pF  1.9459 pF  1.9757 pF  2.0293 pF  1.9460 pF
-worst difference        2.72%      3.61%      2.19%      2.73%      4.29%      2.19%
-mean C(V), 0 to VDDIO   1.9493 pF  1.9960 pF  1.9296 pF  1.9494 pF  1.9965 pF  1.9296 pF
-======================  =========  =========  =========  =========  =========  =========
+=====================  ==========  ==========  ==========  =========  =========  =========
+figure                 strong typ  strong min  strong max  input typ  input min  input max
+=====================  ==========  ==========  ==========  =========  =========  =========
+C_comp at VDDIO        2.0297 pF   2.1020 pF   1.9785 pF   2.0297 pF  2.1163 pF  1.9785 pF
+0.2 V step             2.0278 pF   2.0833 pF   1.9796 pF   2.0278 pF  2.0832 pF  1.9796 pF
+swing, rising          1.9804 pF   2.0425 pF   1.9360 pF   1.9804 pF  2.0427 pF  1.9362 pF
+swing, falling         1.9759 pF   2.0288 pF   1.9459 pF   1.9757 pF  2.0293 pF  1.9460 pF
+worst difference       2.72%       3.61%       2.19%       2.73%      4.29%      2.19%
+mean C(V), 0 to VDDIO  1.9493 pF   1.9960 pF   1.9296 pF   1.9494 pF  1.9965 pF  1.9296 pF
+=====================  ==========  ==========  ==========  =========  =========  =========
 
 So the written C_comp of strong is 2.0297 pF typ, 1.9785 pF least (the ff
 column) and 2.1020 pF greatest (the ss column), which IBIS writes under
@@ -751,13 +751,13 @@ IBIS columns
 Every IBIS table has typ, min and max columns, and each column is a full
 set of benches at its own corner:
 
-======  ===========  =============  ======  ==========================
-column  models       temperature    VCCD    VDDIO
-======  ===========  =============  ======  ==========================
-typ     corner given corner given   corner  corner, or ``-vddio``
-min     ss section   100 °C         1.60 V  by nominal (table below)
-max     ff section   -40 °C         1.95 V  by nominal (table below)
-======  ===========  =============  ======  ==========================
+======  =====================  =============  =============  ========================
+column  models                 temperature    VCCD           VDDIO
+======  =====================  =============  =============  ========================
+typ     section of the corner  of the corner  of the corner  of the corner, or -vddio
+min     ss section             100 °C         1.60 V         by the nominal (below)
+max     ff section             -40 °C         1.95 V         by the nominal (below)
+======  =====================  =============  =============  ========================
 
 kit/corners.tcl holds the VDDIO of min and max by the nominal VDDIO of typ:
 3.00 and 3.60 V at 3.3 V (3.00 V is the VDDIO of the kit's
@@ -791,7 +791,7 @@ figure                     typ               min               max
 =========================  ================  ================  ================
 dV/dt_r                    0.8572/2.1676n    0.6205/2.8899n    1.1474/6.3149n
 dV/dt_f                    1.5514/8.0970n    1.2395/13.205n    1.8220/4.9862n
-V-T levels, share of bound 0.162             0.590             0.030
+V-T levels, of bound       0.162             0.590             0.030
 summed tables, worst       1.8e-10           9.6e-11           1.9e-10
 cut table, % of swing      0.052             0.070             0.048
 =========================  ================  ================  ================
@@ -808,7 +808,7 @@ figure                     typ               min               max
 =========================  ================  ================  ================
 dV/dt_r                    0.9109/1.6094n    0.6669/2.1127n    1.2062/5.9233n
 dV/dt_f                    1.5438/5.6458n    1.2282/12.153n    1.8166/3.4574n
-V-T levels, share of bound 0.027             0.183             0.031
+V-T levels, of bound       0.027             0.183             0.031
 summed tables, worst       1.8e-10           9.4e-11           1.9e-10
 cut table, % of swing      0.051             0.068             0.047
 =========================  ================  ================  ================
