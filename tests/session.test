@@ -196,6 +196,25 @@ test cache-2 {a second run of the same chunk hits and starts no ngspice} -body {
     }
 } -result {1 1 0 {osib_x 0.001}}
 
+test cache-2b {a second store of a finished key keeps the first entry, and a half-written one is replaced} -body {
+    in_scratch {
+        foreach run {a b} {
+            file mkdir $run
+            osib::write_file [file join $run ngspice.log] "run $run\n"
+        }
+        set key [string repeat 0 64]
+        set folder [osib::cache::store $key a]
+        set again [osib::cache::store $key b]
+        set kept [osib::read_file [file join $folder ngspice.log]]
+        set other [string repeat 1 64]
+        file mkdir [osib::cache::folder $other]
+        osib::write_file [file join [osib::cache::folder $other] ngspice.log] "half\n"
+        osib::cache::store $other b
+        list [expr {$again eq $folder}] $kept [glob -nocomplain -tails -directory build/cache *.tmp*] \
+            [osib::read_file [file join [osib::cache::folder $other] ngspice.log]]
+    }
+} -result [list 1 "run a\n" {} "run b\n"]
+
 test cache-3 {a changed included file misses} -body {
     in_scratch {
         set first [lindex [osib::session::run [list [resistor_chunk probe.0 $echo_current]] 1] 0]

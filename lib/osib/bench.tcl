@@ -74,9 +74,7 @@ proc osib::bench::columns {base names} {
         set point [dict get $points $name]
         set column $base
         if {$name ne "typ"} {
-            set column [dict merge $base [dict create column $name header "" \
-                corner [dict create name [dict get $point name] process [dict get $point process] \
-                    vccd [dict get $point vccd] vddio [dict get $point vddio] temp [dict get $point temp]] \
+            set column [dict merge $base [dict create column $name header "" corner $point \
                 vddio [dict get $point vddio] vccd [dict get $point vccd] temp [dict get $point temp]]]
         }
         lappend bases $column
@@ -462,13 +460,10 @@ proc osib::bench::iv_result {setup entry} {
         lassign [osib::ngspice::read_columns [file_in $entry iv$index.txt] 2] vs currents
         if {$index == 0} {
             set axis $vs
+            # each voltage is held to its swept point where the tables
+            # read it, and the pad and rail rows together read them all
             if {[llength $vs] != [dict get $sweep count]} {
                 osib::fail "the $state sweep has [llength $vs] points where [dict get $sweep count] were asked (file [file_in $entry iv$index.txt])"
-            }
-            set k 0
-            foreach v $vs {
-                osib::measure::swept_index $sweep $vs [expr {[dict get $sweep start] + $k * [dict get $sweep step]}]
-                incr k
             }
         } elseif {$vs ne $axis} {
             osib::fail "the $state sweep has other voltages than the high-Z sweep"
@@ -814,6 +809,7 @@ proc osib::bench::measure {setup entries waves retried} {
         dict set ramps $name [ramp_check [dict get $waves $name]]
     }
     dict set result ramps $ramps
+    dict set result ramp_worst [osib::measure::worst [concat {*}[lmap {name ramp} $ramps {list [dict get $ramp dv_error] [dict get $ramp dt_error]}]]]
     dict set result ramp_waves [ramp_waves $setup]
     return $result
 }

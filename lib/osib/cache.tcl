@@ -51,8 +51,15 @@ proc osib::cache::lookup {key} {
 
 # An entry is written under a temporary name and renamed once complete, so
 # an interrupted run leaves nothing that a later run could take as a hit.
+# Two osib runs of one project (signoff's benches run side by side) can
+# finish the same deck. The key is the deck's content, so an entry that the
+# other run has already completed is kept, never deleted while it may be
+# read.
 proc osib::cache::store {key source} {
     set folder [folder $key]
+    if {[lookup $key] ne ""} {
+        return $folder
+    }
     set temporary $folder.tmp[pid]
     file delete -force $temporary
     file mkdir $temporary
@@ -60,7 +67,14 @@ proc osib::cache::store {key source} {
         file copy $file $temporary
     }
     osib::write_file [file join $temporary done] "[clock seconds]\n"
-    file delete -force $folder
-    file rename $temporary $folder
+    if {[file exists $folder] && [lookup $key] eq ""} {
+        file delete -force $folder
+    }
+    if {[catch {file rename $temporary $folder} message]} {
+        file delete -force $temporary
+        if {[lookup $key] eq ""} {
+            osib::fail "cannot store the cache entry $folder: $message"
+        }
+    }
     return $folder
 }

@@ -177,12 +177,8 @@ proc osib::ibis::column_misses {result} {
     if {[dict exists $result level_worst]} {
         dict set values vt_level_worst_share [dict get $result level_worst]
     }
-    if {[dict exists $result ramps]} {
-        set errors {}
-        dict for {name ramp} [dict get $result ramps] {
-            lappend errors [dict get $ramp dv_error] [dict get $ramp dt_error]
-        }
-        dict set values ramp_meas_worst_pct [expr {100 * [osib::measure::worst $errors]}]
+    if {[dict exists $result ramp_worst]} {
+        dict set values ramp_meas_worst_pct [expr {100 * [dict get $result ramp_worst]}]
     }
     set misses {}
     dict for {figure value} $values {

@@ -112,14 +112,13 @@ proc osib::report::figures {result} {
     if {[dict exists $result ramps]} {
         set ramps [dict get $result ramps]
         set ramp_waves [dict get $result ramp_waves]
-        set ramp_worst [osib::measure::worst [concat {*}[lmap {name ramp} $ramps {list [dict get $ramp dv_error] [dict get $ramp dt_error]}]]]
         lappend figures \
             vt_level_worst_share [dict get $result level_worst] \
             ramp_rise_dv [dict get $ramps [dict get $ramp_waves r] dv] \
             ramp_rise_dt_ns [expr {1e9 * [dict get $ramps [dict get $ramp_waves r] dt]}] \
             ramp_fall_dv [dict get $ramps [dict get $ramp_waves f] dv] \
             ramp_fall_dt_ns [expr {1e9 * [dict get $ramps [dict get $ramp_waves f] dt]}] \
-            ramp_meas_worst_pct [expr {100 * $ramp_worst}]
+            ramp_meas_worst_pct [expr {100 * [dict get $result ramp_worst]}]
         foreach row [dict get $result level_rows] {
             lassign $row name start want_start end want_end
             lappend figures vt_${name}_start_error_mv [expr {1e3 * ($start - $want_start)}] vt_${name}_end_error_mv [expr {1e3 * ($end - $want_end)}]
