@@ -314,7 +314,7 @@ a transient operating point. No extracted bench issues a ``reset`` yet, so
 that rate is not measured, and a chunk that would need it is refused. A
 chunk holds at most 1800 estimated core-seconds, so that no chunk outlasts
 CI on one core, and a point over that alone is refused. The CI sample comes
-to an estimate of 4656 core-s, 1502 of them on the extracted netlists,
+to an estimate of 4677 core-s, 1502 of them on the extracted netlists,
 against a budget of 2 cores for 50 minutes (tests/session.test). The rates
 were taken with the machine loaded.
 

@@ -121,7 +121,10 @@ test session-4b {params given again in another order cost no reset, as the deck 
 # opendrain at typ on the schematic one, xres4v2 at typ, min and max on the
 # extracted one, a retry of every V-T chunk at twice its window,
 # and the modes chunk of tests/modes.test, which runs again with our own
-# header. Identical decks run once. The extracted chunks are counted from
+# header. Each row is one bench command, and signoff runs its benches side
+# by side, so identical decks run once within a row and may run again in
+# another (the typ modes deck of both schematic benches). The extracted
+# chunks are counted from
 # schematic decks named as extracted, because the cost depends on the
 # points and the netlist's rates only, and the extraction runs after the
 # unit tests.
@@ -134,17 +137,19 @@ set ci_sample {
 
 proc ci_chunks {sample} {
     set decks [dict create]
+    set row 0
     foreach {pad modes netlist columns} $sample {
+        incr row
         set base [osib::bench::base $pad [dict merge [osib::bench::common_options] {jobs 2 netlist schematic}]]
         dict set base netlist_name $netlist
         foreach column_base [osib::bench::columns $base $columns] {
             foreach mode $modes {
                 set setup [osib::bench::configure $column_base $mode]
                 dict for {role chunk} [osib::bench::chunks $setup] {
-                    dict set decks "$netlist [dict get $chunk deck]" $chunk
+                    dict set decks "$row $netlist [dict get $chunk deck]" $chunk
                     if {$role eq "vt"} {
                         set retry [osib::bench::vt_chunk $setup [osib::bench::vt_waves $setup] 2]
-                        dict set decks "$netlist [dict get $retry deck]" $retry
+                        dict set decks "$row $netlist [dict get $retry deck]" $retry
                     }
                 }
             }
@@ -161,7 +166,7 @@ test session-5 {the CI sample fits 2 cores for 50 minutes} -body {
         puts "CI sample: [llength $chunks] chunks, [format %.0f $total] core-s estimated, [format %.0f $extracted] of them on the extracted netlist"
         list [llength $chunks] [expr {$total <= 2 * 50 * 60}]
     }
-} -result {58 1}
+} -result {59 1}
 
 # CACHE
 proc probe_chunk {label deck temp params} {

@@ -95,7 +95,7 @@ CI extracts both pads on every landing and then runs the signoff configurations,
 | signoff/gpiov2_schematic.toml | schematic | gpiov2 strong at typ, min and max, strong_slow and opendrain at typ, and the planted faults | every driver configuration and the min and max columns |
 | signoff/xres4v2.toml | extracted | xres4v2 input, typ, min and max | the second pad's published view |
 
-The cost count of tests/session.test puts this sample at 4656 core-seconds against the 6000 that 2 cores buy in 50 minutes. One extracted driver configuration at one column counts 3671 core-seconds with its V-T retry, so the extracted driver models are written by the main job and not judged in CI, and that stands on signoff/pending. The main job (`bin/osib ibis gpiov2 && bin/osib ibis xres4v2`) writes every configuration of both pads at all three columns from the extracted netlist. Its opendrain V-T runs on the extracted netlist take far longer than the cost count states (over 50 minutes for the first of four points), and that stands on signoff/pending too.
+The cost count of tests/session.test puts this sample at 4677 core-seconds against the 6000 that 2 cores buy in 50 minutes. One extracted driver configuration at one column counts 3671 core-seconds with its V-T retry, so the extracted driver models are written by the main job and not judged in CI, and that stands on signoff/pending. The main job (`bin/osib ibis gpiov2 && bin/osib ibis xres4v2`) writes every configuration of both pads at all three columns from the extracted netlist. Its opendrain V-T runs on the extracted netlist take far longer than the cost count states (over 50 minutes for the first of four points), and that stands on signoff/pending too.
 
 ## Layout
 
