@@ -17,7 +17,11 @@ not built yet". Rows R18 to R22 come from a third review, of the move of
 every published view to the extracted netlist, each checked against the
 plan, the kit's Liberty and the measured costs. Rows R23 to R25 come from
 the work on the IBIS min and max columns, each worked from the cost count,
-a run or the signoff configuration. This table names no people or meetings.
+a run or the signoff configuration. Rows R26 to R33 come from a fourth
+review, of the extracted netlist's transients (the current tolerance, the
+start of every transient, the V-T step inside the edge, set-up by the
+README's commands), each checked against the plan and a probe run. This
+table names no people or meetings.
 
 What is built
 -------------
@@ -415,3 +419,83 @@ Findings
        sky130.lib.spice by osib's own ``.lib`` line, and [Source] names
        them.
      - tests/bench.test (bench-9b)
+   * - R26
+     - The 100 pA tolerance was to go into osib's transient decks only.
+       signoff runs the same netlist under its own header at 1 pA, and its
+       three-state enable holds PAD high into a pull resistor, the state in
+       which the strong fall into 50 Ω to VDDIO took 734 s and the
+       opendrain release did not end in 15 minutes. A single rate per
+       netlist cannot count both.
+     - high
+     - ``.option abstol=1e-10`` is written into CELL.extracted.sp beside
+       rshunt (kit/extracted.tcl), and the iv bench, which reads picoampere
+       currents, sets 1 pA in its control script at every point.
+     - tests/netlist.test (netlist-22), tests/bench.test (bench-abstol-1 to
+       bench-abstol-3), run AB of "Measurement method" and the CI stage
+       times
+   * - R27
+     - ``reset`` reloads the deck's options and drops an ``option`` given
+       in the control script, so a tolerance set once per session holds up
+       to the first reset only, and nothing reads it back.
+     - medium
+     - The bench's own options follow ``reset`` and ``option temp`` at every
+       point, and every point lists the options in force after its
+       analysis. osib compares the listed abstol with the point's, as it
+       compares the analysis temperature.
+     - tests/session.test (session-8 with the option set ahead of reset,
+       session-9), tests/ngspice.test (ngspice-12, ngspice-13),
+       tests/deck.test (deck-6b)
+   * - R28
+     - "Settled within 1% of the rail" cannot hold for an edge that ends
+       against its fixture. A driver of more than 0.505 Ω into 50 Ω to
+       VDDIO never comes within 1% of ground, so a V-T run would miss twice
+       and stop.
+     - medium
+     - Crossings and settling are judged against the edge's own first and
+       last levels (osib::bench::vt_complete and osib::measure::settled),
+       never against a rail.
+     - tests/bench.test (bench-5b, a fall into 50 Ω to VDDIO that settles
+       at 0.73 V, and bench-5c, the same still moving)
+   * - R29
+     - Two permitted starts (pre-roll or converged operating point) put the
+       strong fall's 20% point 36 to 95 ps apart, more than the 0.5% step
+       rule, so two cases could differ by the start alone.
+     - medium
+     - Every transistor transient starts from the converged DC operating
+       point. A log that shows a transient start ("Transient op started")
+       voids the run with its deck named. The shift of a pre-roll start is
+       reported at one point as the pad's history effect and never written.
+     - tests/ngspice.test (ngspice-15, a real log), tests/session.test
+       (cache-7), the history figures of the strong model's report
+   * - R30
+     - The fine-step region is placed from the kit's seeds, and nothing
+       checks that the edge fell inside it. At the kit's 1500 ns PAD to IN
+       slew each millivolt of trip point moves the IN edge by 0.76 ns.
+     - medium
+     - The region is placed on the edge found, and the 20% and 80%
+       crossings must lie inside it, else one counted retry.
+     - Not built yet (it comes with the V-T step). On the pending list.
+   * - R31
+     - A cache hit runs no ngspice, so it cannot report an operating-point
+       fallback or the tolerance that the first run had.
+     - low
+     - The stored log is read again on a hit, so a hit reports the status
+       of its run (stepping and abstol per point), and the IBIS report
+       lists it per run.
+     - tests/session.test (cache-8)
+   * - R32
+     - A venv created only when missing keeps stale pins after a pin change,
+       while the report states the pinned version.
+     - low
+     - The installed versions are compared with the pins at start and
+       reported, and a mismatch rebuilds the venv.
+     - Not built yet in osib itself (.ci/run rebuilds on a mismatch). On the
+       pending list.
+   * - R33
+     - The plan called moving the supply capacitors to ground exact and
+       adopted, against the measurement, and R19 listed them in the netlist
+       file.
+     - low
+     - Both texts corrected. "Measurement method" lists the grounded supply
+       capacitors as tried and not adopted.
+     - none needed

@@ -260,12 +260,17 @@ The control script runs each point in this order:
 1. ``alterparam`` of each parameter that differs from the previous point
 2. ``reset``, only if a parameter changed
 3. ``option temp`` at the point's temperature
-4. ``alter`` of the control sources and of the sources in the bench body
-5. the analysis
-6. the point's ``wrdata``, ``meas`` and ``echo`` lines
+4. the bench's own options (the iv bench sets ``abstol`` to 1 pA)
+5. ``alter`` of the control sources and of the sources in the bench body
+6. the analysis
+7. ``option`` with no argument, which lists the tolerances that the
+   analysis ran with
+8. the point's ``wrdata``, ``meas`` and ``echo`` lines
 
-``reset`` discards an earlier ``option temp`` and all earlier alters, and
-nothing may be set ahead of it. We issue ``reset`` only where a parameter
+``reset`` reloads the deck and discards an earlier ``option temp``, every
+other ``option`` of the control script and all earlier alters, and nothing
+may be set ahead of it. A ``.option`` line in the deck or in an included
+file survives it. We issue ``reset`` only where a parameter
 changes, because one reset costs about 25 s on the gpiov2 netlist, while
 ``option temp`` and ``alter`` take effect without it (shown with ngspice 45
 on a resistor with tc1). The temperature is set at each point because
@@ -278,9 +283,22 @@ and a different VDDIO is a different deck.
 A session log is void if it has an error line, "timestep too small", a
 singular matrix, no convergence, a missing model bin, a ``.meas`` out of
 interval or a missing vector. It must show one "Doing analysis at TEMP" line
-per point, at the temperature of that point. Figures are printed as
-``osib_NAME = value`` lines, and an ``osib_`` line that does not parse voids
-the run.
+per point, at the temperature of that point, and one option listing per
+point whose abstol is the point's own: the netlist's (100 pA on the
+extracted netlist, ngspice's 1 pA on the schematic one), or 1 pA where the
+bench sets it. Figures are printed as ``osib_NAME = value`` lines, and an
+``osib_`` line that does not parse voids the run.
+
+Every analysis starts from a converged DC operating point, which is the
+steady state that an IBIS table and a Liberty arc assume. When gmin and
+source stepping both fail, ngspice starts the analysis from the end of a
+transient run instead ("Transient op started"), which need not be a DC
+solution, so a log with that note is void and the run stops with its deck
+named. ngspice writes these notes to stderr and the analysis lines to
+stdout, so the log does not tell which point a note belongs to. The status
+of a run (how often gmin or source stepping started, the abstol of each
+point) is read from its log, on a cache hit from the stored log, and the
+IBIS report lists it for every run.
 
 The cost of a chunk list is counted before it runs, at the rates of the
 chunk's netlist, in core-seconds for ngspice 45 on one thread at tt:

@@ -39,6 +39,23 @@ test bench-5 {a waveform with no swing is not complete} -body {
     osib::bench::vt_complete {{0 1e-9 2e-9} {0.5 0.5 0.5}}
 } -result 0
 
+# A fall from 3.3 V into 50 ohm to VDDIO ends at the divider of the pulldown
+# and the fixture, here 0.73 V, never at ground. The edge runs between 1 and
+# 2 ns, then an exponential tail of tail_volts with tail_seconds.
+proc fall_into_vddio {stop tail_volts tail_seconds} {
+    lassign [edge $stop $tail_volts $tail_seconds] ts vs
+    list $ts [lmap v $vs {expr {3.3 - (3.3 - 0.73) * $v / (1.0 + $tail_volts)}}]
+}
+
+test bench-5b {a fall into 50 ohm to VDDIO that settles at 0.73 V is complete, judged on its own end level} -body {
+    lassign [fall_into_vddio 100e-9 0.0 1e-9] ts vs
+    list [osib::bench::vt_complete [list $ts $vs]] [format %.2f [lindex $vs end]]
+} -result {1 0.73}
+
+test bench-5c {the same fall still moving at the end of its window is not complete} -body {
+    osib::bench::vt_complete [fall_into_vddio 40e-9 0.2 20e-9]
+} -result 0
+
 test bench-6 {the retry window is twice the first} -body {
     in_scratch {
         set setup [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]
@@ -126,6 +143,47 @@ test bench-9g {only the iv deck leaves the HSPICE mode, after the netlist is rea
             [expr {$source < [lsearch -glob $lines "dc Vsweep*"]}] $others
     }
 } -result {1 1 1 {}}
+
+# NEWTON CURRENT TOLERANCE
+proc tolerant_setup {abstol} {
+    osib::write_file header.sp "* header\n"
+    osib::write_file sky130_fd_io__top_gpiov2.extracted.sp "* pad\n.option rshunt=1e12 abstol=$abstol\n"
+    osib::bench::setup gpiov2 [list -jobs 1 -header [file join [pwd] header.sp] -netlist [file join [pwd] sky130_fd_io__top_gpiov2.extracted.sp]]
+}
+
+# Abstol that each chunk's points expect, by role
+proc expected_abstols {chunks} {
+    lmap {role chunk} $chunks {
+        list $role [lsort -unique -real [lmap point [dict get $chunk points] {dict get $point abstol}]]
+    }
+}
+
+test bench-abstol-1 {on a netlist at 100 pA the iv points set 1 pA after option temp, and only they} -body {
+    in_scratch {
+        set chunks [osib::bench::chunks [tolerant_setup 1e-10]]
+        set lines [split [dict get $chunks iv deck] \n]
+        set after_temp [lmap index [lsearch -all $lines "option temp=*"] {lindex $lines $index+1}]
+        set others [lmap {role chunk} $chunks {expr {$role ne "iv" && [string match *abstol* [dict get $chunk deck]] ? $role : [continue]}}]
+        list [expected_abstols $chunks] [lsort -unique $after_temp] [llength $after_temp] $others
+    }
+} -result {{{modes 1e-10} {iv 1e-12} {ac 1e-10} {charge 1e-10} {swing 1e-10} {vt 1e-10}} {{option abstol=1e-12}} 3 {}}
+
+test bench-abstol-2 {the schematic netlist sets no abstol, so every point runs at ngspice's own 1 pA} -body {
+    in_scratch {
+        set setup [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]
+        set chunks [osib::bench::chunks $setup]
+        list [dict get $setup abstol] [string match *abstol* [osib::read_file [dict get $setup netlist]]] [expected_abstols $chunks]
+    }
+} -result {1e-12 0 {{modes 1e-12} {iv 1e-12} {ac 1e-12} {charge 1e-12} {swing 1e-12} {vt 1e-12}}}
+
+test bench-abstol-3 {the min and max columns take the netlist's abstol without signoff's header} -body {
+    in_scratch {
+        tolerant_setup 1e-10
+        lmap column [column_bases [list -jobs 1 -header [file join [pwd] header.sp] -netlist [file join [pwd] sky130_fd_io__top_gpiov2.extracted.sp]] {typ min max}] {
+            dict get $column abstol
+        }
+    }
+} -result {1e-10 1e-10 1e-10}
 
 test bench-10 {every configuration of a pad shares one modes deck} -body {
     in_scratch {

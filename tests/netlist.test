@@ -310,6 +310,29 @@ test netlist-19 {a missing layout is refused before signoff runs} -body {
     }
 } -result ok
 
+# NEWTON CURRENT TOLERANCE
+test netlist-22 {the written extracted netlist ends with rshunt and the 100 pA abstol of the kit file} -body {
+    set pad [osib::pad::load gpiov2]
+    set kit [dict merge [test_kit] [dict create layout /opt/kit/mag extracted_options [dict get [osib::kit::load sky130] extracted_options]]]
+    lassign [osib::kit::finish_extracted $kit $pad $excerpt {2}] written
+    lrange [lsearch -all -inline -glob [split $written \n] .option*] 0 end
+} -result {{.option rshunt=1e12} {.option abstol=1e-10}}
+
+test netlist-23 {the abstol of a deck's files: ngspice's own, the netlist's, the last one, a wrapper's include} -body {
+    in_scratch {
+        osib::write_file plain.sp "R1 a 0 1k\n"
+        osib::write_file tolerant.sp "R1 a 0 1k\n.option rshunt=1e12\n.OPTIONS reltol=1e-3 ABSTOL=1e-10\n"
+        osib::write_file twice.sp ".option abstol=1e-9\n.option abstol=1e-11\n"
+        osib::write_file wrapper.sp "* wrapper\n.include \"[file join [pwd] tolerant.sp]\"\n"
+        osib::write_file garbled.sp ".option abstol=tiny\n"
+        list [osib::kit::deck_abstol {plain.sp}] [osib::kit::deck_abstol {"" tolerant.sp}] \
+            [osib::kit::deck_abstol {twice.sp}] [osib::kit::deck_abstol {twice.sp plain.sp}] \
+            [osib::kit::deck_abstol {wrapper.sp}] \
+            [fails_with "the abstol of garbled.sp is not a number: 'tiny'" {osib::kit::deck_abstol {garbled.sp}}] \
+            [fails_with "cannot read *missing.sp" {osib::kit::deck_abstol {missing.sp}}]
+    }
+} -result {1e-12 1e-10 1e-11 1e-11 1e-10 ok ok}
+
 # SHUNT
 # Each divider node sits at 1.65 V and feeds 1.65 pA into PAD. With a shunt
 # of 1e12 ohm to ground it sits at 1.1 V and feeds 1.1 pA, so twenty move

@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 proc cost_point {params cost} {
-    dict create temp 25 params $params alters {} analysis op post {} cost $cost
+    dict create temp 25 abstol 1e-12 params $params options {} alters {} analysis op post {} cost $cost
 }
 
 proc cost_chunk {label count} {
@@ -50,8 +50,9 @@ test session-3d {available memory is read from MemAvailable, and a meminfo witho
 # Points of 100 s each under a cap of 1000 s with a 10 s load: nine fit
 # (910 s), ten do not (1010 s).
 test session-3e {a chunk is capped by estimated core-seconds, just inside and just past the cap} -body {
-    set saved [list $osib::session::rates $osib::session::max_chunk_seconds]
+    set saved [list $osib::session::rates $osib::session::process_factors $osib::session::max_chunk_seconds]
     set osib::session::rates {test {load 10.0 reset 0 dc_point 1.0 ac_point 0 tran_step 0}}
+    set osib::session::process_factors {test {tt {}}}
     set osib::session::max_chunk_seconds 1000.0
     try {
         set inside [osib::session::chunks bench [lrepeat 9 [cost_point {} {dc_point 100}]] test]
@@ -62,7 +63,7 @@ test session-3e {a chunk is capped by estimated core-seconds, just inside and ju
                 osib::session::chunks bench [list [cost_point {} {dc_point 1001}]] test
             }]
     } finally {
-        lassign $saved osib::session::rates osib::session::max_chunk_seconds
+        lassign $saved osib::session::rates osib::session::process_factors osib::session::max_chunk_seconds
     }
 } -result {1 {9 1} {910.0 110.0} ok}
 
@@ -77,7 +78,7 @@ test session-3f {each netlist has its own rates, and a netlist without rates fai
 
 # COST
 test session-3g {process factors scale each unit at ss and ff, and an unknown process fails} -body {
-    set points [list [dict create temp 25 params {} cost {dc_point 100 tran_step 1000}]]
+    set points [list [dict create temp 25 abstol 1e-12 params {} cost {dc_point 100 tran_step 1000}]]
     set rates [dict get $osib::session::rates schematic]
     set cost {{process} {osib::session::cost [dict create label x netlist schematic process $process points $::points]}}
     set want_tt [expr {[dict get $rates load] + 100 * [dict get $rates dc_point] + 1000 * [dict get $rates tran_step]}]
@@ -87,6 +88,15 @@ test session-3g {process factors scale each unit at ss and ff, and an unknown pr
         [expr {abs([apply $cost ss] - $want_ss) < 1e-9}] \
         [fails_with "no cost factors for the sf process (known: tt, ss, ff)" {apply $cost sf}]
 } -result {1 1 1 ok}
+
+test session-3h {each netlist has process factors of its own, and a netlist without them fails} -body {
+    set points [list [dict create temp 25 abstol 1e-10 params {} cost {vt_step 1000}]]
+    set rate [dict get $osib::session::rates extracted vt_step]
+    set load [dict get $osib::session::rates extracted load]
+    list [expr {abs([osib::session::cost [dict create netlist extracted process ff points $points]] - ($load + 1000 * 2.1 * $rate)) < 1e-9}] \
+        [expr {abs([osib::session::cost [dict create netlist extracted process ss points $points]] - ($load + 1000 * $rate)) < 1e-9}] \
+        [fails_with "no cost factors for the nonetlist netlist*" {osib::session::process_factors nonetlist tt}]
+} -result {1 1 ok}
 
 test session-4 {cost is the sum of load, resets and analysis units} -body {
     set rates [dict get $osib::session::rates schematic]
@@ -116,40 +126,38 @@ test session-4b {params given again in another order cost no reset, as the deck 
 
 # BUDGET
 # Every chunk that CI simulates, where signoff's benches are the build, as
-# the configurations in signoff/ name them: gpiov2 input at typ on the
-# extracted netlist, gpiov2 strong at typ, min and max and strong_slow and
-# opendrain at typ on the schematic one, xres4v2 at typ, min and max on the
-# extracted one, a retry of every V-T chunk at twice its window,
-# and the modes chunk of tests/modes.test, which runs again with our own
-# header. Each row is one bench command, and signoff runs its benches side
-# by side, so identical decks run once within a row and may run again in
-# another (the typ modes deck of both schematic benches). The extracted
-# chunks are counted from
+# the configurations in signoff/ name them: gpiov2 strong, opendrain and
+# input at typ and xres4v2 at typ, min and max, all on the extracted
+# netlist, with the history point of the first 3-state model, a retry of
+# every V-T chunk at twice its window, and the modes chunk of
+# tests/modes.test, which runs again with our own header on the schematic
+# netlist. Identical decks run once. The extracted chunks are counted from
 # schematic decks named as extracted, because the cost depends on the
 # points and the netlist's rates only, and the extraction runs after the
 # unit tests.
 set ci_sample {
-    gpiov2  input                  extracted typ
-    gpiov2  strong                 schematic {typ min max}
-    gpiov2  {strong_slow opendrain} schematic typ
-    xres4v2 input                  extracted {typ min max}
+    gpiov2  {strong opendrain input} extracted typ
+    xres4v2 input                    extracted {typ min max}
 }
 
 proc ci_chunks {sample} {
     set decks [dict create]
-    set row 0
     foreach {pad modes netlist columns} $sample {
-        incr row
         set base [osib::bench::base $pad [dict merge [osib::bench::common_options] {jobs 2 netlist schematic}]]
         dict set base netlist_name $netlist
+        set history 1
         foreach column_base [osib::bench::columns $base $columns] {
             foreach mode $modes {
                 set setup [osib::bench::configure $column_base $mode]
+                if {$history && [osib::bench::model_type $setup] eq "3-state" && [dict get $setup column] eq "typ"} {
+                    dict set setup history 1
+                    set history 0
+                }
                 dict for {role chunk} [osib::bench::chunks $setup] {
-                    dict set decks "$row $netlist [dict get $chunk deck]" $chunk
+                    dict set decks "$netlist [dict get $chunk deck]" $chunk
                     if {$role eq "vt"} {
                         set retry [osib::bench::vt_chunk $setup [osib::bench::vt_waves $setup] 2]
-                        dict set decks "$row $netlist [dict get $retry deck]" $retry
+                        dict set decks "$netlist [dict get $retry deck]" $retry
                     }
                 }
             }
@@ -166,11 +174,20 @@ test session-5 {the CI sample fits 2 cores for 50 minutes} -body {
         puts "CI sample: [llength $chunks] chunks, [format %.0f $total] core-s estimated, [format %.0f $extracted] of them on the extracted netlist"
         list [llength $chunks] [expr {$total <= 2 * 50 * 60}]
     }
-} -result {59 1}
+} -result {38 1}
+
+test session-5b {strong_slow at typ on top takes the CI sample past 2 cores for 50 minutes} -body {
+    in_scratch {
+        set sample [string map {"{strong opendrain input}" "{strong strong_slow opendrain input}"} $ci_sample]
+        set total [osib::session::total_cost [ci_chunks $sample]]
+        puts "CI sample with strong_slow: [format %.0f $total] core-s estimated"
+        expr {$total <= 2 * 50 * 60}
+    }
+} -result 0
 
 # CACHE
 proc probe_chunk {label deck temp params} {
-    dict create label $label netlist schematic deck $deck points [list [dict create temp $temp params $params cost {dc_point 1}]]
+    dict create label $label netlist schematic deck $deck points [list [dict create temp $temp abstol 1e-12 params $params cost {dc_point 1}]]
 }
 
 # Resistor in a file of its own, so the deck has an include to hash
@@ -179,7 +196,7 @@ proc resistor_chunk {label control} {
     if {![file exists $part]} {
         osib::write_file $part "R1 a 0 1k\n"
     }
-    probe_chunk $label "* osib cache probe\n.include \"$part\"\nV1 a 0 dc 1\n.control\n$control\n.endc\n.end\n" 27 {}
+    probe_chunk $label "* osib cache probe\n.include \"$part\"\nV1 a 0 dc 1\n.control\n$control\noption\n.endc\n.end\n" 27 {}
 }
 
 set echo_current "op\nlet current = -i(V1)\necho osib_x = \$&current"
@@ -281,12 +298,63 @@ test session-6 {option temp set ahead of alterparam and reset is lost} -body {
 
 test session-7 {option temp set by the session after alterparam and reset holds} -body {
     in_scratch {
-        set point [dict create temp 127 params {rval 1k} alters {} analysis op post $probe_post cost {dc_point 1}]
+        set point [dict create temp 127 abstol 1e-12 params {rval 1k} options {} alters {} analysis op post $probe_post cost {dc_point 1}]
         set deck $probe_netlist[osib::deck::control [list $point]]
         set entry [lindex [osib::session::run [list [dict create label reset.0 netlist schematic deck $deck points [list $point]]] 1] 0]
         set log [osib::read_file [file join [dict get $entry folder] ngspice.log]]
         list [regexp {TEMP = 127\.0+ } $log] [dict get $entry figures]
     }
 } -result {1 {osib_current 0.0005}}
+
+# NEWTON CURRENT TOLERANCE
+# The resistor file sets abstol to 100 pA, as the extracted netlist does. A
+# bench that reads picoampere currents sets 1 pA in its control script, and
+# reset reloads the file's options.
+proc tolerance_chunk {control points} {
+    set part [file join [pwd] tolerant.sp]
+    osib::write_file $part "R1 a 0 {rval}\n.option abstol=1e-10\n"
+    dict create label tolerance.0 netlist schematic deck "* osib tolerance probe\n.param rval=1k\n.include \"$part\"\nV1 a 0 dc 1\n$control" points $points
+}
+
+test session-8 {an abstol set ahead of alterparam and reset is lost, and the run is refused} -body {
+    in_scratch {
+        set point [dict create temp 27 abstol 1e-12 params {rval 2k} options {} alters {} analysis op post $probe_post cost {dc_point 1}]
+        set control [join [list .control "option abstol=1e-12" "alterparam rval=2k" reset "option temp=27" op option {*}$probe_post .endc .end] \n]
+        fails_with "tolerance.0: ngspice ran point 0 with abstol 1e-10 where it asks for 1e-12 (deck *deck.sp, log *ngspice.log)" {
+            osib::session::run [list [tolerance_chunk $control [list $point]]] 1
+        }
+    }
+} -result ok
+
+test session-9 {the bench's abstol set after reset holds at every point, and the file's holds elsewhere} -body {
+    in_scratch {
+        set own [dict create temp 27 abstol 1e-12 params {rval 2k} options {abstol 1e-12} alters {} analysis op post {} cost {dc_point 1}]
+        set plain [dict create temp 27 abstol 1e-10 params {rval 3k} options {} alters {} analysis op post $probe_post cost {dc_point 1}]
+        set points [list $own $plain]
+        set entry [lindex [osib::session::run [list [tolerance_chunk [osib::deck::control $points] $points]] 1] 0]
+        list [dict get $entry status abstols] [format %.3g [dict get $entry figures osib_current]]
+    }
+} -result {{1e-12 1e-10} 0.000333}
+
+test cache-7 {a run whose operating point fell back to a transient start is refused with its deck, and stores nothing} -body {
+    in_scratch {
+        set control "op\necho Note: Transient op started\necho Note: Transient op finished successfully"
+        set outcome [fails_with "probe.0: ngspice log line *: an operating point fell back to a transient start after gmin and source stepping failed (deck */deck.sp, log */ngspice.log)" {
+            osib::session::run [list [resistor_chunk probe.0 $control]] 1
+        }]
+        set key [osib::cache::key [dict get [resistor_chunk probe.0 $control] deck]]
+        list $outcome [osib::cache::lookup $key]
+    }
+} -result {ok {}}
+
+test cache-8 {a hit reports the status that its run stored: stepping and abstol} -body {
+    in_scratch {
+        set control "op\necho Note: Starting dynamic gmin stepping\necho Note: Dynamic gmin stepping completed"
+        set first [lindex [osib::session::run [list [resistor_chunk probe.0 $control]] 1] 0]
+        set second [lindex [osib::session::run [list [resistor_chunk probe.0 $control]] 1] 0]
+        list [dict get $second hit] [dict get $second status] [expr {[dict get $second status] eq [dict get $first status]}] \
+            [osib::session::status_words [dict get $second status]]
+    }
+} -result {1 {gmin 1 source 0 abstols 1e-12} 1 {abstol 1e-12, gmin stepping started 1, source stepping started 0}}
 
 cleanupTests

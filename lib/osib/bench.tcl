@@ -16,6 +16,7 @@ namespace eval osib::bench {
     variable edge_delay 1e-9
     variable settle_share 0.01
     variable rmid 10e3
+    variable iv_abstol 1e-12            ;# the high-Z currents reach down to some 100 pA
 }
 
 # SETUP
@@ -47,6 +48,7 @@ proc osib::bench::base {pad_name options} {
     dict create kit $kit pad $pad corner $corner column typ \
         vddio $vddio vccd [dict get $corner vccd] temp $temp jobs $jobs \
         header [dict get $options header] netlist $netlist netlist_name $netlist_name \
+        abstol [osib::kit::deck_abstol [list [dict get $options header] $netlist]] \
         models [dict get $kit models] substitutions $substitutions \
         shared [osib::measure::shared_axis [list $vddio] $iv_points]
 }
@@ -75,7 +77,8 @@ proc osib::bench::columns {base names} {
         set column $base
         if {$name ne "typ"} {
             set column [dict merge $base [dict create column $name header "" corner $point \
-                vddio [dict get $point vddio] vccd [dict get $point vccd] temp [dict get $point temp]]]
+                vddio [dict get $point vddio] vccd [dict get $point vccd] temp [dict get $point temp] \
+                abstol [osib::kit::deck_abstol [list [dict get $base netlist]]]]]
         }
         lappend bases $column
     }
@@ -153,7 +156,8 @@ proc osib::bench::pin_node {pad pin} {
 }
 
 proc osib::bench::point {setup levels analysis post cost} {
-    set point [dict create vddio [dict get $setup vddio] vccd [dict get $setup vccd] temp [dict get $setup temp] params {}]
+    set point [dict create vddio [dict get $setup vddio] vccd [dict get $setup vccd] temp [dict get $setup temp] params {} \
+        options {} abstol [dict get $setup abstol]]
     dict set point alters [osib::deck::pin_alters [dict get $setup pad] $levels $point]
     dict set point analysis $analysis
     dict set point post $post
@@ -233,13 +237,19 @@ proc osib::bench::iv_states {setup} {
     concat highz [dict get $setup config drives]
 }
 
+# The extracted netlist sets abstol to 100 pA for its transients, so the
+# sweep sets 1 pA again at every point, after any reset.
 proc osib::bench::iv_chunk {setup} {
+    variable iv_abstol
     set sweep [sweep $setup]
     set points {}
     foreach state [iv_states $setup] {
-        lappend points [point $setup [levels $setup $state] \
+        set point [point $setup [levels $setup $state] \
             [format "dc Vsweep %.12g %.12g %.12g" [dict get $sweep start] [dict get $sweep stop] [dict get $sweep step]] \
             {"wrdata iv@.txt i(Vsweep)"} [list dc_point [dict get $sweep count]]]
+        dict set point options abstol [osib::g $iv_abstol]
+        dict set point abstol $iv_abstol
+        lappend points $point
     }
     chunk $setup iv iv.sp {} $points {} [dc_continuation]
 }
@@ -403,6 +413,41 @@ proc osib::bench::vt_chunk {setup waves scale} {
     return $chunk
 }
 
+# HISTORY EFFECT
+# Every V-T run starts from the converged operating point, the steady state
+# that a V-T table assumes. A pad that switched one window earlier still
+# holds charge on its inner nodes, so its next edge can cross at other
+# times. One point shows by how much: the fall into 50 ohm to VDDIO, one
+# window after a rise. It is reported and never written.
+proc osib::bench::history_wave {setup} {
+    foreach wave [vt_waves $setup] {
+        if {[dict get $wave sense] eq "fall" && [dict get $wave fixture] eq "vdd"} {
+            return $wave
+        }
+    }
+    osib::fail "[dict get $setup mode] has no fall into a fixture to VDDIO for the history point"
+}
+
+proc osib::bench::history_chunk {setup} {
+    variable edge
+    variable edge_delay
+    variable steps_per_window
+    set pad [dict get $setup pad]
+    set node [osib::deck::node [dict get $pad pad_pin]]
+    set vccd [dict get $setup vccd]
+    set wave [history_wave $setup]
+    set window [vt_window $setup 1]
+    set stop [expr {2 * $window}]
+    set tmax [expr {$window / $steps_per_window}]
+    set levels [dict remove [levels $setup keep] [dict get $pad data_pin]]
+    set point [point $setup $levels [format "tran %.6g %.6g 0 %.6g" $tmax $stop $tmax] [list "wrdata history@.txt v($node)"] [list vt_step [expr {4 * $steps_per_window}]]]
+    dict lappend point alters "Vfixture dc=[osib::g [dict get $setup vddio]]" "Rfixture resistance=[osib::g [dict get $wave rfixture]]" \
+        "@Vedge\[pulse\] = \[ 0 [osib::g $vccd] [osib::g $edge_delay] [osib::g $edge] [osib::g $edge] [osib::g [expr {$window - $edge}]] 1 \]"
+    set chunk [chunk $setup history vt.sp [dict create rfixture [osib::g [dict get $wave rfixture]] data [osib::deck::node [dict get $pad data_pin]] vccd [osib::g $vccd]] [list $point] [list [dict get $pad data_pin]]]
+    dict set chunk window $window
+    return $chunk
+}
+
 # Every chunk of one configuration, by role
 proc osib::bench::chunks {setup} {
     set chunks [dict create modes [modes_chunk $setup] iv [iv_chunk $setup] ac [ac_chunk $setup] \
@@ -417,6 +462,9 @@ proc osib::bench::chunks {setup} {
         default {
             osib::fail "no benches for Model_type [model_type $setup]"
         }
+    }
+    if {[dict exists $setup history] && [dict get $setup history]} {
+        dict set chunks history [history_chunk $setup]
     }
     return $chunks
 }
@@ -584,6 +632,30 @@ proc osib::bench::vt_result {entry waves} {
     return $result
 }
 
+# Shift of the 20, 50 and 80% crossings of the history point against the
+# same edge from the converged operating point, with the swing of the
+# converged edge
+proc osib::bench::history_result {setup entry waves} {
+    set wave [history_wave $setup]
+    lassign [dict get $waves [dict get $wave name]] ts vs
+    lassign [osib::ngspice::read_columns [file_in $entry history0.txt] 2] history_ts history_vs
+    set window [vt_window $setup 1]
+    set start [lindex $vs 0]
+    set end [lindex $vs end]
+    set shifts [dict create]
+    foreach share {0.2 0.5 0.8} {
+        set level [expr {$start + $share * ($end - $start)}]
+        set converged [osib::measure::crossing $ts $vs $level fall]
+        if {[catch {osib::measure::crossing $history_ts $history_vs $level fall $window} repeated]} {
+            osib::fail "the history point of [dict get $setup mode] does not cross [osib::g $level] V after its second edge (file [file_in $entry history0.txt])"
+        }
+        dict set shifts [expr {round(100 * $share)}] [expr {$repeated - $window - $converged}]
+    }
+    set before [osib::measure::interp $window $history_ts $history_vs]
+    dict create wave [dict get $wave name] shifts $shifts start $start start_before_edge $before \
+        dt_change [expr {[dict get $shifts 80] - [dict get $shifts 20]}]
+}
+
 # A V-T point is complete when its edge crosses 20, 50 and 80% of the
 # swing and the last fifth of the window stays within 1% of it.
 proc osib::bench::vt_complete {wave} {
@@ -737,8 +809,9 @@ proc osib::bench::run_all {setups jobs} {
     foreach entry [concat $entries $retry_entries] {
         incr hits [dict get $entry hit]
     }
+    set runs [lmap entry [concat $entries $retry_entries] {dict filter $entry key label hit status}]
     lmap result $results {
-        dict merge $result [dict create cost $cost seconds $seconds sessions [llength [concat $entries $retry_entries]] hits $hits]
+        dict merge $result [dict create cost $cost seconds $seconds sessions [llength [concat $entries $retry_entries]] hits $hits runs $runs]
     }
 }
 
@@ -801,6 +874,11 @@ proc osib::bench::measure {setup entries waves retried} {
     dict set result waves $waves
     dict set result level_rows $level_rows
     dict set result level_worst [osib::measure::worst $level_shares]
+
+    # HISTORY
+    if {[dict exists $entries history]} {
+        dict set result history [history_result $setup [dict get $entries history] $waves]
+    }
 
     # RAMP
     set ramps [dict create]

@@ -86,9 +86,10 @@ proc osib::deck::param_changes {points} {
 }
 
 # Control script. Per point: alterparam and reset where a parameter
-# changes, then option temp and every alter, then the analysis. reset
-# drops an earlier option temp and every earlier alter, so nothing may
-# be set before it.
+# changes, then option temp, the bench's own options and every alter,
+# then the analysis. reset drops an earlier option temp, option and alter,
+# so nothing may be set before it. The option listing after the analysis
+# shows the tolerances that it ran with.
 proc osib::deck::control {points {prelude {}}} {
     set lines [concat {.control {set num_threads=1}} $prelude]
     set index 0
@@ -101,10 +102,13 @@ proc osib::deck::control {points {prelude {}}} {
             lappend lines reset
         }
         lappend lines "option temp=[dict get $point temp]"
+        dict for {name value} [dict get $point options] {
+            lappend lines "option $name=$value"
+        }
         foreach alter [dict get $point alters] {
             lappend lines "alter $alter"
         }
-        lappend lines [dict get $point analysis]
+        lappend lines [dict get $point analysis] option
         lappend lines {*}[string map [list @ $index] [dict get $point post]]
         incr index
     }

@@ -495,6 +495,14 @@ proc osib::ibis::run {pad_name argv} {
         }
     }
 
+    # one history point, for the first 3-state model at typ
+    set index [lsearch -exact [lmap setup $setups {expr {[osib::bench::model_type $setup] eq "3-state" && [dict get $setup column] eq "typ"}}] 1]
+    if {$index >= 0} {
+        set setup [lindex $setups $index]
+        dict set setup history 1
+        lset setups $index $setup
+    }
+
     set results [osib::bench::run_all $setups [dict get $base jobs]]
     set by_mode [dict create]
     foreach result $results {

@@ -148,6 +148,27 @@ proc osib::kit::netlist_file {file} {
     return $file
 }
 
+# NEWTON CURRENT TOLERANCE
+# The abstol that the header and the netlist set, in the order that a deck
+# reads them, or ngspice's own 1 pA where neither sets one. A wrapper's one
+# included file is read after the wrapper.
+proc osib::kit::deck_abstol {files} {
+    set abstol 1e-12
+    foreach file $files {
+        if {$file eq ""} continue
+        set reads [list $file]
+        if {[netlist_file $file] ne $file} {
+            lappend reads [netlist_file $file]
+        }
+        foreach read $reads {
+            foreach {- value} [regexp -all -inline -line -nocase {^\s*\.opt\w*\s.*\mabstol\s*=\s*(\S+)} [osib::read_file $read]] {
+                set abstol [osib::number $value "the abstol of [file tail $read]"]
+            }
+        }
+    }
+    return $abstol
+}
+
 proc osib::kit::netlist_words {name} {
     switch -- $name {
         schematic {return "the kit's schematic netlist with the layout changes and stand-ins, which has no layout parasitics"}

@@ -17,12 +17,21 @@ variable osib::ngspice::fatal {
     {cannot open}
 }
 
-# Checks a session log and returns its osib_ figures. Every point must have
-# run one analysis at its own temperature.
-proc osib::ngspice::check_log {text temps} {
+# Checks a session log against its points and returns its osib_ figures
+# and the run's status: the abstol that each point's analysis ran with and
+# how often an operating point needed gmin or source stepping. Every point
+# must have run one analysis at its own temperature and tolerance, from a
+# converged operating point. When gmin and source stepping both fail,
+# ngspice starts the analysis from the end of a transient run instead,
+# which need not be a DC solution, so such a run is void. The notes of the
+# operating point go to stderr and the analysis lines to stdout, so their
+# order in the log does not tell which point a note belongs to.
+proc osib::ngspice::check_log {text points} {
     variable fatal
     set figures [dict create]
     set analyses {}
+    set abstols {}
+    set stepping [dict create gmin 0 source 0]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -34,6 +43,14 @@ proc osib::ngspice::check_log {text temps} {
         }
         if {[regexp {^Doing analysis at TEMP = (\S+)} $line -> temp]} {
             lappend analyses $temp
+        } elseif {[regexp {^abstol\s+\(current\)\s+=\s+(\S+)} $line -> abstol]} {
+            lappend abstols [osib::number $abstol "the abstol of ngspice log line $number"]
+        } elseif {[regexp {transient op started} $lower]} {
+            osib::fail "ngspice log line $number: an operating point fell back to a transient start after gmin and source stepping failed"
+        } elseif {[regexp {starting (dynamic )?gmin stepping} $lower]} {
+            dict incr stepping gmin
+        } elseif {[regexp {starting source stepping} $lower]} {
+            dict incr stepping source
         } elseif {[regexp {^\s*(osib_\w+)\s*=\s*(\S+)} $line -> name value]} {
             if {[dict exists $figures $name]} {
                 osib::fail "ngspice log prints $name twice"
@@ -43,15 +60,26 @@ proc osib::ngspice::check_log {text temps} {
             osib::fail "ngspice log line $number is not parsed: [string trim $line]"
         }
     }
-    if {[llength $analyses] != [llength $temps]} {
-        osib::fail "ngspice ran [llength $analyses] analyses for [llength $temps] points"
+    if {[llength $analyses] != [llength $points]} {
+        osib::fail "ngspice ran [llength $analyses] analyses for [llength $points] points"
     }
-    foreach done $analyses wanted $temps {
+    foreach done $analyses point $points {
+        set wanted [dict get $point temp]
         if {abs($done - $wanted) > 1e-6} {
             osib::fail "ngspice analysed at $done C where the point asks for $wanted C"
         }
     }
-    return $figures
+    if {[llength $abstols] != [llength $points]} {
+        osib::fail "ngspice listed its options [llength $abstols] times for [llength $points] points"
+    }
+    set index 0
+    foreach abstol $abstols point $points {
+        if {abs($abstol - [dict get $point abstol]) > 1e-6 * [dict get $point abstol]} {
+            osib::fail "ngspice ran point $index with abstol [osib::g $abstol] where it asks for [osib::g [dict get $point abstol]]"
+        }
+        incr index
+    }
+    list $figures [dict merge $stepping [dict create abstols $abstols]]
 }
 
 # Columns of a wrdata file, a scale column before each vector (two for a complex one)

@@ -76,6 +76,13 @@ proc osib::report::body {result} {
         if {[llength [dict get $result retried]]} {
             lappend lines "  rerun at twice the window: [join [dict get $result retried] {, }]"
         }
+        if {[dict exists $result history]} {
+            set history [dict get $result history]
+            lappend lines "" "History effect, reported and not written: [dict get $history wave] one window after a rise, against the same edge from the converged operating point"
+            lappend lines [format "  level before the edge %.4f V (converged start %.4f V); crossings moved by %s ps at 20, 50 and 80%%, dt by %.1f ps" \
+                [dict get $history start_before_edge] [dict get $history start] \
+                [join [lmap {share shift} [dict get $history shifts] {format %.1f [expr {1e12 * $shift}]}] {, }] [expr {1e12 * [dict get $history dt_change]}]]
+        }
         set ramp_waves [dict get $result ramp_waves]
         lappend lines "" "Ramp, 20 to 80% of the waveform's own swing (IBIS \[Ramp\] takes [dict get $ramp_waves r] and [dict get $ramp_waves f])"
         dict for {name ramp} [dict get $result ramps] {
@@ -119,6 +126,11 @@ proc osib::report::figures {result} {
             ramp_fall_dv [dict get $ramps [dict get $ramp_waves f] dv] \
             ramp_fall_dt_ns [expr {1e9 * [dict get $ramps [dict get $ramp_waves f] dt]}] \
             ramp_meas_worst_pct [expr {100 * [dict get $result ramp_worst]}]
+        if {[dict exists $result history]} {
+            dict for {share shift} [dict get $result history shifts] {
+                lappend figures history_t${share}_shift_ps [expr {1e12 * $shift}]
+            }
+        }
         foreach row [dict get $result level_rows] {
             lassign $row name start want_start end want_end
             lappend figures vt_${name}_start_error_mv [expr {1e3 * ($start - $want_start)}] vt_${name}_end_error_mv [expr {1e3 * ($end - $want_end)}]
@@ -259,6 +271,16 @@ proc osib::report::ibis {base column_bases results models package file problems 
         foreach result $column_results {
             lappend lines "" "### Column [dict get $result setup column]: [point_line [dict get $result setup]]" "" "```" {*}[body $result] "```"
         }
+    }
+
+    # RUNS
+    set runs [dict get [lindex $results 0 0] runs]
+    lappend lines "" "## Runs" ""
+    lappend lines "Every analysis started from a converged DC operating point, or its run would have been refused. The columns count the operating points that needed gmin or source stepping. A run taken from the cache is reported with the status that its stored log shows." ""
+    lappend lines [md_row run source abstol "gmin stepping" "source stepping"] [md_row --- --- --- --- ---]
+    foreach run $runs {
+        set status [dict get $run status]
+        lappend lines [md_row [dict get $run label] [expr {[dict get $run hit] ? "cache" : "simulated"}] [osib::session::abstol_words $status] [dict get $status gmin] [dict get $status source]]
     }
 
     # SYNTAX RULES

@@ -3,34 +3,48 @@ namespace eval osib::session {
     variable max_chunk_seconds 1800.0   ;# estimated core-seconds, so that a chunk ends well inside CI on one core
 
     # Core-seconds per unit for each netlist, from ngspice 45 on one thread
-    # at tt in the kit's HSPICE mode, with six to eight processes at once on
+    # at tt in the kit's HSPICE mode, with six to nine processes at once on
     # this 8-core machine. Schematic: a load took 12 to 14 s, 17 AC sweeps of
     # 11 points 33 to 36 s with the load, four V-T runs of 1000 counted
-    # steps 123 to 127 s. Extracted, from the chunk times of gpiov2 strong
-    # (run X1, Sparse 1.3, rshunt): 8 operating points 110 s, the charge run
-    # of 3000 counted steps 333 s, four V-T runs 1342 s, and under KLU 17 AC
-    # sweeps 62 s (run X2) and an OUT to PAD arc of 1000 counted steps 58 to
-    # 60 s (run K2). The V-T steps cost three times the others on the
-    # extracted netlist, because the fall into 50 ohm to VDDIO starts from an
-    # operating point that fails every stepping. A DC point is the 75-point
-    # sweep that starts each point from the one before (run P): 30 s a
-    # sweep on the schematic netlist and 130 s on the extracted one.
-    # The xres4v2 layout is much smaller: its five extracted chunks took 11
-    # to 23 s each with the load (run XR1), so it has rates of its own.
+    # steps 123 to 127 s. A DC point is the 75-point sweep that starts each
+    # point from the one before (run P), 30 s a sweep. Extracted, from the
+    # chunk times of the main job with the 100 pA abstol in the netlist (run
+    # M1): 8 operating points 98 s, three DC sweeps of 75 points 134 s, 17 AC
+    # sweeps under KLU 51 to 71 s, the charge and swing runs 189 to 211 s,
+    # four V-T runs 376 to 502 s, all with the load, and an OUT to PAD arc
+    # of 1000 counted steps 58 to 60 s under KLU (run K2). The xres4v2
+    # layout is much smaller: its chunks took 11 to 33 s each with the load
+    # (run M1), so it has rates of its own.
     variable rates {
         schematic {load 14.0 reset 25.0 op_point 0.9 dc_point 0.15 ac_point 0.11 tran_step 0.03 vt_step 0.03 klu_step 0.03}
-        extracted {load 18.0 op_point 11.5 dc_point 0.6 ac_point 0.24 tran_step 0.105 vt_step 0.33 klu_step 0.041}
-        xres4v2/extracted {load 12.0 op_point 1.0 dc_point 0.1 ac_point 0.02 tran_step 0.005}
+        extracted {load 18.0 op_point 10.0 dc_point 0.55 ac_point 0.29 tran_step 0.08 vt_step 0.125 klu_step 0.041}
+        xres4v2/extracted {load 12.0 op_point 2.0 dc_point 0.1 ac_point 0.05 tran_step 0.009}
     }
 
-    # Factors on the tt rates at the other processes. At ff and -40 C every
-    # operating point steps its gmin: the modes and AC chunks of run S3 took
-    # 73 and 115 s against 22 and 35 s at ss, and a DC sweep 3.7 times
-    # (schematic) and 4.7 times (extracted) its tt time in run P.
+    # Factors on the tt rates at the other processes, per netlist. At ff
+    # and -40 C every operating point steps its gmin. Schematic: the modes
+    # and AC chunks of run S3 took 73 and 115 s against 22 and 35 s at ss,
+    # and a DC sweep 3.7 times its tt time in run P. Extracted, from run M1:
+    # at ff the operating points 2.3 times, the DC sweeps 3.4 to 4.1 times,
+    # the AC sweeps 2.2 times and the V-T chunks 1.2 to 3.6 times their tt
+    # time (the opendrain release into 50 ohm to VDDIO the most), and at ss
+    # the DC sweeps up to 1.3 times and the thresholds run 1.5 times.
     variable process_factors {
-        tt {}
-        ss {dc_point 1.5}
-        ff {op_point 8.0 ac_point 5.0 dc_point 4.7 tran_step 1.1 vt_step 1.3}
+        schematic {
+            tt {}
+            ss {dc_point 1.5}
+            ff {op_point 8.0 ac_point 5.0 dc_point 4.7 tran_step 1.1 vt_step 1.3}
+        }
+        extracted {
+            tt {}
+            ss {op_point 1.4 dc_point 1.3 tran_step 1.2}
+            ff {op_point 2.3 ac_point 2.2 dc_point 4.1 tran_step 1.2 vt_step 2.1}
+        }
+        xres4v2/extracted {
+            tt {}
+            ss {}
+            ff {ac_point 1.4}
+        }
     }
 
     # resident memory of one ngspice process per netlist, in bytes
@@ -83,7 +97,7 @@ proc osib::session::rates {netlist} {
 proc osib::session::cost {chunk} {
     set netlist [dict get $chunk netlist]
     set rates [rates $netlist]
-    set factors [process_factors [expr {[dict exists $chunk process] ? [dict get $chunk process] : "tt"}]]
+    set factors [process_factors $netlist [expr {[dict exists $chunk process] ? [dict get $chunk process] : "tt"}]]
     set seconds [rate $rates load $netlist]
     set points [dict get $chunk points]
     foreach point $points changed [osib::deck::param_changes $points] {
@@ -98,12 +112,16 @@ proc osib::session::cost {chunk} {
     return $seconds
 }
 
-proc osib::session::process_factors {process} {
+proc osib::session::process_factors {netlist process} {
     variable process_factors
-    if {![dict exists $process_factors $process]} {
-        osib::fail "no cost factors for the $process process (known: [join [dict keys $process_factors] {, }])"
+    if {![dict exists $process_factors $netlist]} {
+        osib::fail "no cost factors for the $netlist netlist (known: [join [dict keys $process_factors] {, }])"
     }
-    dict get $process_factors $process
+    set factors [dict get $process_factors $netlist]
+    if {![dict exists $factors $process]} {
+        osib::fail "no cost factors for the $process process (known: [join [dict keys $factors] {, }])"
+    }
+    dict get $factors $process
 }
 
 proc osib::session::rate {rates unit netlist} {
@@ -225,14 +243,30 @@ proc osib::session::run {chunks jobs} {
     }
     file delete -force [osib::build runs [pid]]
 
+    # A hit reads the status of its run from the stored log, as a run does
     set ordered {}
     foreach chunk $chunks key $keys {
         set entry [dict remove [dict get $results $key] label seconds]
         set log [osib::read_file [file join [dict get $entry folder] ngspice.log]]
-        dict set entry figures [osib::ngspice::check_log $log [lmap point [dict get $chunk points] {dict get $point temp}]]
+        lassign [osib::ngspice::check_log $log [dict get $chunk points]] figures status
+        dict set entry figures $figures
+        dict set entry status $status
+        dict set entry label [dict get $chunk label]
+        if {[dict get $entry hit]} {
+            puts stderr "osib: [dict get $chunk label] from the cache, [status_words $status]"
+        }
         lappend ordered $entry
     }
     return $ordered
+}
+
+# Status of a run in a few words
+proc osib::session::status_words {status} {
+    format "abstol %s, gmin stepping started %d, source stepping started %d" [abstol_words $status] [dict get $status gmin] [dict get $status source]
+}
+
+proc osib::session::abstol_words {status} {
+    join [lmap abstol [lsort -unique -real [dict get $status abstols]] {osib::g $abstol}] { and }
 }
 
 # Worker folders sit under the process, so that two osib runs in one
@@ -286,7 +320,7 @@ proc osib::session::done {worker channel chunk key folder} {
         if {$code != 0} {
             osib::fail "ngspice exited with status $code"
         }
-        osib::ngspice::check_log [osib::read_file $log] [lmap point [dict get $chunk points] {dict get $point temp}]
+        osib::ngspice::check_log [osib::read_file $log] [dict get $chunk points]
         set entry [osib::cache::store $key $folder]
         dict set finished $worker [list $key [dict create folder $entry hit 0 key $key label $label seconds $seconds]]
     } on error message {
