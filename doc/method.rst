@@ -40,6 +40,18 @@ column:
 * run X3: ``bin/osib ibis gpiov2 -modes strong,input -jobs 4`` with the
   typ, min and max columns, extracted netlist, in the work tree at commit
   61241f5 (39 minutes on 4 cores with the machine loaded)
+* run M1: the main job, ``bin/osib ibis gpiov2 -jobs 4`` and then
+  ``bin/osib ibis xres4v2 -jobs 4``, extracted netlist with the 100 pA
+  abstol, in the work tree at commit e608c85, with up to seven probe
+  processes of run AB beside it. Its history point ran in a second pass,
+  which took every other chunk from the cache.
+* run AB: the abstol probe, ``tclsh8.6 probes/abstol.tcl decks
+  build/probe/abstol``, which writes each deck of the sample below once
+  with the netlist's abstol line (100 pA) and once without it (ngspice's
+  own 1 pA), one V-T wave a deck with ``rusage all`` at its end, and
+  ``probes/abstol.tcl variant`` for 10 and 30 pA. Each deck ran alone,
+  up to nine at once on this machine, and a run was stopped after 25
+  minutes. ``probes/abstol.tcl compare`` prints the figures.
 * run C: the cost probe, hand-written decks from the strong bench's cache
   entries run on both netlists and on variants of the extracted one
 * run P: the DC probe, osib's iv decks of gpiov2 strong at the three
@@ -301,40 +313,44 @@ point) is read from its log, on a cache hit from the stored log, and the
 IBIS report lists it for every run.
 
 The cost of a chunk list is counted before it runs, at the rates of the
-chunk's netlist, in core-seconds for ngspice 45 on one thread at tt:
+chunk's netlist, in core-seconds for ngspice 45 on one thread at tt, with
+factors per netlist at the other processes:
 
-==========================  =========  =========  ============
-unit                        schematic  extracted  factor at ff
-==========================  =========  =========  ============
-model and netlist load      14         18         1
-reset after alterparam      25         none yet   1
-operating point             0.9        11.5       8
-DC sweep point              0.15       0.6        4.7
-AC frequency point (KLU)    0.11       0.24       5
-transient step              0.03       0.105      1.1
-V-T transient step          0.03       0.33       1.3
-arc transient step (KLU)    0.03       0.041      1
-==========================  =========  =========  ============
+==========================  =========  =========  ==============  ==============
+unit                        schematic  extracted  extracted at ss  extracted at ff
+==========================  =========  =========  ==============  ==============
+model and netlist load      14         18         1               1
+reset after alterparam      25         none yet
+operating point             0.9        10         1.4             2.3
+DC sweep point              0.15       0.55       1.3             4.1
+AC frequency point (KLU)    0.11       0.29       1               2.2
+transient step              0.03       0.08       1.2             1.2
+V-T transient step          0.03       0.125      1               2.1
+arc transient step (KLU)    0.03       0.041      1               1
+==========================  =========  =========  ==============  ==============
 
 The schematic rates come from the chunk times that run D printed, with five
-ngspice processes at once on this 8-core machine. The extracted rates come
-from the chunk times of runs X1, X2 and K2 with six to eight processes at
-once: 8 operating points took 110 s, three DC sweeps of 100 points 1544 s,
-the charge run 333 s, four V-T runs 1342 s, 17 AC sweeps 62 s and an OUT to
-PAD arc 58 to 60 s, each with its load. The DC rates are run P's tt sweeps
-(30 s and 130 s for 225 points). At ff and -40 °C every operating point
-steps its gmin, so the rates carry factors by process: at ff those of the
-table, from run S3's modes and AC chunks (73 and 115 s against 22 and 35 s
-at ss) and run P's sweeps, and at ss 1.5 on a DC point (run P, extracted). A V-T step costs three times a
-charge step on the extracted netlist, because the fall into 50 Ω to VDDIO
-starts from an operating point that fails every stepping and falls back to
-a transient operating point. No extracted bench issues a ``reset`` yet, so
-that rate is not measured, and a chunk that would need it is refused. A
-chunk holds at most 1800 estimated core-seconds, so that no chunk outlasts
-CI on one core, and a point over that alone is refused. The CI sample comes
-to an estimate of 4677 core-s, 1502 of them on the extracted netlists,
-against a budget of 2 cores for 50 minutes (tests/session.test). The rates
-were taken with the machine loaded.
+ngspice processes at once on this 8-core machine, and its factors (8 on an
+operating point, 5 on an AC point, 4.7 on a DC point, 1.1 on a transient
+step and 1.3 on a V-T step at ff, 1.5 on a DC point at ss) from run S3's
+modes and AC chunks and run P's sweeps. The extracted rates and factors come
+from the chunk times of the main job with the 100 pA abstol in the netlist
+(run M1), with six to nine processes at once: at tt 8 operating points took
+98 s, three DC sweeps of 75 points 134 s, 17 AC sweeps 51 to 71 s, the
+charge and swing runs 189 to 211 s and four V-T runs 376 to 502 s, each
+with its load, and an OUT to PAD arc 58 to 60 s (run K2). At ff the V-T
+chunks took 1.2 to 3.6 times their tt time, the opendrain release into 50 Ω
+to VDDIO the most (1740 s for its four waves), so the ff factor of 2.1 fits
+the sum of the three configurations and not each chunk. xres4v2 has rates of
+its own (load 12 s, operating point 2 s, DC point 0.1 s, AC point 0.05 s,
+transient step 0.009 s, 1.4 on an AC point at ff), from its chunks in run
+M1. No extracted bench issues a ``reset`` yet, so that rate is not
+measured, and a chunk that would need it is refused. A chunk holds at most
+1800 estimated core-seconds, so that no chunk outlasts CI on one core, and a
+point over that alone is refused. The CI sample comes to an estimate of
+5118 core-s against a budget of 2 cores for 50 minutes (tests/session.test,
+session-5), and strong_slow at typ on top would take it to 6877
+(session-5b).
 
 DC sweeps
 ~~~~~~~~~

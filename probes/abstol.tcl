@@ -4,7 +4,8 @@
 #
 #   tclsh8.6 probes/abstol.tcl decks OUT      writes OUT/after/NAME/deck.sp and OUT/before/NAME/deck.sp
 #   (run each deck.sp in its own folder: ngspice -b deck.sp > ngspice.log 2>&1)
-#   tclsh8.6 probes/abstol.tcl compare OUT    prints each figure, its change and the cost of each run
+#   tclsh8.6 probes/abstol.tcl variant OUT ABSTOL NAME...   the after decks of NAME again, at another abstol, in OUT/aABSTOL/
+#   tclsh8.6 probes/abstol.tcl compare OUT [SIDE]   prints each figure against before, its change and the cost of each run
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require osib
 
@@ -52,6 +53,12 @@ proc probe_decks {column_base} {
             lappend decks [list $mode.$column.vt.[dict get $wave name] [dict get $chunk deck] vt [list $setup $wave]]
         }
     }
+    if {$column eq "typ"} {
+        # the fall into 50 ohm to VDDIO from a pre-roll: its operating point
+        # has the pad low, which converges at 1 pA too
+        set history [osib::bench::history_chunk [dict set strong history 1]]
+        lappend decks [list strong.$column.history [dict get $history deck] history $strong]
+    }
     foreach job [arc_jobs $strong] {
         lappend decks [list strong.$column.[dict get $job name] [dict get [osib::kitcompare::chunk $job 2] deck] arc $job]
     }
@@ -77,6 +84,23 @@ proc write_decks {out} {
             osib::write_file [file join $out after $name deck.sp] [with_rusage $deck]
             osib::write_file [file join $out before $name deck.sp] [with_rusage [string map [list $netlist $before] $deck]]
         }
+    }
+}
+
+# The netlist at another abstol, and the named decks on it
+proc write_variant {out abstol names} {
+    set netlist [osib::build netlist sky130_fd_io__top_gpiov2.extracted.sp]
+    set variant [file join [file normalize $out] a$abstol.extracted.sp]
+    set text [osib::read_file $netlist]
+    set changed [regsub -line {^\.option abstol=\S+$} $text ".option abstol=$abstol" text]
+    if {$changed != 1} {
+        osib::fail "the extracted netlist has no abstol line to change"
+    }
+    osib::write_file $variant $text
+    foreach name $names {
+        set deck [osib::read_file [file join $out after $name deck.sp]]
+        osib::write_file [file join $out a$abstol $name deck.sp] [string map [list $netlist $variant] $deck]
+        file copy -force [osib::path decks spiceinit] [file join $out a$abstol $name .spiceinit]
     }
 }
 
@@ -118,6 +142,17 @@ proc figures {kind data folder} {
             return [dict create dt [dict get $ramp dt] dv [dict get $ramp dv] \
                 start [list [lindex $vs 0] $swing] end [list [lindex $vs end] $swing] wave [list $ts $vs]]
         }
+        history {
+            lassign [osib::ngspice::read_columns [file join $folder history0.txt] 2] ts vs
+            set window [osib::bench::vt_window $data 1]
+            set at [lsearch -sorted -real -bisect $ts $window]
+            set ts [lmap t [lrange $ts $at end] {expr {$t - $window}}]
+            set vs [lrange $vs $at end]
+            set ramp [osib::measure::ramp $ts $vs]
+            set swing [expr {abs([lindex $vs end] - [lindex $vs 0])}]
+            return [dict create t20 [osib::measure::crossing $ts $vs [expr {[lindex $vs 0] - 0.2 * $swing}] fall] dt [dict get $ramp dt] dv [dict get $ramp dv] \
+                start [list [lindex $vs 0] $swing] end [list [lindex $vs end] $swing] wave [list $ts $vs]]
+        }
         arc {
             set result [osib::kitcompare::measure $data $entry 2]
             set figures [dict create]
@@ -142,15 +177,16 @@ proc wave_distance {first second swing} {
     expr {$worst / $swing}
 }
 
-proc compare {out} {
+proc compare {out {other after}} {
     global tolerance
     set worst 0.0
     foreach column_base [setups] {
         foreach item [probe_decks $column_base] {
             lassign $item name - kind data
+            if {![file isdirectory [file join $out $other $name]]} continue
             set costs {}
             set values {}
-            foreach side {before after} {
+            foreach side [list before $other] {
                 set folder [file join $out $side $name]
                 set cost [rusage $folder]
                 lappend costs $cost
@@ -162,7 +198,7 @@ proc compare {out} {
             }
             lassign $costs before after
             set line [format "%-40s" $name]
-            foreach cost $costs side {before after} {
+            foreach cost $costs side [list before $other] {
                 if {[dict get $cost done]} {
                     append line [format " | %s %7.1f s %6d it%s" $side [dict get $cost seconds] [dict get $cost iterations] [expr {[dict get $cost fallback] ? " (transient op)" : ""}]]
                 } elseif {[dict exists $cost started] && ![dict get $cost started]} {
@@ -197,6 +233,7 @@ proc compare {out} {
 lassign $argv action out
 switch -- $action {
     decks {write_decks $out}
-    compare {compare $out}
+    variant {write_variant $out [lindex $argv 2] [lrange $argv 3 end]}
+    compare {compare $out {*}[lrange $argv 2 end]}
     default {puts stderr "usage: probes/abstol.tcl decks|compare OUT"; exit 2}
 }

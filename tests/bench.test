@@ -185,6 +185,81 @@ test bench-abstol-3 {the min and max columns take the netlist's abstol without s
     }
 } -result {1e-10 1e-10 1e-10}
 
+# HISTORY EFFECT
+# A fall from 3.3 V to 0.7 V, linear between t0 and t0 + 2 ns, sampled
+# every 10 ps over stop
+proc linear_fall {t0 stop} {
+    set ts {}
+    set vs {}
+    for {set k 0} {$k * 10e-12 <= $stop + 1e-15} {incr k} {
+        set t [expr {$k * 10e-12}]
+        set share [expr {min(1.0, max(0.0, ($t - $t0) / 2e-9))}]
+        lappend ts $t
+        lappend vs [expr {3.3 - 2.6 * $share}]
+    }
+    list $ts $vs
+}
+
+proc history_file {ts vs} {
+    file mkdir entry
+    osib::write_file entry/history0.txt [join [lmap t $ts v $vs {format "%.6e %.6e" $t $v}] \n]
+    dict create folder [file join [pwd] entry]
+}
+
+test bench-history-1 {the history shift of a fall that comes 50 ps early is -50 ps at every share, worked by hand} -body {
+    in_scratch {
+        set setup [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]
+        set window [osib::bench::vt_window $setup 1]
+        set converged [linear_fall 2e-9 20e-9]
+        lassign [linear_fall [expr {$window + 2e-9 - 50e-12}] [expr {2 * $window}]] ts vs
+        set result [osib::bench::history_result $setup [history_file $ts $vs] [dict create fall_vdd $converged]]
+        list [lmap {share shift} [dict get $result shifts] {format %.1f [expr {1e12 * $shift}]}] \
+            [format %.1f [expr {1e12 * [dict get $result dt_change]}]] [dict get $result wave]
+    }
+} -result {{-50.0 -50.0 -50.0} 0.0 fall_vdd}
+
+test bench-history-2 {a history point whose second edge is 20% slower moves its 80% point by 0.24 ns and dt by 0.24 ns} -body {
+    in_scratch {
+        set setup [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]
+        set window [osib::bench::vt_window $setup 1]
+        set converged [linear_fall 2e-9 20e-9]
+        set ts {}
+        set vs {}
+        for {set k 0} {$k * 10e-12 <= 2 * $window} {incr k} {
+            set t [expr {$k * 10e-12}]
+            set share [expr {min(1.0, max(0.0, ($t - $window - 2e-9) / 2.4e-9))}]
+            lappend ts $t
+            lappend vs [expr {3.3 - 2.6 * $share}]
+        }
+        set result [osib::bench::history_result $setup [history_file $ts $vs] [dict create fall_vdd $converged]]
+        list [lmap {share shift} [dict get $result shifts] {format %.0f [expr {1e12 * $shift}]}] \
+            [format %.0f [expr {1e12 * [dict get $result dt_change]}]]
+    }
+} -result {{80 200 320} 240}
+
+test bench-history-3 {a history point that never falls after its second edge fails} -body {
+    in_scratch {
+        set setup [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]
+        set window [osib::bench::vt_window $setup 1]
+        lassign [linear_fall 2e-9 [expr {2 * $window}]] ts vs
+        fails_with "the history point of strong does not fall after its second edge*" {
+            osib::bench::history_result $setup [history_file $ts $vs] [dict create fall_vdd [linear_fall 2e-9 20e-9]]
+        }
+    }
+} -result ok
+
+test bench-history-4 {each edge is measured between its own levels, so a converged edge of other levels gives a shift and no stop} -body {
+    in_scratch {
+        set setup [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]
+        set window [osib::bench::vt_window $setup 1]
+        lassign [linear_fall 2e-9 20e-9] ts vs
+        set to_ground [list $ts [lmap v $vs {expr {($v - 0.7) * 1.43 / 2.6}}]]
+        lassign [linear_fall [expr {$window + 2e-9}] [expr {2 * $window}]] ts vs
+        set result [osib::bench::history_result $setup [history_file $ts $vs] [dict create fall_vdd $to_ground]]
+        lmap {share shift} [dict get $result shifts] {expr {abs($shift) < 1e-15}}
+    }
+} -result {1 1 1}
+
 test bench-10 {every configuration of a pad shares one modes deck} -body {
     in_scratch {
         set decks [lmap mode {strong opendrain input} {

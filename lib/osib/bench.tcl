@@ -443,9 +443,7 @@ proc osib::bench::history_chunk {setup} {
     set point [point $setup $levels [format "tran %.6g %.6g 0 %.6g" $tmax $stop $tmax] [list "wrdata history@.txt v($node)"] [list vt_step [expr {4 * $steps_per_window}]]]
     dict lappend point alters "Vfixture dc=[osib::g [dict get $setup vddio]]" "Rfixture resistance=[osib::g [dict get $wave rfixture]]" \
         "@Vedge\[pulse\] = \[ 0 [osib::g $vccd] [osib::g $edge_delay] [osib::g $edge] [osib::g $edge] [osib::g [expr {$window - $edge}]] 1 \]"
-    set chunk [chunk $setup history vt.sp [dict create rfixture [osib::g [dict get $wave rfixture]] data [osib::deck::node [dict get $pad data_pin]] vccd [osib::g $vccd]] [list $point] [list [dict get $pad data_pin]]]
-    dict set chunk window $window
-    return $chunk
+    chunk $setup history vt.sp [dict create rfixture [osib::g [dict get $wave rfixture]] data [osib::deck::node [dict get $pad data_pin]] vccd [osib::g $vccd]] [list $point] [list [dict get $pad data_pin]]
 }
 
 # Every chunk of one configuration, by role
@@ -633,26 +631,29 @@ proc osib::bench::vt_result {entry waves} {
 }
 
 # Shift of the 20, 50 and 80% crossings of the history point against the
-# same edge from the converged operating point, with the swing of the
-# converged edge
+# same edge from the converged operating point, each edge between its own
+# first and last level
 proc osib::bench::history_result {setup entry waves} {
     set wave [history_wave $setup]
     lassign [dict get $waves [dict get $wave name]] ts vs
-    lassign [osib::ngspice::read_columns [file_in $entry history0.txt] 2] history_ts history_vs
+    set file [file_in $entry history0.txt]
+    lassign [osib::ngspice::read_columns $file 2] history_ts history_vs
     set window [vt_window $setup 1]
-    set start [lindex $vs 0]
-    set end [lindex $vs end]
+    set before [osib::measure::interp $window $history_ts $history_vs]
+    set after [lindex $history_vs end]
+    if {abs($before - $after) < 1e-3} {
+        osib::fail "the history point of [dict get $setup mode] does not fall after its second edge (file $file)"
+    }
     set shifts [dict create]
     foreach share {0.2 0.5 0.8} {
-        set level [expr {$start + $share * ($end - $start)}]
-        set converged [osib::measure::crossing $ts $vs $level fall]
+        set converged [osib::measure::crossing $ts $vs [expr {[lindex $vs 0] + $share * ([lindex $vs end] - [lindex $vs 0])}] fall]
+        set level [expr {$before + $share * ($after - $before)}]
         if {[catch {osib::measure::crossing $history_ts $history_vs $level fall $window} repeated]} {
-            osib::fail "the history point of [dict get $setup mode] does not cross [osib::g $level] V after its second edge (file [file_in $entry history0.txt])"
+            osib::fail "the history point of [dict get $setup mode] does not cross [osib::g $level] V after its second edge (file $file)"
         }
         dict set shifts [expr {round(100 * $share)}] [expr {$repeated - $window - $converged}]
     }
-    set before [osib::measure::interp $window $history_ts $history_vs]
-    dict create wave [dict get $wave name] shifts $shifts start $start start_before_edge $before \
+    dict create wave [dict get $wave name] shifts $shifts start [lindex $vs 0] start_before_edge $before \
         dt_change [expr {[dict get $shifts 80] - [dict get $shifts 20]}]
 }
 

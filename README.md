@@ -14,7 +14,7 @@ The tests:
 
     tclsh8.6 tests/all.tcl
 
-`.ci/run` installs what these need, runs the tests, extracts both pads, then runs `signoff run` on signoff/gpiov2.toml, signoff/gpiov2_schematic.toml and signoff/xres4v2.toml and prints signoff/pending. The signoff benches run `osib ibis` with signoff's own model header, so in CI they are the build and every deck is simulated once.
+`.ci/run` installs what these need, runs the tests, extracts both pads, then runs `signoff run` on signoff/gpiov2.toml and signoff/xres4v2.toml and prints signoff/pending. The signoff benches run `osib ibis` with signoff's own model header, so in CI they are the build and every deck is simulated once.
 
 | command | does |
 |---|---|
@@ -79,23 +79,24 @@ Each pad has two netlists, and every report, figure line and IBIS [Source] names
 
 `signoff extract` writes build/extracted/CELL.spice only when the layout matches the schematic that it is given. The kit's schematic does not match its own layout. In gpiov2 two RI8 stubs that the schematic ties to VDDIO_Q run to floating metal1 in the layout, 72 metal2 option straps and 115 metal1 shorts are drawn at other widths, and the gate-grounded esd_nfet_g5v0d10v5 is drawn 5.57 um wide where the schematic says 5.4. xres4v2 has four such stubs at VCC_IO, 78 metal2 straps and 148 metal1 shorts and stubs of other sizes, and the same esd_nfet. osib therefore writes a prepared schematic, build/netlist/CELL.prepared.sp, with every change of kit/layout.tcl and its reason, and the layout is matched against it. Each changed resistor is a metal short of at most 0.148 ohm. The extraction is capacitance only, because Magic 8.3's resistance extraction stops with signal 11 in extresist on this layout, so the extracted netlist has no wiring resistance.
 
+The extracted netlist ends with two options of kit/extracted.tcl, so that signoff's own runs of the file get them too. `rshunt=1e12` lets the operating point converge without stepping. `abstol=1e-10` sets Newton's current test to 100 pA, because at ngspice's own 1 pA the weak nodes of the layout stall the transients that hold the pad high (the strong fall into 50 ohm to VDDIO took 1005 s and fell back to a transient start, where it now takes 103 s). The iv bench, which reads currents of some 100 pA in high-Z, sets 1 pA again in its control script. Every point lists the options that its analysis ran with, and osib checks the abstol as it checks the temperature. No compared figure moved by more than the 0.1% that doc/method.rst states (run AB).
+
 The stand-ins of kit/substitutions.tcl are applied to both netlists. The esd_nfet_g5v0d10v5 of W=5.57 um has no model bin (the kit's bins start at W=17.495 um), so it is simulated as an nfet_g5v0d10v5 of the same size. The rule matches by model and out-of-bin size, because the extracted netlist is flat. The count replaced in the extracted netlist must equal the count that the schematic's hierarchy places (2 in gpiov2, 4 in xres4v2), or the run stops, and each replaced device is listed by its extracted name in the file's header. The extracted subcircuit's port order is checked against the pad description.
 
 ## Runs and cache
 
-Work is split into chunks of one pad, corner, configuration and bench with at most 24 points and at most 1800 estimated core-seconds. A pool of workers (`-jobs N`) runs one ngspice process each, in a folder of its own under build/runs/, and prints a line per finished chunk on stderr. Chunks whose decks are the same run once. The cache key is the SHA-256 of the deck, with every included file outside the kit replaced by the hash of its content, and of the ngspice version line. An entry is renamed into place only after its log has been checked, so a failed or interrupted run leaves none. osib counts the cost of a chunk list (model loads, resets, DC points, AC points and transient steps, at the rates of its netlist) before it runs it, and a test holds the CI sample to 2 cores for 50 minutes.
+Work is split into chunks of one pad, corner, configuration and bench with at most 24 points and at most 1800 estimated core-seconds. A pool of workers (`-jobs N`) runs one ngspice process each, in a folder of its own under build/runs/, and prints a line per finished chunk on stderr. Chunks whose decks are the same run once. The cache key is the SHA-256 of the deck, with every included file outside the kit replaced by the hash of its content, and of the ngspice version line. An entry is renamed into place only after its log has been checked, so a failed or interrupted run leaves none. A log in which an operating point fell back to a transient start ("Transient op started") is refused with its deck named, because every analysis must start from a converged DC operating point. A cache hit reads the status of its run from the stored log, and the IBIS report lists each run with its abstol and the operating points that needed gmin or source stepping. osib counts the cost of a chunk list (model loads, resets, DC points, AC points and transient steps, at the rates of its netlist) before it runs it, and a test holds the CI sample to 2 cores for 50 minutes.
 
 ## The CI sample
 
-CI extracts both pads on every landing and then runs the signoff configurations, whose benches write the IBIS files with signoff's model header for the typ column. The extracted netlist costs several times the schematic one per simulation, so the driver configurations run on the schematic netlist in CI, in configurations that write no Liberty.
+CI extracts both pads on every landing and then runs the signoff configurations, whose benches write the published IBIS files with signoff's model header for the typ column.
 
 | configuration | netlist | pads, models and columns | why |
 |---|---|---|---|
-| signoff/gpiov2.toml | extracted | gpiov2 input, typ | the published pad capacitance with its three charge checks and the trip points |
-| signoff/gpiov2_schematic.toml | schematic | gpiov2 strong at typ, min and max, strong_slow and opendrain at typ, and the planted faults | every driver configuration and the min and max columns |
-| signoff/xres4v2.toml | extracted | xres4v2 input, typ, min and max | the second pad's published view |
+| signoff/gpiov2.toml | extracted | gpiov2 strong, opendrain and input, typ, and the planted faults | the published driver models, pad capacitance and trip points |
+| signoff/xres4v2.toml | extracted | xres4v2 input, typ, min and max | the second pad's published view, and the min and max columns |
 
-The cost count of tests/session.test puts this sample at 4677 core-seconds against the 6000 that 2 cores buy in 50 minutes. One extracted driver configuration at one column counts 3671 core-seconds with its V-T retry, so the extracted driver models are written by the main job and not judged in CI, and that stands on signoff/pending. The main job (`bin/osib ibis gpiov2 && bin/osib ibis xres4v2`) writes every configuration of both pads at all three columns from the extracted netlist. Its opendrain V-T runs on the extracted netlist take far longer than the cost count states (over 50 minutes for the first of four points), and that stands on signoff/pending too.
+The cost count of tests/session.test puts this sample at 5118 core-seconds against the 6000 that 2 cores buy in 50 minutes, with a retry of every V-T chunk at twice its window. strong_slow at typ on top would count 6877, so strong_slow and the min and max columns of the drivers are written by the main job and not judged in CI, and that stands on signoff/pending. The main job (`bin/osib ibis gpiov2 && bin/osib ibis xres4v2`) writes every configuration of both pads at all three columns from the extracted netlist. The schematic netlist (`-netlist schematic`) is kept for development and is not judged in CI.
 
 ## Layout
 
@@ -107,6 +108,7 @@ The cost count of tests/session.test puts this sample at 4677 core-seconds again
 | pads/, kit/ | pad descriptions, kit corners, layout changes, netlist stand-ins, extraction options and the kit comparison arcs |
 | samples/ | short committed reports, each with the command that made it |
 | peers/ | the peer parser script and its pinned requirements |
+| probes/ | scripts of the probe runs that doc/method.rst quotes |
 | signoff/ | the signoff configurations and the pending list |
 | tests/ | tcltest files, tests/cases/ our own inputs, tests/fixtures/ files from elsewhere, tests/faults/ the planted patches |
 | doc/ | design notes and the design review |
