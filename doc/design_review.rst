@@ -53,7 +53,12 @@ with the kit's shipped Liberty. Built so far:
 * the DC bench that confirms each configuration
 * the prepared schematic that matches the kit's layout, the extraction by
   ``signoff extract``, the stand-ins by model and out-of-bin size, and
-  rshunt written into the extracted netlist
+  rshunt and the 100 pA abstol written into the extracted netlist, with
+  1 pA set again by the iv and thresholds benches and the abstol of every
+  point read back
+* the refusal of any run whose operating point fell back to a transient
+  start, the status of every run read from its log on a cache hit too, and
+  the pad's history effect reported at one point
 * cost rates per netlist, the chunk cap by estimated core-seconds, and a
   worker count that respects memory
 * the kit comparison of OUT to PAD and PAD to IN against the shipped tt
@@ -353,8 +358,8 @@ Findings
      - high
      - The schematic serves only signoff configurations with
        ``no_liberty``. Every Liberty comes from the extracted netlist.
-     - The signoff configurations: gpiov2_schematic is the only one on the
-       schematic netlist, and it has ``no_liberty``.
+     - The signoff configurations: none runs on the schematic netlist now,
+       and each has ``no_liberty``.
    * - R21
      - The plan's own kit-median gate said 25%, while figures from the
        extracted netlist are held to 10%. A light-load shift of 12 to 19%
@@ -386,13 +391,14 @@ Findings
        The extracted gpiov2 strong configuration at one column counts
        3671 core-s, 1338 of them its V-T retry at twice the window.
      - high
-     - The CI sample takes gpiov2 input at typ on the extracted netlist (the
-       published pad capacitance and trip points), gpiov2 strong at typ, min
-       and max and strong_slow and opendrain at typ on the schematic
-       netlist, and xres4v2 at all three columns on the extracted one. The
-       extracted driver models are written by the main job and stand on the
-       pending list as not judged in CI.
-     - tests/session.test (session-5)
+     - The CI sample took gpiov2 input at typ on the extracted netlist, the
+       drivers on the schematic netlist and xres4v2 at all three columns on
+       the extracted one. Since the 100 pA abstol of R26 the extracted V-T
+       step costs 0.125 core-s instead of 0.33, and the CI sample takes
+       gpiov2 strong, opendrain and input at typ and xres4v2 at all three
+       columns, all on the extracted netlist (5118 core-s). strong_slow and
+       the driver columns at min and max stand on the pending list.
+     - tests/session.test (session-5, session-5b)
    * - R24
      - In the kit's HSPICE mode (ngbehavior=hsa) ngspice runs a whole
        operating point at every point of a ``.dc`` sweep. A 75-point sweep
@@ -429,7 +435,9 @@ Findings
      - high
      - ``.option abstol=1e-10`` is written into CELL.extracted.sp beside
        rshunt (kit/extracted.tcl), and the iv bench, which reads picoampere
-       currents, sets 1 pA in its control script at every point.
+       currents, and the thresholds bench, whose trip points moved by up
+       to 8.3 mV at 100 pA, set 1 pA in their control script at every
+       point.
      - tests/netlist.test (netlist-22), tests/bench.test (bench-abstol-1 to
        bench-abstol-3), run AB of "Measurement method" and the CI stage
        times

@@ -51,7 +51,9 @@ column:
   own 1 pA), one V-T wave a deck with ``rusage all`` at its end, and
   ``probes/abstol.tcl variant`` for 10 and 30 pA. Each deck ran alone,
   up to nine at once on this machine, and a run was stopped after 25
-  minutes. ``probes/abstol.tcl compare`` prints the figures.
+  minutes. ``probes/abstol.tcl compare`` prints the figures. Its
+  thresholds decks were written before that bench set 1 pA itself, so a
+  new ``decks`` run writes them at 1 pA on both sides.
 * run C: the cost probe, hand-written decks from the strong bench's cache
   entries run on both netlists and on variants of the extracted one
 * run P: the DC probe, osib's iv decks of gpiov2 strong at the three
@@ -244,6 +246,132 @@ grounded and the parallel ones merged, as Sparse took 100 s on that file.
 * ``itl2=200`` and ``itl4=50`` changed nothing, and ``method=gear`` was
   slower and moved the delays.
 
+Current tolerance
+~~~~~~~~~~~~~~~~~
+
+The extracted netlist also ends with ``.option abstol=1e-10``, so Newton's
+current test is 100 pA instead of ngspice's 1 pA. At 1 pA the weak nodes of
+the layout (predriver stack nodes that an edge leaves beyond the rails,
+body nodes of the 5 V devices, some 150 floating metal nets of about 1 aF)
+keep Newton from converging while the pad sits high into a fixture to
+VDDIO. Every fall into 50 Ω to VDDIO of strong and strong_slow at typ and
+min, and of strong_slow at max, then fails dynamic gmin, true gmin and
+source stepping and starts from a transient operating point, which osib now
+refuses, and the opendrain waves at typ did not end in 25 minutes. The iv
+bench, which reads high-Z currents of some 100 pA, and the thresholds bench,
+whose trip points moved by up to 8.3 mV at 100 pA (below), set 1 pA in
+their control script at every point. Run AB ran each V-T wave alone at both tolerances,
+with up to fourteen processes on six cores, so the seconds carry the load
+and the Newton iterations are the figure to compare:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - wave
+     - typ, 1 pA / 100 pA
+     - min, 1 pA / 100 pA
+     - max, 1 pA / 100 pA
+   * - strong rise into 50 Ω to GND
+     - 1,799 / 1,793
+     - 1,998 / 1,690
+     - 2,368 / 2,366
+   * - strong rise into 50 Ω to VDDIO
+     - 1,994 / 1,835
+     - 2,212 / 2,204
+     - 2,458 / 2,440
+   * - strong fall into 50 Ω to GND
+     - 2,570 / 1,909
+     - 1,886 / 1,885
+     - 7,580 / 2,194
+   * - strong fall into 50 Ω to VDDIO
+     - 19,122, transient start (1005 s) / 1,993 (103 s)
+     - 8,546, transient start / 1,922
+     - 13,933 (1310 s) / 2,277 (105 s)
+   * - strong_slow rise into 50 Ω to VDDIO
+     - 9,694 (520 s) / 1,830 (109 s)
+     - 2,005 / 1,998
+     - unfinished / 2,415
+   * - strong_slow fall into 50 Ω to VDDIO
+     - 17,109, transient start (1242 s) / 1,971 (119 s)
+     - 10,571, transient start / 1,952
+     - 8,301, transient start / 2,473
+   * - opendrain release into 50 Ω to VDDIO
+     - unfinished / 4,316 (216 s)
+     - unfinished / 2,288
+     - unfinished / 16,312 (876 s)
+   * - opendrain release into 500 Ω to VDDIO
+     - unfinished / 1,905
+     - 2,396 / 2,195
+     - unfinished / 9,327 (563 s)
+   * - opendrain pull-down into 50 Ω to VDDIO
+     - unfinished / 1,986
+     - 2,161 / 1,982
+     - 9,334 (482 s) / 3,014
+   * - opendrain pull-down into 500 Ω to VDDIO
+     - unfinished / 1,997
+     - 2,015 / 1,976
+     - unfinished / 2,720
+
+The other strong_slow waves and the driver-off charge and swing runs cost
+the same at both tolerances within 10%, except the charge run about VDDIO,
+which did not end in 25 minutes at 1 pA at typ and took 6,080 against 3,619
+iterations at max. The ff release of the opendrain model into 50 Ω to
+VDDIO is still the costliest wave at 100 pA (876 s). A tolerance of 10 pA
+was tried on three waves and not adopted: the strong fall into VDDIO at typ
+still started from a transient operating point (10,340 iterations), and the
+opendrain pull-down at max took 5,850 iterations against 3,014.
+
+The figures were compared from the same start, the converged operating
+point at both tolerances, which every wave has except the falls into VDDIO
+that start from a transient at 1 pA. For those the strong fall at typ was
+compared through the pre-roll deck of the history point, whose operating
+point has the pad low and converges at 1 pA too. We state the tolerance
+once: a figure may move by 0.1% of itself, a level by 0.1% of the swing.
+The largest moves per kind, over every column:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure (run AB, 1 pA against 100 pA)
+     - largest move
+   * - C_comp by AC, three columns
+     - 0.0000%
+   * - charge of the 0.2 V step (min and max)
+     - 0.020% (max)
+   * - charge of the full swing, rise and fall
+     - 0.0020% (max)
+   * - V-T start and end levels, every wave that ended at both tolerances
+     - 0.0014% of the swing
+   * - dV of each 20 to 80% edge
+     - 0.0014%
+   * - dt of each 20 to 80% edge, typ and min columns
+     - 0.040% (strong rise into 50 Ω to GND, min)
+   * - dt of the pre-roll fall into 50 Ω to VDDIO, typ
+     - 0.0028% (its 20% point 0.0002%)
+   * - OUT to PAD delays and transitions, two points, three columns
+     - 0.024% (cell_fall, max)
+   * - input trip points of gpiov2, three columns
+     - 0.45% (rising at typ, 1.8519 against 1.8602 V), 0.16% (falling at
+       min), so the thresholds bench runs at 1 pA, which costs no more
+       (3,269 against 2,843 iterations at typ, 3,197 against 4,439 at min)
+   * - dt of each 20 to 80% edge, max column
+     - 0.40% (opendrain pull-down into 50 Ω to VDDIO), 0.14% (strong fall into 50 Ω to VDDIO), 0.10% (strong fall into 50 Ω to GND)
+
+Three dt figures of the max column (ff, -40 °C) move by more than the
+stated 0.1%, and they stand on the pending list by name. The bench's own
+step weighs more there. At a step ten times smaller the opendrain
+pull-down's dt at 100 pA is 47.31 ns, 0.94% under the 47.76 ns at the
+bench's step and 0.54% under the 47.57 ns of the 1 pA run at the bench's
+step. The same run at 1 pA and the finer step did not end in 25 minutes.
+The V-T step inside the edge is the subject of its own pending row.
+
+The pre-roll start moves the strong fall into 50 Ω to VDDIO at typ by -86,
+-107 and -116 ps at its 20, 50 and 80% points and its 20 to 80% time by
+-30 ps (run M1, the history point). That is the pad's history effect, and it
+is reported, never written.
+
 The fast V-T edges into 50 Ω (rise to VDDIO and fall to GND, about 0.3 ns)
 move by 1 to 2.7% between file variants that are exact rewrites, because
 the V-T bench's largest step (the window over 500, 260 ps) is coarse for
@@ -272,7 +400,8 @@ The control script runs each point in this order:
 1. ``alterparam`` of each parameter that differs from the previous point
 2. ``reset``, only if a parameter changed
 3. ``option temp`` at the point's temperature
-4. the bench's own options (the iv bench sets ``abstol`` to 1 pA)
+4. the bench's own options (the iv and thresholds benches set ``abstol``
+   to 1 pA)
 5. ``alter`` of the control sources and of the sources in the bench body
 6. the analysis
 7. ``option`` with no argument, which lists the tolerances that the
@@ -316,18 +445,18 @@ The cost of a chunk list is counted before it runs, at the rates of the
 chunk's netlist, in core-seconds for ngspice 45 on one thread at tt, with
 factors per netlist at the other processes:
 
-==========================  =========  =========  ==============  ==============
+==========================  =========  =========  ===============  ===============
 unit                        schematic  extracted  extracted at ss  extracted at ff
-==========================  =========  =========  ==============  ==============
-model and netlist load      14         18         1               1
+==========================  =========  =========  ===============  ===============
+model and netlist load      14         18         1                1
 reset after alterparam      25         none yet
-operating point             0.9        10         1.4             2.3
-DC sweep point              0.15       0.55       1.3             4.1
-AC frequency point (KLU)    0.11       0.29       1               2.2
-transient step              0.03       0.08       1.2             1.2
-V-T transient step          0.03       0.125      1               2.1
-arc transient step (KLU)    0.03       0.041      1               1
-==========================  =========  =========  ==============  ==============
+operating point             0.9        10         1.4              2.3
+DC sweep point              0.15       0.55       1.3              4.1
+AC frequency point (KLU)    0.11       0.29       1                2.2
+transient step              0.03       0.08       1.2              1.2
+V-T transient step          0.03       0.125      1                2.1
+arc transient step (KLU)    0.03       0.041      1                1
+==========================  =========  =========  ===============  ===============
 
 The schematic rates come from the chunk times that run D printed, with five
 ngspice processes at once on this 8-core machine, and its factors (8 on an
@@ -980,45 +1109,48 @@ peer_*                      peer_pyibis_ami_mismatches, ...      0
 ==========================  ===================================  ========
 
 The V-T rows stand only for the models that have waveforms. CI judges
-gpiov2 input at typ and xres4v2 at all three columns on the extracted
-netlist (signoff/gpiov2.toml and signoff/xres4v2.toml), and gpiov2 strong at
-all three columns and strong_slow and opendrain at typ on the schematic
-netlist (signoff/gpiov2_schematic.toml), whose two benches write
-gen/ibis/schematic and gen/ibis/schematic_typ. The min column of strong on
-the schematic netlist is left out (see C_comp), so that configuration has
-no rows for it.
+gpiov2 strong, opendrain and input at typ and xres4v2 at all three columns,
+all on the extracted netlist (signoff/gpiov2.toml and signoff/xres4v2.toml).
+strong_slow and the min and max columns of the drivers are written by the
+main job and stand on the pending list.
 
-The values below come from CI run CI10 (``.ci/run`` in a fresh clone of
-commit 61241f5, HOME empty, two cores), which passed in 2318 s with
-SIGNOFF PASS in all three configurations: gpiov2 extracted 571 s (11 of 11
-rows), gpiov2 schematic 1335 s (49 of 49 rows, faults 4 of 4), xres4v2
-153 s (23 of 23 rows). C_comp's three charge errors are the 0.2 V step and
-the full swing up and down, V-T lev. is the worst steady-level error as a
-share of its bound, .meas the worst difference of [Ramp] from ngspice's own
-measure, and cut table the worst departure of a written V-T table from its
-simulated edge, as a share of the swing.
+The values below come from the main job, run M1, which wrote every column
+of every model from the extracted netlist. C_comp's three charge errors are
+the 0.2 V step and the full swing up and down, V-T lev. is the worst
+steady-level error as a share of its bound, .meas the worst difference of
+[Ramp] from ngspice's own measure, and cut table the worst departure of a
+written V-T table from its simulated edge, as a share of the swing.
 
-=======================  ========  ===================  =====  ================  ================  ========  ======
-model, column, netlist   C_comp    charge errors        V-T    dV/dt_r           dV/dt_f           .meas     cut
-=======================  ========  ===================  =====  ================  ================  ========  ======
-strong typ, schem.       0.6061pF  1.70, 2.12, 0.58%    0.027  0.9109/1.6094n    1.5438/5.6458n    0.0007%   0.022%
-strong min, schem.       0.6500pF  9.13, 7.05, 7.44%    0.183  left out          left out
-strong max, schem.       0.5978pF  1.09, 3.56, 4.08%    0.031  1.2062/5.9233n    1.8166/3.4574n    0.0010%   0.018%
-strong_slow typ, schem.  0.6061pF  1.70, 2.12, 0.58%    0.022  0.9113/40.015n    1.5426/45.774n    0.0007%   0.019%
-opendrain typ, schem.    0.6061pF  1.68, 2.12, 0.57%    0.020  1.5439/0.2360n    1.5433/61.064n    0.0004%   0.022%
-input typ, extr.         2.0297pF  0.10, 2.49, 2.73%
-xres typ, extr.          1.0790pF  0.02, 2.18, 2.74%
-xres min, extr.          1.1287pF  0.35, 3.36, 3.37%
-xres max, extr.          1.0369pF  0.06, 4.04, 1.97%
-=======================  ========  ===================  =====  ================  ================  ========  ======
+=================  ========  ===================  =====  ===============  ===============  =======  ======
+model, column      C_comp    charge errors        V-T    dV/dt_r          dV/dt_f          .meas    cut
+=================  ========  ===================  =====  ===============  ===============  =======  ======
+strong typ         2.0297pF  0.12, 2.49, 2.72%    0.162  0.8572/2.168n    1.5514/8.126n    0.0017%  0.058%
+strong min         2.1020pF  0.91, 2.91, 3.61%    0.591  0.6205/2.891n    1.2395/13.23n    0.0004%  0.080%
+strong max         1.9785pF  0.04, 2.19, 1.68%    0.030  1.1474/6.314n    1.8220/4.979n    0.0022%  0.052%
+strong_slow typ    2.0297pF  0.12, 2.49, 2.72%    0.037  0.8602/61.69n    1.5519/71.03n    0.0008%  0.072%
+strong_slow min    2.1020pF  0.91, 2.91, 3.61%    0.199  0.6277/111.2n    1.2367/120.1n    0.0011%  0.099%
+strong_slow max    1.9785pF  0.04, 2.19, 1.68%    0.030  1.1477/34.39n    1.8221/40.70n    0.0003%  0.055%
+opendrain typ      2.0297pF  0.12, 2.49, 2.72%    0.037  1.5523/0.4157n   1.5523/77.67n    0.0005%  0.067%
+opendrain min      2.1163pF  1.59, 3.60, 4.31%    0.046  1.2428/0.6857n   1.2419/139.7n    0.0012%  0.085%
+opendrain max      1.9785pF  0.04, 2.19, 1.68%    0.030  1.8221/0.2880n   1.8221/47.92n    0.0004%  0.052%
+input typ          2.0297pF  0.12, 2.49, 2.73%
+input min          2.1163pF  1.59, 3.60, 4.29%
+input max          1.9785pF  0.04, 2.19, 1.67%
+=================  ========  ===================  =====  ===============  ===============  =======  ======
 
-The summed tables agree with the sweeps to 2e-10 of their bound in every
-column. The written C_comp of strong on the schematic netlist is 0.6061,
-0.5978 and 0.6061 pF (typ, least, greatest, the min column left out), and
-of xres4v2 1.0790, 1.0369 and 1.1287 pF. Vinh and Vinl are 1.8519 V and
-1.2720 V for gpiov2 (typ only) and 1.9421 V and 1.2590 V for xres4v2 over
-its three columns. The own syntax rules found nothing in any file, and
-neither peer found a mismatch.
+Vinh and Vinl are 1.9586 V and 1.1986 V for gpiov2 and 1.9421 V and 1.2590 V
+for xres4v2, over the three columns, as in runs X3 and XR2.
+Every summed table agrees with its sweep to 2e-10 of the bound. The own
+syntax rules found nothing, and neither peer found a mismatch. strong_slow
+(rise_gnd and fall_vdd) and opendrain (fall_vdd) ran again at twice their
+window in every column, because a wave was short in one of them.
+
+Against run X3, which started the strong fall into 50 Ω to VDDIO at typ
+from ngspice's transient operating point, the falling [Ramp] of strong at
+typ moved from 1.5514 V in 8.0970 ns to 8.1257 ns (+0.35%) and its 20%
+point from 5.2909 to 5.3407 ns, now from the converged operating point. The
+other columns of X3 and the figures of xres4v2 moved by less than the
+tolerance of run AB.
 
 On the schematic netlist (run S2) gpiov2 strong has a C_comp of 0.6061 pF
 against a charge of 0.5960 pF (1.70%) and ramps of 0.9109 V in 1.6094 ns

@@ -46,6 +46,8 @@ proc probe_decks {column_base} {
     foreach role {ac charge swing} {
         lappend decks [list strong.$column.$role [dict get [osib::bench::${role}_chunk $strong] deck] $role $strong]
     }
+    set input [osib::bench::configure $column_base input]
+    lappend decks [list input.$column.thresholds [dict get [osib::bench::thresholds_chunk $input] deck] thresholds $input]
     foreach mode {strong strong_slow opendrain} {
         set setup [osib::bench::configure $column_base $mode]
         foreach wave [osib::bench::vt_waves $setup] {
@@ -134,6 +136,10 @@ proc figures {kind data folder} {
         swing {
             lassign [osib::bench::swing_result $entry] rise fall
             return [dict create swing_rise $rise swing_fall $fall]
+        }
+        thresholds {
+            set trips [osib::bench::thresholds_result $data $entry]
+            return [dict create rising_trip [dict get $trips rising] falling_trip [dict get $trips falling]]
         }
         vt {
             lassign [osib::ngspice::read_columns [file join $folder vt0.txt] 2] ts vs

@@ -158,15 +158,19 @@ proc expected_abstols {chunks} {
     }
 }
 
-test bench-abstol-1 {on a netlist at 100 pA the iv points set 1 pA after option temp, and only they} -body {
+test bench-abstol-1 {on a netlist at 100 pA the iv and thresholds points set 1 pA after option temp, and only they} -body {
     in_scratch {
-        set chunks [osib::bench::chunks [tolerant_setup 1e-10]]
-        set lines [split [dict get $chunks iv deck] \n]
-        set after_temp [lmap index [lsearch -all $lines "option temp=*"] {lindex $lines $index+1}]
-        set others [lmap {role chunk} $chunks {expr {$role ne "iv" && [string match *abstol* [dict get $chunk deck]] ? $role : [continue]}}]
+        set setup [tolerant_setup 1e-10]
+        set chunks [dict merge [osib::bench::chunks $setup] [osib::bench::chunks [osib::bench::configure $setup input]]]
+        set after_temp {}
+        foreach role {iv thresholds} {
+            set lines [split [dict get $chunks $role deck] \n]
+            lappend after_temp {*}[lmap index [lsearch -all $lines "option temp=*"] {lindex $lines $index+1}]
+        }
+        set others [lmap {role chunk} $chunks {expr {$role ni {iv thresholds} && [string match *abstol* [dict get $chunk deck]] ? $role : [continue]}}]
         list [expected_abstols $chunks] [lsort -unique $after_temp] [llength $after_temp] $others
     }
-} -result {{{modes 1e-10} {iv 1e-12} {ac 1e-10} {charge 1e-10} {swing 1e-10} {vt 1e-10}} {{option abstol=1e-12}} 3 {}}
+} -result {{{modes 1e-10} {iv 1e-12} {ac 1e-10} {charge 1e-10} {swing 1e-10} {vt 1e-10} {thresholds 1e-12}} {{option abstol=1e-12}} 2 {}}
 
 test bench-abstol-2 {the schematic netlist sets no abstol, so every point runs at ngspice's own 1 pA} -body {
     in_scratch {

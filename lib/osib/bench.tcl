@@ -16,7 +16,7 @@ namespace eval osib::bench {
     variable edge_delay 1e-9
     variable settle_share 0.01
     variable rmid 10e3
-    variable iv_abstol 1e-12            ;# the high-Z currents reach down to some 100 pA
+    variable fine_abstol 1e-12          ;# ngspice's own, for the iv and thresholds benches
 }
 
 # SETUP
@@ -155,6 +155,16 @@ proc osib::bench::pin_node {pad pin} {
     osib::deck::node $pin
 }
 
+# The extracted netlist sets abstol to 100 pA for its transients. The iv
+# sweep reads high-Z currents of some 100 pA, and at 100 pA the input
+# buffer's trip point moved by up to 8 mV (run AB of doc/method.rst), so
+# these two benches set 1 pA again at every point, after any reset.
+proc osib::bench::fine_tolerance {point} {
+    variable fine_abstol
+    dict set point options abstol [osib::g $fine_abstol]
+    dict set point abstol $fine_abstol
+}
+
 proc osib::bench::point {setup levels analysis post cost} {
     set point [dict create vddio [dict get $setup vddio] vccd [dict get $setup vccd] temp [dict get $setup temp] params {} \
         options {} abstol [dict get $setup abstol]]
@@ -237,19 +247,13 @@ proc osib::bench::iv_states {setup} {
     concat highz [dict get $setup config drives]
 }
 
-# The extracted netlist sets abstol to 100 pA for its transients, so the
-# sweep sets 1 pA again at every point, after any reset.
 proc osib::bench::iv_chunk {setup} {
-    variable iv_abstol
     set sweep [sweep $setup]
     set points {}
     foreach state [iv_states $setup] {
-        set point [point $setup [levels $setup $state] \
+        lappend points [fine_tolerance [point $setup [levels $setup $state] \
             [format "dc Vsweep %.12g %.12g %.12g" [dict get $sweep start] [dict get $sweep stop] [dict get $sweep step]] \
-            {"wrdata iv@.txt i(Vsweep)"} [list dc_point [dict get $sweep count]]]
-        dict set point options abstol [osib::g $iv_abstol]
-        dict set point abstol $iv_abstol
-        lappend points $point
+            {"wrdata iv@.txt i(Vsweep)"} [list dc_point [dict get $sweep count]]]]
     }
     chunk $setup iv iv.sp {} $points {} [dc_continuation]
 }
@@ -292,8 +296,8 @@ proc osib::bench::thresholds_chunk {setup} {
     dict for {name value} $times {
         dict set fields $name [osib::g $value]
     }
-    set points [list [point $setup [levels $setup keep] [format "tran %.6g %.6g 0 %.6g" $tmax $stop $tmax] \
-        [list "wrdata thresholds@.txt v([osib::deck::node [dict get $pad pad_pin]]) v($node)"] [list tran_step [expr {2 * $threshold_steps}]]]]
+    set points [list [fine_tolerance [point $setup [levels $setup keep] [format "tran %.6g %.6g 0 %.6g" $tmax $stop $tmax] \
+        [list "wrdata thresholds@.txt v([osib::deck::node [dict get $pad pad_pin]]) v($node)"] [list tran_step [expr {2 * $threshold_steps}]]]]]
     chunk $setup thresholds thresholds.sp $fields $points {}
 }
 

@@ -28,7 +28,9 @@ namespace eval osib::session {
     # at ff the operating points 2.3 times, the DC sweeps 3.4 to 4.1 times,
     # the AC sweeps 2.2 times and the V-T chunks 1.2 to 3.6 times their tt
     # time (the opendrain release into 50 ohm to VDDIO the most), and at ss
-    # the DC sweeps up to 1.3 times and the thresholds run 1.5 times.
+    # the DC sweeps up to 1.3 times. At ss the thresholds run took 1.5 times
+    # its tt time and the charge and swing runs about as long, so 1.2 on a
+    # transient step holds the three together.
     variable process_factors {
         schematic {
             tt {}
