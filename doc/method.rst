@@ -850,9 +850,14 @@ opendrain     4 ns         50 ns     255.1 ns
 
 A point is complete when its edge crosses 20, 50 and 80% of the swing
 between its first and last samples, and the last fifth of the window stays
-within 1% of that swing of the last sample. A point that is not complete is
+within 1% of that swing of the last sample (osib::bench::vt_complete and
+osib::measure::settled). Both levels are the edge's own, never a rail,
+because an edge that ends against its fixture (the strong fall into 50 Ω to
+VDDIO ends at 0.71 V) never comes near one. A point that is not complete is
 run once more with twice the window, and a second miss stops the command
-with the deck named. With SLOW at 1 both edges into 50 Ω take some 40 ns
+with the deck named. The kit comparison's arcs drive capacitors only, so
+their edges settle to the rails, and osib::kitcompare::edge_problem judges
+them there. With SLOW at 1 both edges into 50 Ω take some 40 ns
 from 20 to 80%, and the open-drain pulldown into 50 Ω to VDDIO stalls near
 2.4 V for about 10 ns and then falls with a time constant of some 40 ns.
 Both needed the retry with a 25 ns settling seed, which is why theirs is

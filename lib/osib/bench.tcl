@@ -383,7 +383,6 @@ proc osib::bench::vt_chunk {setup waves scale} {
     variable edge
     variable edge_delay
     variable steps_per_window
-    variable rfixture
     set pad [dict get $setup pad]
     set node [osib::deck::node [dict get $pad pad_pin]]
     set vccd [dict get $setup vccd]
@@ -410,7 +409,7 @@ proc osib::bench::vt_chunk {setup waves scale} {
             "meas tran osib_p@_t80 when v($node)=\$&osib_high@ $meas"]
         lappend points $point
     }
-    set chunk [chunk $setup vt vt.sp [dict create rfixture [osib::g $rfixture] data [osib::deck::node [dict get $pad data_pin]] vccd [osib::g $vccd]] $points [list [dict get $pad data_pin]]]
+    set chunk [edge_chunk $setup vt $points]
     if {$scale != 1} {
         dict set chunk label "[dict get $chunk label].x$scale"
     }
@@ -447,7 +446,14 @@ proc osib::bench::history_chunk {setup} {
     set point [point $setup $levels [format "tran %.6g %.6g 0 %.6g" $tmax $stop $tmax] [list "wrdata history@.txt v($node)"] [list vt_step [expr {4 * $steps_per_window}]]]
     dict lappend point alters "Vfixture dc=[osib::g [dict get $setup vddio]]" "Rfixture resistance=[osib::g [dict get $wave rfixture]]" \
         "@Vedge\[pulse\] = \[ 0 [osib::g $vccd] [osib::g $edge_delay] [osib::g $edge] [osib::g $edge] [osib::g [expr {$window - $edge}]] 1 \]"
-    chunk $setup history vt.sp [dict create rfixture [osib::g [dict get $wave rfixture]] data [osib::deck::node [dict get $pad data_pin]] vccd [osib::g $vccd]] [list $point] [list [dict get $pad data_pin]]
+    edge_chunk $setup history [list $point]
+}
+
+# A chunk of the V-T deck, whose points drive OUT and set the fixture
+proc osib::bench::edge_chunk {setup role points} {
+    variable rfixture
+    set data [dict get $setup pad data_pin]
+    chunk $setup $role vt.sp [dict create rfixture [osib::g $rfixture] data [osib::deck::node $data] vccd [osib::g [dict get $setup vccd]]] $points [list $data]
 }
 
 # Every chunk of one configuration, by role
