@@ -45,6 +45,10 @@ column:
   abstol, in the work tree at commit e608c85, with up to seven probe
   processes of run AB beside it. Its history point ran in a second pass,
   which took every other chunk from the cache.
+* run M2: the main job timed from a fresh clone with an empty HOME,
+  ``bin/osib ibis gpiov2 && bin/osib ibis xres4v2`` under ``/usr/bin/time
+  -v``, one worker per core on all eight cores of this machine, nothing
+  else running, with the peer venv made beforehand as .ci/run makes it
 * run AB: the abstol probe, ``tclsh8.6 probes/abstol.tcl decks
   build/probe/abstol``, which writes each deck of the sample below once
   with the netlist's abstol line (100 pA) and once without it (ngspice's
@@ -480,6 +484,23 @@ point over that alone is refused. The CI sample comes to an estimate of
 5118 core-s against a budget of 2 cores for 50 minutes (tests/session.test,
 session-5), and strong_slow at typ on top would take it to 6877
 (session-5b).
+
+Main job
+~~~~~~~~
+
+Run M2 wrote both files from a fresh clone in 38 min 47 s of wall time on
+8 cores, with 16,142 s of user and 164 s of system CPU time, both
+extractions included. Its 76 ngspice sessions of gpiov2 (64 chunks and 6
+V-T retries at twice the window) took 16,684 core-s by their own clocks:
+the V-T runs 31% (5,234 s), the swing and charge runs 30% (2,585 and
+2,461 s), the DC sweeps 14%, the retries 7.5%, the AC sweeps 7%, and the
+thresholds, modes and history runs the rest. xres4v2 took 391 core-s. The
+goal of 20 minutes on 8 cores is not met. At 16,684 core-s a perfect split
+over 8 cores is already 35 minutes, and the retries run only after the
+last first-pass chunk. The charge and swing runs of the four gpiov2
+configurations hold the pad in high-Z states whose C_comp agrees to four
+digits at typ and within 0.7% at min, and they are the largest share that
+a change of method could remove.
 
 DC sweeps
 ~~~~~~~~~

@@ -50,7 +50,7 @@ namespace eval osib::session {
     }
 
     # resident memory of one ngspice process per netlist, in bytes
-    variable memory {schematic 0.7e9 extracted 1.2e9}   ;# 0.65 and 1.10 GB were the highest seen
+    variable memory {schematic 0.7e9 extracted 2.7e9}   ;# 0.65 and 2.6 GB were the highest seen, the latter in the main job (runs M1 and M2)
 }
 
 # A chunk is one pad, corner, configuration and bench with at most

@@ -23,7 +23,7 @@ The tests:
 | `osib kit PAD [-netlist N] [-out DIR]` | simulates the kit comparison arcs of kit/arcs.tcl and writes DIR/kit_compare_PAD_CORNER.md (default samples/) |
 | `osib netlist PAD [-netlist N]` | writes the netlist (by default the extracted one, which runs `signoff extract` where needed) and prints its path |
 
-`-modes` defaults to every configuration of the pad, `-columns` to all three, `-out` to gen/ibis and `-vddio` to the corner's VDDIO. The min and max columns take their VDDIO from kit/corners.tcl by the nominal VDDIO of typ (3.00 and 3.60 V at 3.3 V, 1.65 and 1.95 V at 1.8 V, 4.50 and 5.50 V at 5.0 V), and any other nominal is refused unless `-columns typ` is given. A min or max column that misses one of its checks is left out (NA) and the file says why. `-package NAME` reads packages/NAME.tcl (R_pkg, L_pkg and C_pkg with typ, min and max, and the source of the values). No package file is shipped, because none has been measured. Without one, [Package] holds zeros and the file and the report say so. `-netlist` is `extracted` (the default) or `schematic`. `-jobs N` sets the number of ngspice processes. By default it is one per core, or fewer where the available memory holds fewer ngspice processes of the netlist (about 1.2 GB each on the extracted one). `-header FILE -netlist FILE` replace the model section and the netlist, as signoff does, and the netlist is then named by the file it includes.
+`-modes` defaults to every configuration of the pad, `-columns` to all three, `-out` to gen/ibis and `-vddio` to the corner's VDDIO. The min and max columns take their VDDIO from kit/corners.tcl by the nominal VDDIO of typ (3.00 and 3.60 V at 3.3 V, 1.65 and 1.95 V at 1.8 V, 4.50 and 5.50 V at 5.0 V), and any other nominal is refused unless `-columns typ` is given. A min or max column that misses one of its checks is left out (NA) and the file says why. `-package NAME` reads packages/NAME.tcl (R_pkg, L_pkg and C_pkg with typ, min and max, and the source of the values). No package file is shipped, because none has been measured. Without one, [Package] holds zeros and the file and the report say so. `-netlist` is `extracted` (the default) or `schematic`. `-jobs N` sets the number of ngspice processes. By default it is one per core, or fewer where the available memory holds fewer ngspice processes of the netlist (up to 2.6 GB each on the extracted one, the largest ngspice process of the main job). `-header FILE -netlist FILE` replace the model section and the netlist, as signoff does, and the netlist is then named by the file it includes.
 
 ## Tools
 
