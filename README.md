@@ -79,7 +79,7 @@ Each pad has two netlists, and every report, figure line and IBIS [Source] names
 
 `signoff extract` writes build/extracted/CELL.spice only when the layout matches the schematic that it is given. The kit's schematic does not match its own layout. In gpiov2 two RI8 stubs that the schematic ties to VDDIO_Q run to floating metal1 in the layout, 72 metal2 option straps and 115 metal1 shorts are drawn at other widths, and the gate-grounded esd_nfet_g5v0d10v5 is drawn 5.57 um wide where the schematic says 5.4. xres4v2 has four such stubs at VCC_IO, 78 metal2 straps and 148 metal1 shorts and stubs of other sizes, and the same esd_nfet. osib therefore writes a prepared schematic, build/netlist/CELL.prepared.sp, with every change of kit/layout.tcl and its reason, and the layout is matched against it. Each changed resistor is a metal short of at most 0.148 ohm. The extraction is capacitance only, because Magic 8.3's resistance extraction stops with signal 11 in extresist on this layout, so the extracted netlist has no wiring resistance.
 
-The extracted netlist ends with two options of kit/extracted.tcl, so that signoff's own runs of the file get them too. `rshunt=1e12` lets the operating point converge without stepping. `abstol=1e-10` sets Newton's current test to 100 pA, because at ngspice's own 1 pA the weak nodes of the layout stall the transients that hold the pad high (the strong fall into 50 ohm to VDDIO took 1005 s and fell back to a transient start, where it now takes 103 s). The iv bench, which reads currents of some 100 pA in high-Z, and the thresholds bench, whose trip points moved by up to 8 mV at 100 pA, set 1 pA again in their control script. Every point lists the options that its analysis ran with, and osib checks the abstol as it checks the temperature. No compared figure moved by more than the 0.1% that doc/method.rst states (run AB).
+The extracted netlist ends with two options of kit/extracted.tcl, so that signoff's own runs of the file get them too. `rshunt=1e12` lets the operating point converge without stepping. `abstol=1e-10` sets Newton's current test to 100 pA, because at ngspice's own 1 pA the weak nodes of the layout stall the transients that hold the pad high (the strong fall into 50 ohm to VDDIO took 1005 s and fell back to a transient start, where it now takes 103 s). The iv bench, which reads currents of some 100 pA in high-Z, and the thresholds bench, whose trip points moved by up to 8 mV at 100 pA, set 1 pA again in their control script. Every point lists the options that its analysis ran with, and osib checks the abstol as it checks the temperature. Against a run at 1 pA from the same start, every compared figure of the typ and min columns moved by less than the 0.1% that doc/method.rst states, and three 20 to 80% times of the max column moved by 0.10 to 0.40%, which stands on signoff/pending (run AB of doc/method.rst).
 
 The stand-ins of kit/substitutions.tcl are applied to both netlists. The esd_nfet_g5v0d10v5 of W=5.57 um has no model bin (the kit's bins start at W=17.495 um), so it is simulated as an nfet_g5v0d10v5 of the same size. The rule matches by model and out-of-bin size, because the extracted netlist is flat. The count replaced in the extracted netlist must equal the count that the schematic's hierarchy places (2 in gpiov2, 4 in xres4v2), or the run stops, and each replaced device is listed by its extracted name in the file's header. The extracted subcircuit's port order is checked against the pad description.
 
@@ -96,7 +96,7 @@ CI extracts both pads on every landing and then runs the signoff configurations,
 | signoff/gpiov2.toml | extracted | gpiov2 strong, opendrain and input, typ, and the planted faults | the published driver models, pad capacitance and trip points |
 | signoff/xres4v2.toml | extracted | xres4v2 input, typ, min and max | the second pad's published view, and the min and max columns |
 
-The cost count of tests/session.test puts this sample at 5118 core-seconds against the 6000 that 2 cores buy in 50 minutes, with a retry of every V-T chunk at twice its window. strong_slow at typ on top would count 6877, so strong_slow and the min and max columns of the drivers are written by the main job and not judged in CI, and that stands on signoff/pending. The main job (`bin/osib ibis gpiov2 && bin/osib ibis xres4v2`) writes every configuration of both pads at all three columns from the extracted netlist. The schematic netlist (`-netlist schematic`) is kept for development and is not judged in CI.
+The cost count of tests/session.test puts this sample at 5118 core-seconds against the 6000 that 2 cores buy in 50 minutes, with a retry of every V-T chunk at twice its window. strong_slow at typ on top would count 6877, so strong_slow and the min and max columns of the drivers are written by the main job and not judged in CI, and that stands on signoff/pending. The main job (`bin/osib ibis gpiov2 && bin/osib ibis xres4v2`) writes every configuration of both pads at all three columns from the extracted netlist, in 39 minutes on 8 cores from a fresh clone (run M2 of doc/method.rst). The schematic netlist (`-netlist schematic`) is kept for development and is not judged in CI.
 
 ## Layout
 
