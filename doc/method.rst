@@ -49,6 +49,8 @@ column:
   ``bin/osib ibis gpiov2 && bin/osib ibis xres4v2`` under ``/usr/bin/time
   -v``, one worker per core on all eight cores of this machine, nothing
   else running, with the peer venv made beforehand as .ci/run makes it
+* run CI13: ``.ci/run`` on a fresh clone of commit 4a65888, HOME empty,
+  on two cores (``taskset -c 0,1``)
 * run AB: the abstol probe, ``tclsh8.6 probes/abstol.tcl decks
   build/probe/abstol``, which writes each deck of the sample below once
   with the netlist's abstol line (100 pA) and once without it (ngspice's
@@ -1166,6 +1168,16 @@ input max          1.9785pF  0.04, 2.19, 1.67%
 
 Vinh and Vinl are 1.9586 V and 1.1986 V for gpiov2 and 1.9421 V and 1.2590 V
 for xres4v2, over the three columns, as in runs X3 and XR2.
+
+Run CI13 passed in 1655 s with SIGNOFF PASS in both configurations:
+install 27 s, unit tests 117 s (403 tests), netlists 73 s, signoff gpiov2
+1350 s (31 of 31 rows, faults 4 of 4, 17 sessions of 2660 core-s by their
+own clocks, no retry) and signoff xres4v2 88 s (23 of 23 rows). Its typ
+C_comp, charge errors and ramps are those of run M1, except the opendrain
+pull-down into 50 Ω to VDDIO, which M1 took at twice the window (1.5479 V
+in 77.12 ns here). Its V-T lev. and cut table differ from M1's because a
+file of one column has its own I-V axis and waveform time axis: 0.170 and
+0.010% for strong, 0.131 and 0.017% for opendrain.
 Every summed table agrees with its sweep to 2e-10 of the bound. The own
 syntax rules found nothing, and neither peer found a mismatch. strong_slow
 (rise_gnd and fall_vdd) and opendrain (fall_vdd) ran again at twice their
