@@ -368,10 +368,12 @@ The largest moves per kind, over every column:
 Three dt figures of the max column (ff, -40 °C) move by more than the
 stated 0.1%, and they stand on the pending list by name. The bench's own
 step weighs more there. At a step ten times smaller the opendrain
-pull-down's dt at 100 pA is 47.31 ns, 0.94% under the 47.76 ns at the
-bench's step and 0.54% under the 47.57 ns of the 1 pA run at the bench's
-step. The same run at 1 pA and the finer step did not end in 25 minutes.
-The V-T step inside the edge is the subject of its own pending row.
+pull-down's dt is 47.3138 ns at 100 pA and 47.3148 ns at 1 pA (0.002%
+apart, 87,912 iterations and 6,300 s of analysis at 1 pA, run without the
+25 minute stop), against 47.76 ns and 47.57 ns at the bench's step. The
+two tolerances agree once the edge is resolved, and the move at the
+bench's step is that step's error, which is the subject of its own pending
+row (the V-T step inside the edge).
 
 The pre-roll start moves the strong fall into 50 Ω to VDDIO at typ by -86,
 -107 and -116 ps at its 20, 50 and 80% points and its 20 to 80% time by
