@@ -380,34 +380,23 @@ proc osib::bench::vt_window {setup scale} {
 }
 
 proc osib::bench::vt_chunk {setup waves scale} {
-    variable edge
-    variable edge_delay
     variable steps_per_window
-    set pad [dict get $setup pad]
-    set node [osib::deck::node [dict get $pad pad_pin]]
-    set vccd [dict get $setup vccd]
-    set levels [dict remove [levels $setup keep] [dict get $pad data_pin]]
+    set node [osib::deck::node [dict get $setup pad pad_pin]]
     set window [vt_window $setup $scale]
     set tmax [expr {$window / $steps_per_window}]
     set points {}
     foreach wave $waves {
         set sense [dict get $wave sense]
-        set v1 [expr {$sense eq "rise" ? 0.0 : $vccd}]
-        set v2 [expr {$sense eq "rise" ? $vccd : 0.0}]
-        set vfixture [expr {[dict get $wave fixture] eq "gnd" ? 0.0 : [dict get $setup vddio]}]
-        set point [point $setup $levels [format "tran %.6g %.6g 0 %.6g" $tmax $window $tmax] {} [list vt_step [expr {2 * $steps_per_window}]]]
-        dict lappend point alters "Vfixture dc=[osib::g $vfixture]" "Rfixture resistance=[osib::g [dict get $wave rfixture]]" \
-            "@Vedge\[pulse\] = \[ [osib::g $v1] [osib::g $v2] [osib::g $edge_delay] [osib::g $edge] [osib::g $edge] 1 2 \]"
         set meas [expr {$sense eq "rise" ? "rise=1" : "fall=1"}]
-        dict set point post [list \
+        lappend points [edge_point $setup $wave [expr {$sense eq "rise" ? "0 1 1 2" : "1 0 1 2"}] \
+            [format "tran %.6g %.6g 0 %.6g" $tmax $window $tmax] [list \
             "wrdata vt@.txt v($node)" \
             "meas tran osib_p@_vstart find v($node) at=0" \
             "meas tran osib_p@_vend find v($node) at=[format %.6g $window]" \
             "let osib_low@ = osib_p@_vstart + 0.2 * (osib_p@_vend - osib_p@_vstart)" \
             "let osib_high@ = osib_p@_vstart + 0.8 * (osib_p@_vend - osib_p@_vstart)" \
             "meas tran osib_p@_t20 when v($node)=\$&osib_low@ $meas" \
-            "meas tran osib_p@_t80 when v($node)=\$&osib_high@ $meas"]
-        lappend points $point
+            "meas tran osib_p@_t80 when v($node)=\$&osib_high@ $meas"] [list vt_step [expr {2 * $steps_per_window}]]]
     }
     set chunk [edge_chunk $setup vt $points]
     if {$scale != 1} {
@@ -433,20 +422,30 @@ proc osib::bench::history_wave {setup} {
 
 proc osib::bench::history_chunk {setup} {
     variable edge
-    variable edge_delay
     variable steps_per_window
-    set pad [dict get $setup pad]
-    set node [osib::deck::node [dict get $pad pad_pin]]
-    set vccd [dict get $setup vccd]
-    set wave [history_wave $setup]
+    set node [osib::deck::node [dict get $setup pad pad_pin]]
     set window [vt_window $setup 1]
-    set stop [expr {2 * $window}]
     set tmax [expr {$window / $steps_per_window}]
-    set levels [dict remove [levels $setup keep] [dict get $pad data_pin]]
-    set point [point $setup $levels [format "tran %.6g %.6g 0 %.6g" $tmax $stop $tmax] [list "wrdata history@.txt v($node)"] [list vt_step [expr {4 * $steps_per_window}]]]
-    dict lappend point alters "Vfixture dc=[osib::g [dict get $setup vddio]]" "Rfixture resistance=[osib::g [dict get $wave rfixture]]" \
-        "@Vedge\[pulse\] = \[ 0 [osib::g $vccd] [osib::g $edge_delay] [osib::g $edge] [osib::g $edge] [osib::g [expr {$window - $edge}]] 1 \]"
+    set pulse [list 0 1 [expr {$window - $edge}] 1]
+    set point [edge_point $setup [history_wave $setup] $pulse [format "tran %.6g %.6g 0 %.6g" $tmax [expr {2 * $window}] $tmax] \
+        [list "wrdata history@.txt v($node)"] [list vt_step [expr {4 * $steps_per_window}]]]
     edge_chunk $setup history [list $point]
+}
+
+# A point of the V-T deck: the pulse on OUT and the fixture of the wave.
+# shape holds the pulse's two levels as shares of VCCD, then its width and
+# period in seconds.
+proc osib::bench::edge_point {setup wave shape analysis post cost} {
+    variable edge
+    variable edge_delay
+    set pad [dict get $setup pad]
+    set vccd [dict get $setup vccd]
+    lassign $shape first second width period
+    set point [point $setup [dict remove [levels $setup keep] [dict get $pad data_pin]] $analysis $post $cost]
+    set vfixture [expr {[dict get $wave fixture] eq "gnd" ? 0.0 : [dict get $setup vddio]}]
+    dict lappend point alters "Vfixture dc=[osib::g $vfixture]" "Rfixture resistance=[osib::g [dict get $wave rfixture]]" \
+        "@Vedge\[pulse\] = \[ [osib::g [expr {$first * $vccd}]] [osib::g [expr {$second * $vccd}]] [osib::g $edge_delay] [osib::g $edge] [osib::g $edge] [osib::g $width] [osib::g $period] \]"
+    return $point
 }
 
 # A chunk of the V-T deck, whose points drive OUT and set the fixture

@@ -156,11 +156,8 @@ proc osib::kit::deck_abstol {files} {
     set abstol 1e-12
     foreach file $files {
         if {$file eq ""} continue
-        set reads [list $file]
-        if {[netlist_file $file] ne $file} {
-            lappend reads [netlist_file $file]
-        }
-        foreach read $reads {
+        set included [netlist_file $file]
+        foreach read [expr {$included eq $file ? [list $file] : [list $file $included]}] {
             foreach {- value} [regexp -all -inline -line -nocase {^\s*\.opt\w*\s.*\mabstol\s*=\s*(\S+)} [osib::read_file $read]] {
                 set abstol [osib::number $value "the abstol of [file tail $read]"]
             }
