@@ -1,9 +1,12 @@
 # Kit comparison arcs
 
 # Each arc names its timing group in the kit's Liberty by pin, related pin
-# and when, and runs in one configuration of the pad. A point is
-# {input transition in ns, load index in pF}, both index values of the
-# kit's tables. The light points are reported apart from the main median.
+# and when, and runs in one configuration of the pad. A point is a pair of
+# positions, counted from 0, in the kit's index_1 (input transition) and
+# index_2 (load) of that group, so that it lands on the same table entry
+# at every corner. The load index holds the pin's own capacitance, which
+# differs between corners. The light points are reported apart from the
+# main median.
 set arcs {
     gpiov2 {
         out_pad {
@@ -11,17 +14,17 @@ set arcs {
             pin PAD
             related OUT
             when {(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )}
-            points {{0.01 15.5797} {1 90.3044}}
-            light {{0.01 1.12721}}
-            meas_check {0.01 15.5797}
+            points {{0 4} {4 5}}
+            light {{0 0}}
+            meas_check {0 4}
         }
         pad_in {
             mode input
             pin IN
             related PAD
             when {(  !IB_MODE_SEL & !VTRIP_SEL )}
-            points {{0.01 0.0519797}}
-            light {{0.01 0.01}}
+            points {{0 2}}
+            light {{0 0}}
         }
     }
 }

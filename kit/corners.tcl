@@ -15,6 +15,7 @@ set kits {
 set corners {
     tt_tt_025C_1v80_3v30 {process tt vccd 1.80 vddio 3.30 temp 25}
     ss_ss_100C_1v60_1v65 {process ss vccd 1.60 vddio 1.65 temp 100}
+    ss_ss_100C_1v60_3v00 {process ss vccd 1.60 vddio 3.00 temp 100}
     ff_ff_n40C_1v95_5v50 {process ff vccd 1.95 vddio 5.50 temp -40}
 }
 

@@ -67,3 +67,9 @@ set vt_seed {
     strong_slow {delay 8e-9 settle 50e-9}
     opendrain   {delay 4e-9 settle 50e-9}
 }
+
+# Circuit behind a model's waveforms, for the IBIS file's notes. Found from
+# the node waveforms of the extracted netlist (probes/tail.tcl).
+set model_notes {
+    strong {The rising edge ends in a slow tail that the pad's own predriver makes. A self-timed assist (nbias_out) lets go of the gate of 26 of the 46 pull-up legs (pu_h_n[3]) while it is still some 0.85 V above ground (extracted netlist at typ), and weak 0.42/4 um fingers finish it, so PAD follows that gate with its time constant. The tail does not change with the input edge, the window or a ten times smaller step.}
+}

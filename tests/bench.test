@@ -204,10 +204,11 @@ proc linear_fall {t0 stop} {
     list $ts $vs
 }
 
+# The history run's waveform as the bench reads it back from its file
 proc history_file {ts vs} {
     file mkdir entry
-    osib::write_file entry/history0.txt [join [lmap t $ts v $vs {format "%.6e %.6e" $t $v}] \n]
-    dict create folder [file join [pwd] entry]
+    osib::write_file entry/vt0.txt [join [lmap t $ts v $vs {format "%.6e %.6e" $t $v}] \n]
+    lrange [lindex [osib::bench::runs_result [dict create folder [file join [pwd] entry] figures {}] {history}] 0] 0 1
 }
 
 test bench-history-1 {the history shift of a fall that comes 50 ps early is -50 ps at every share, worked by hand} -body {
@@ -216,7 +217,7 @@ test bench-history-1 {the history shift of a fall that comes 50 ps early is -50 
         set window [osib::bench::vt_window $setup 1]
         set converged [linear_fall 2e-9 20e-9]
         lassign [linear_fall [expr {$window + 2e-9 - 50e-12}] [expr {2 * $window}]] ts vs
-        set result [osib::bench::history_result $setup [history_file $ts $vs] [dict create fall_vdd $converged]]
+        set result [osib::bench::history_result $setup [history_file $ts $vs] [dict create fall_vdd $converged] 1]
         list [lmap {share shift} [dict get $result shifts] {format %.1f [expr {1e12 * $shift}]}] \
             [format %.1f [expr {1e12 * [dict get $result dt_change]}]] [dict get $result wave]
     }
@@ -235,7 +236,7 @@ test bench-history-2 {a history point whose second edge is 20% slower moves its 
             lappend ts $t
             lappend vs [expr {3.3 - 2.6 * $share}]
         }
-        set result [osib::bench::history_result $setup [history_file $ts $vs] [dict create fall_vdd $converged]]
+        set result [osib::bench::history_result $setup [history_file $ts $vs] [dict create fall_vdd $converged] 1]
         list [lmap {share shift} [dict get $result shifts] {format %.0f [expr {1e12 * $shift}]}] \
             [format %.0f [expr {1e12 * [dict get $result dt_change]}]]
     }
@@ -247,7 +248,7 @@ test bench-history-3 {a history point that never falls after its second edge fai
         set window [osib::bench::vt_window $setup 1]
         lassign [linear_fall 2e-9 [expr {2 * $window}]] ts vs
         fails_with "the history point of strong does not fall after its second edge*" {
-            osib::bench::history_result $setup [history_file $ts $vs] [dict create fall_vdd [linear_fall 2e-9 20e-9]]
+            osib::bench::history_result $setup [history_file $ts $vs] [dict create fall_vdd [linear_fall 2e-9 20e-9]] 1
         }
     }
 } -result ok
@@ -259,7 +260,7 @@ test bench-history-4 {each edge is measured between its own levels, so a converg
         lassign [linear_fall 2e-9 20e-9] ts vs
         set to_ground [list $ts [lmap v $vs {expr {($v - 0.7) * 1.43 / 2.6}}]]
         lassign [linear_fall [expr {$window + 2e-9}] [expr {2 * $window}]] ts vs
-        set result [osib::bench::history_result $setup [history_file $ts $vs] [dict create fall_vdd $to_ground]]
+        set result [osib::bench::history_result $setup [history_file $ts $vs] [dict create fall_vdd $to_ground] 1]
         lmap {share shift} [dict get $result shifts] {expr {abs($shift) < 1e-15}}
     }
 } -result {1 1 1}
@@ -339,3 +340,114 @@ test bench-solver {KLU in the AC deck of the extracted netlist only, and never i
             [string match "*.option klu*" [dict get $chunks iv deck]]
     }
 } -result {0 1 0 0}
+
+# FINE REGION RETRIES
+# Found waves of strong: linear through their 20% and 80% crossings, flat
+# outside, every 10 ps over the window. A wave whose found edge is given
+# later than its region reaches falls outside it.
+proc found_edge {setup start end t20 t80} {
+    set window [osib::bench::vt_window $setup 1]
+    set slope [expr {0.6 / ($t80 - $t20)}]
+    set ts {}
+    set vs {}
+    set count [expr {int(round($window / 10e-12))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set t [expr {$window * $k / $count}]
+        lappend ts $t
+        lappend vs [expr {$start + min(1.0, max(0.0, 0.2 + $slope * ($t - $t20))) * ($end - $start)}]
+    }
+    list $ts $vs {}
+}
+
+set strong_edges {
+    rise_gnd {0.0 1.43 4.6e-9 6.8e-9}
+    rise_vdd {0.71 3.3 2.4e-9 2.7e-9}
+    fall_gnd {1.43 0.0 2.3e-9 2.59e-9}
+    fall_vdd {3.3 0.71 5.3e-9 13.5e-9}
+}
+
+proc strong_found {setup edges} {
+    dict map {name edge} $edges {found_edge $setup {*}$edge}
+}
+
+proc all_scale {value} {
+    dict create rise_gnd $value rise_vdd $value fall_gnd $value fall_vdd $value
+}
+
+test bench-region-1 {the fine run of each wave takes its region from the input edge, and the fastest edge takes the step check} -body {
+    in_scratch {
+        set setup [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]
+        set plan [osib::bench::fine_plan $setup [strong_found $setup $strong_edges] [all_scale 1]]
+        set reference [lindex [dict get $plan reference] 0]
+        list [lmap run [dict get $plan fine] {format %.3g [expr {1e9 * [dict get $run region start]}]}] \
+            [dict get $reference wave name] [format %.4g [expr {[dict get [lindex [dict get $plan fine] 2] region spacing] / [dict get $reference region spacing]}]]
+    }
+} -result {{1 1 1 1} fall_gnd 1}
+
+test bench-region-1b {the fastest edge is the one of least 20 to 80% time, in either order} -body {
+    in_scratch {
+        set setup [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]
+        list [osib::bench::fastest_wave $setup [strong_found $setup $strong_edges]] \
+            [osib::bench::fastest_wave $setup [strong_found $setup [dict replace $strong_edges rise_vdd {0.71 3.3 2.4e-9 2.68e-9}]]]
+    }
+} -result {fall_gnd rise_vdd}
+
+test bench-region-2 {edges inside their regions take no retry} -body {
+    in_scratch {
+        set setup [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]
+        set found [strong_found $setup $strong_edges]
+        set plan [osib::bench::fine_plan $setup $found [all_scale 1]]
+        set moved [osib::bench::region_retries $setup $plan [dict create fine [dict values $found] reference {} history {}]]
+        lmap kind {fine reference history} {llength [dict get $moved $kind]}
+    }
+} -result {0 0 0}
+
+test bench-region-3 {an edge past its region takes the counted retry, its region moved onto the edge found, and the step check follows the fastest edge} -body {
+    in_scratch {
+        set setup [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]
+        set plan [osib::bench::fine_plan $setup [strong_found $setup $strong_edges] [all_scale 1]]
+        set late [dict replace $strong_edges rise_vdd {0.71 3.3 9.4e-9 9.7e-9} fall_gnd {1.43 0.0 9.3e-9 9.6e-9}]
+        set data [strong_found $setup $late]
+        set moved [osib::bench::region_retries $setup $plan [dict create fine [dict values $data] reference {} history {}]]
+        set fine [dict get $moved fine]
+        list [lmap run $fine {dict get $run wave name}] \
+            [lmap run $fine {format %.3g [expr {1e9 * [dict get $run region stop]}]}] \
+            [lmap run [dict get $moved reference] {dict get $run wave name}] \
+            [lmap run $fine {osib::measure::in_region {*}[lrange [dict get $data [dict get $run wave name]] 0 1] [dict get $run region]}]
+    }
+} -result {{rise_vdd fall_gnd} {10.3 10.2} fall_gnd {1 1}}
+
+test bench-region-4 {an edge outside its moved region on the retry stops, and one inside takes its place} -body {
+    in_scratch {
+        set setup [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]
+        set found [strong_found $setup $strong_edges]
+        set plan [osib::bench::fine_plan $setup $found [all_scale 1]]
+        set late [strong_found $setup [dict replace $strong_edges rise_vdd {0.71 3.3 9.4e-9 9.7e-9}]]
+        set data [dict create fine [dict values $late] reference {} history {}]
+        set moved [osib::bench::region_retries $setup $plan $data]
+        set later [strong_found $setup [dict replace $strong_edges rise_vdd {0.71 3.3 19.4e-9 19.7e-9}]]
+        set stops [fails_with "V-T rise_vdd (fine run) of strong at tt_tt_025C_1v80_3v30 fell outside its fine region twice" {
+            osib::bench::merge_retries $setup $plan $data $moved [dict create fine [list [dict get $later rise_vdd]] reference {} history {}]
+        }]
+        lassign [osib::bench::merge_retries $setup $plan $data $moved [dict create fine [list [dict get $late rise_vdd]] reference {} history {}]] merged merged_data
+        list $stops [format %.3g [expr {1e9 * [dict get [lindex [dict get $merged fine] 1] region stop]}]] \
+            [expr {[lindex [dict get $merged_data fine] 1] eq [dict get $late rise_vdd]}]
+    }
+} -result {ok 10.3 1}
+
+test bench-region-5 {the history run's second edge past its region, one window later, takes the retry} -body {
+    in_scratch {
+        set setup [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]
+        dict set setup history 1
+        set found [strong_found $setup $strong_edges]
+        set plan [osib::bench::fine_plan $setup $found [all_scale 1]]
+        set window [osib::bench::vt_window $setup 1]
+        set history [lindex [dict get $plan history] 0]
+        lassign [found_edge $setup 0.71 3.3 2.4e-9 2.7e-9] ts vs
+        set late [found_edge $setup 3.3 0.71 35e-9 45e-9]
+        set wave [list [concat $ts [lmap t [lrange [lindex $late 0] 1 end] {expr {$t + $window}}]] [concat $vs [lrange [lindex $late 1] 1 end]] {}]
+        set moved [osib::bench::region_retries $setup $plan [dict create fine [dict values $found] reference {} history [list $wave]]]
+        list [format %.4g [expr {1e9 * ([dict get $history region start] - $window)}]] [llength [dict get $moved history]] \
+            [format %.4g [expr {1e9 * ([dict get [lindex [dict get $moved history] 0] region stop] - $window)}]]
+    }
+} -result {1 1 65}

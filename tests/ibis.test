@@ -250,3 +250,20 @@ test ibis-20 {an unknown option is refused} -body {
 } -result ok
 
 cleanupTests
+
+# TIME STEP GATES
+# A column whose fastest edge lies 0.49% from its finer run passes, and one
+# at 0.51% is listed, for the ramp and for the samples, each alone.
+test ibis-step-1 {the step check's bound of 0.5%, just inside and just past, ramp and samples} -body {
+    set result [column_result min 3.0 100 2.0e-12 1.8 1.4]
+    lmap {ramp run} {0.0049 0.0049  0.0051 0.0049  0.0049 0.0051} {
+        lmap miss [osib::ibis::column_misses [dict merge $result [dict create step [dict create ramp $ramp run $run]]]] {lindex $miss 0}
+    }
+} -result {{} vt_step_ramp_pct vt_step_run_pct}
+
+test ibis-step-2 {a coarse-step column is left out of the file with its step figures named} -body {
+    set typ [column_result typ 3.3 25 2.0e-12 1.8 1.4]
+    set coarse [dict merge [column_result max 3.6 -40 1.9e-12 1.9 1.5] [dict create step [dict create ramp 0.031 run 0.04]]]
+    set model [osib::ibis::model [list $typ $coarse]]
+    lmap miss [dict get $model left_out max] {lindex $miss 0}
+} -result {vt_step_ramp_pct vt_step_run_pct}

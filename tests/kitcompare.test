@@ -118,6 +118,7 @@ proc strong_job {point} {
     set cell [osib::kitlib::cell $library sky130_fd_io__top_gpiov2]
     set arc [dict get [osib::kitcompare::arcs gpiov2] out_pad]
     set timing [osib::kitlib::timing $cell PAD OUT [dict get $arc when]]
+    dict set arc meas_check [osib::kitcompare::point_values out_pad [dict get $arc meas_check] $timing]
     osib::kitcompare::job [osib::bench::configure $base strong] out_pad $arc $point 0 \
         [dict create timing $timing pin_capacitance [osib::kitlib::pin_capacitance $cell PAD]] [osib::kitlib::thresholds $library]
 }
@@ -150,6 +151,20 @@ test kitcompare-23 {a point off the kit's index fails} -body {
     }
 } -result ok
 
+test kitcompare-23b {a point is taken by its positions in the kit's axes, and a position off either axis or a garbled point fails} -body {
+    in_scratch {
+        set base [osib::bench::base gpiov2 [dict merge [osib::bench::common_options] {netlist schematic jobs 1}]]
+        set library [osib::kitlib::read [osib::kitlib::path [dict get $base kit] [dict get $base pad] [dict get $base corner]]]
+        set cell [osib::kitlib::cell $library sky130_fd_io__top_gpiov2]
+        set timing [osib::kitlib::timing $cell PAD OUT [dict get [osib::kitcompare::arcs gpiov2] out_pad when]]
+        list [osib::kitcompare::point_values out_pad {0 4} $timing] [osib::kitcompare::point_values out_pad {6 6} $timing] \
+            [fails_with "out_pad: position 7 lies outside the kit's index_1 of 7 values" {osib::kitcompare::point_values out_pad {7 0} $timing}] \
+            [fails_with "out_pad: position -1 lies outside the kit's index_2 of 7 values" {osib::kitcompare::point_values out_pad {0 -1} $timing}] \
+            [fails_with "out_pad: point '0.01 15.5797' is not two positions*" {osib::kitcompare::point_values out_pad {0.01 15.5797} $timing}] \
+            [fails_with "out_pad: point '0' is not two positions*" {osib::kitcompare::point_values out_pad {0} $timing}]
+    }
+} -result {{0.01 15.5797} {1.5 551.117} ok ok ok ok}
+
 test kitcompare-24 {the kit's strong when holds in the strong configuration and not with SLOW} -body {
     in_scratch {
         set base [osib::bench::base gpiov2 [dict merge [osib::bench::common_options] {netlist schematic jobs 1}]]
@@ -165,3 +180,42 @@ test kitcompare-25 {a pad without arcs fails} -body {
 } -result ok
 
 cleanupTests
+
+# EDGE SHAPE
+# An input step at 1 ns, and PAD rising from 0 to 3.3 V after it: as an RC
+# charge of 1 ns (upper over lower ln(5/2) / ln(8/5) = 0.916 / 0.470 = 1.95
+# by hand), as a linear ramp (1.0), and as an RC charge whose last 30% slows
+# to 10 ns (80% at 1.204 + 10 ln 1.5 = 5.259 ns after the step, so 9.71).
+proc shaped_rise {shape} {
+    set ts {}
+    set inputs {}
+    set outputs {}
+    for {set k 0} {$k <= 4000} {incr k} {
+        set t [expr {$k * 1e-11}]
+        set x [expr {max(0.0, $t - 1e-9)}]
+        switch $shape {
+            rc {set share [expr {1 - exp(-$x / 1e-9)}]}
+            linear {set share [expr {min(1.0, $x / 2e-9)}]}
+            tail {
+                set knee [expr {-log(0.3) * 1e-9}]
+                set share [expr {$x < $knee ? 1 - exp(-$x / 1e-9) : 1 - 0.3 * exp(-($x - $knee) / 10e-9)}]
+            }
+        }
+        lappend ts $t
+        lappend inputs [expr {$t >= 1e-9 ? 1.8 : 0.0}]
+        lappend outputs [expr {3.3 * $share}]
+    }
+    list $ts $inputs $outputs
+}
+
+test kitcompare-30 {the upper over lower share of an RC rise is 1.95, of a ramp 1, and a slow last 30% follows the tail} -body {
+    lmap shape {rc linear tail} {
+        lassign [shaped_rise $shape] ts inputs outputs
+        set edge [osib::kitcompare::edge $ts $inputs $outputs rise 0.5e-9 40e-9 1.8 3.3 $thresholds]
+        list [format %.2f [dict get $edge upper_ratio]] [osib::kitcompare::follows_tail $edge]
+    }
+} -result {{1.95 0} {1.00 0} {9.71 1}}
+
+test kitcompare-31 {the tail mark just inside and just past 2} -body {
+    list [osib::kitcompare::follows_tail {upper_ratio 1.99}] [osib::kitcompare::follows_tail {upper_ratio 2.01}]
+} -result {0 1}

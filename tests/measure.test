@@ -509,3 +509,203 @@ test measure-45 {worst of no values fails} -body {
 } -result ok
 
 cleanupTests
+
+# FINE REGION
+# A rise from 0 to 1 V: linear from 2 to 3 ns, then flat, sampled every
+# 10 ps to 10 ns. Its 20 to 80% time is 0.6 ns and its steepest slope
+# 1 V/ns, so the breakpoints lie 0.6 ns / 10 apart.
+proc linear_rise {from to} {
+    set ts {}
+    set vs {}
+    for {set k 0} {$k <= 1000} {incr k} {
+        set t [expr {$k * 1e-11}]
+        lappend ts $t
+        lappend vs [expr {min(1.0, max(0.0, ($t - $from) / ($to - $from)))}]
+    }
+    list $ts $vs
+}
+
+test measure-region-1 {the region runs from the input edge to three 20 to 80% times past the 80% crossing} -body {
+    set region [osib::measure::fine_region {*}[linear_rise 2e-9 3e-9] 10 1e-9 3.0]
+    lmap key {start stop spacing} {format %.4g [expr {1e9 * [dict get $region $key]}]}
+} -result {1 4.6 0.06}
+
+test measure-region-2 {a steep foot sets the spacing, not the 20 to 80% mean} -body {
+    lassign [linear_rise 2e-9 3e-9] ts vs
+    set vs [lmap t $ts v $vs {expr {$t < 2.1e-9 ? min(0.2, 10.0 * max(0.0, $t - 2.08e-9) * 1e9) : $v}}]
+    format %.4g [expr {1e12 * [dict get [osib::measure::fine_region $ts $vs 10 1e-9 3.0] spacing]}]
+} -result 6
+
+test measure-region-3 {an edge lies in its region just inside either end, and not just past them} -body {
+    set wave [linear_rise 2e-9 3e-9]
+    lmap {start stop} {2.1999e-9 2.8001e-9  2.2001e-9 2.8001e-9  2.1999e-9 2.7999e-9} {
+        osib::measure::in_region {*}$wave [dict create start $start stop $stop spacing 1e-11]
+    }
+} -result {1 0 0}
+
+test measure-region-4 {an edge before its input edge, a garbled interval count, or a flat wave fails} -body {
+    list [fails_with "the edge crosses 20% at *before its input edge*" {osib::measure::fine_region {*}[linear_rise 2e-9 3e-9] 10 2.5e-9 3.0}] \
+        [fails_with "a fine region needs one or more intervals per edge, not 'ten'" {osib::measure::fine_region {*}[linear_rise 2e-9 3e-9] ten 1e-9 3.0}] \
+        [fails_with "the waveform never crosses*" {osib::measure::fine_region {0 1e-9 2e-9} {0.5 0.5 0.5} 10 0 3.0}]
+} -result {ok ok ok}
+
+# TIME STEP CHECK
+# The finer run is the linear rise of 1 ns. A written run shifted by
+# 4.9 ps lies 0.49% of the swing from it and one shifted by 5.1 ps 0.51%.
+# A written ramp 0.49% or 0.51% longer moves dt by that share.
+test measure-step-1 {a shifted edge is off by its shift over its rise time, in either order} -body {
+    set fine [linear_rise 2e-9 3e-9]
+    lmap shift {4.9e-12 5.1e-12 -5.1e-12} {
+        set written [linear_rise [expr {2e-9 + $shift}] [expr {3e-9 + $shift}]]
+        set errors [osib::measure::step_errors {*}$written {*}$written {*}$fine]
+        list [format %.3f [expr {100 * [dict get $errors wave]}]] [format %.3f [expr {100 * [dict get $errors ramp]}]]
+    }
+} -result {{0.490 0.000} {0.510 0.000} {0.510 0.000}}
+
+test measure-step-2 {a stretched edge is off by its stretch in dt, longer and shorter} -body {
+    set fine [linear_rise 2e-9 3e-9]
+    lmap stretch {1.0049 1.0051 0.9949} {
+        set written [linear_rise 2e-9 [expr {2e-9 + 1e-9 * $stretch}]]
+        format %.3f [expr {100 * [dict get [osib::measure::step_errors {*}$written {*}$written {*}$fine] ramp]}]
+    }
+} -result {0.490 0.510 0.510}
+
+# A 0.3 ns tanh edge taken at 260 ps steps, the V-T bench's step before it
+# had a fine region, against the same edge at 1 ps
+proc tanh_edge {step} {
+    set ts {}
+    set vs {}
+    set count [expr {int(round(20.8e-9 / $step))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set t [expr {$k * 20.8e-9 / $count}]
+        lappend ts $t
+        lappend vs [expr {1.65 + 1.65 * tanh(($t - 3e-9) / 0.273e-9)}]
+    }
+    list $ts $vs
+}
+
+test measure-step-3 {a coarse step misses both step bounds} -body {
+    set coarse [tanh_edge 260e-12]
+    set errors [osib::measure::step_errors {*}$coarse {*}$coarse {*}[tanh_edge 1e-12]]
+    list [expr {[dict get $errors wave] > 0.005}] [expr {[dict get $errors ramp] > 0.005}]
+} -result {1 1}
+
+test measure-step-4 {a finer run that never crosses the written levels fails} -body {
+    fails_with "the waveform never crosses*" {osib::measure::step_errors {*}[linear_rise 2e-9 3e-9] {*}[linear_rise 2e-9 3e-9] {0 1e-9} {0 0.1}}
+} -result ok
+
+# WAVEFORM TABLE OF AN EDGE WITH A SLOW TAIL
+# 0 to 0.8 V from 1 to 2 ns, 0.8 to 1.0 V from 2 to 102 ns, then flat to
+# 130 ns, sampled every 0.1 ns. By hand, a table through the four corners
+# and the last sample holds every sample exactly, so five rows are taken
+# and no more, placed where the voltage turns, and the last row is the
+# end level. The I-V tables and the fixture give 1.0 V here, within the
+# 10 mV that a 1 V swing is held to.
+proc tail_edge {} {
+    set ts {}
+    set vs {}
+    for {set k 0} {$k <= 1300} {incr k} {
+        set t [expr {$k * 1e-10}]
+        if {$t < 1e-9} {
+            set v 0.0
+        } elseif {$t < 2e-9} {
+            set v [expr {0.8 * ($t - 1e-9) / 1e-9}]
+        } elseif {$t < 102e-9} {
+            set v [expr {0.8 + 0.2 * ($t - 2e-9) / 100e-9}]
+        } else {
+            set v 1.0
+        }
+        lappend ts $t
+        lappend vs $v
+    }
+    list $ts $vs
+}
+
+test measure-tail-table-1 {a linear tail takes exactly its corners as rows and ends at the steady level} -body {
+    lassign [osib::measure::resample {*}[tail_edge] 100 3.2] table_ts table_vs
+    list [lmap t $table_ts {format %.4g [expr {1e9 * $t}]}] [lmap v $table_vs {format %.4g $v}] \
+        [expr {abs([lindex $table_vs end] - 1.0) <= [osib::measure::level_bound 1.0]}]
+} -result {{0 1 2 102 130} {0 0 0.8 1 1} 1}
+
+# The same edge with an exponential tail of 30 ns after 2 ns: the rows
+# crowd where the voltage moves, the table stays within 1% of the
+# samples, and the last row is the last sample, 2.8 mV under the 1.0 V
+# steady level at 130 ns (0.2 exp(-128/30)), inside the 10 mV bound.
+test measure-tail-table-2 {an exponential tail: rows where the voltage moves, the last row at the end level} -body {
+    lassign [tail_edge] ts vs
+    set vs [lmap t $ts v $vs {expr {$t < 2e-9 ? $v : 0.8 + 0.2 * (1 - exp(-($t - 2e-9) / 30e-9))}}]
+    lassign [osib::measure::resample $ts $vs 100 3.2] table_ts table_vs
+    set edge_rows [llength [lmap t $table_ts {expr {$t >= 1e-9 && $t <= 2e-9 ? $t : [continue]}}]]
+    set late_rows [llength [lmap t $table_ts {expr {$t >= 100e-9 ? $t : [continue]}}]]
+    list [expr {[llength $table_ts] <= 100}] [expr {$edge_rows >= 2 && $late_rows < [llength $table_ts] / 4}] \
+        [expr {[osib::measure::resample_error $ts $vs $table_ts $table_vs] < 0.01}] \
+        [format %.4f [lindex $table_vs end]] [expr {abs([lindex $table_vs end] - 1.0) <= [osib::measure::level_bound 1.0]}]
+} -result {1 1 1 0.9972 1}
+
+# TAIL TIME CONSTANT
+test measure-tail-1 {the three-point fit gives back the time constant of an exponential, rising and falling} -body {
+    set ts {}
+    for {set k 0} {$k <= 1300} {incr k} {
+        lappend ts [expr {$k * 1e-10}]
+    }
+    lmap sign {1 -1} {
+        set vs [lmap t $ts {expr {1.0 + $sign * (1.0 - 0.3 * exp(-$t / 31e-9))}}]
+        format %.3f [expr {1e9 * [osib::measure::tail_constant $ts $vs 25e-9 130e-9]}]
+    }
+} -result {31.000 31.000}
+
+test measure-tail-2 {a wave that does not approach a level gives no tail, and an empty span fails} -body {
+    list [osib::measure::tail_constant {0 1e-9 2e-9} {0 1 2} 0 2e-9] \
+        [fails_with "a tail fit needs a span*" {osib::measure::tail_constant {0 1e-9 2e-9} {0 1 2} 1e-9 1e-9}]
+} -result {{} ok}
+
+# TAIL OF THE STRONG RISE
+# PAD and the pull-up gate pu_h_n[3] of gpiov2 strong rising into 50 ohm
+# to GND at typ on the extracted netlist (tests/fixtures/ngspice/README.md).
+# Worked by hand from the slopes at 70 and 100 ns, each over 5 ns,
+# tau = 30 ns / ln(slope70 / slope100). The three-point fit must agree with
+# it within 5% on PAD, the gate must decay with PAD's time constant within
+# 5%, and both lie within 25 to 37 ns, so that a factor of 2 in either
+# fails.
+proc tail_fixture {} {
+    set ts {}
+    set pad {}
+    set gate {}
+    foreach line [split [string trim [osib::read_file [file join $::tests_dir fixtures ngspice tail_rise_typ.txt]]] \n] {
+        lassign $line t v g
+        lappend ts $t
+        lappend pad $v
+        lappend gate $g
+    }
+    list $ts $pad $gate
+}
+
+proc slope_at {ts vs t} {
+    expr {([osib::measure::interp [expr {$t + 2.5e-9}] $ts $vs] - [osib::measure::interp [expr {$t - 2.5e-9}] $ts $vs]) / 5e-9}
+}
+
+test measure-tail-3 {the strong rise's tail on PAD follows its pull-up gate, with a time constant worked by hand} -body {
+    lassign [tail_fixture] ts pad gate
+    set by_hand [expr {30e-9 / log([slope_at $ts $pad 70e-9] / [slope_at $ts $pad 100e-9])}]
+    set on_pad [osib::measure::tail_constant $ts $pad 61e-9 111e-9]
+    set on_gate [osib::measure::tail_constant $ts $gate 61e-9 111e-9]
+    list [expr {abs($on_pad / $by_hand - 1) < 0.05}] [expr {abs($on_gate / $on_pad - 1) < 0.05}] \
+        [expr {$on_pad > 25e-9 && $on_pad < 37e-9}] [format %.1f [expr {1e9 * $on_pad}]] [format %.1f [expr {1e9 * $by_hand}]] [format %.1f [expr {1e9 * $on_gate}]]
+} -result {1 1 1 30.7 30.7 31.1}
+
+test measure-region-5 {breakpoints stop one steepest time after the edge last moves at a quarter of its steepest slope, and the region still holds the slow part} -body {
+    # 3.3 V to 2.4 V in 0.5 ns from 2 ns at 1.8 V/ns, then on to 0.7 V at
+    # 0.05 V/ns. By hand: 20% (2.78 V) at 2.289 ns, 80% (1.22 V) at 26.1 ns,
+    # so the region ends at 26.1 + 2 x 23.81 = 73.72 ns. The steepest time
+    # is 0.6 x 2.6 / 1.8 = 0.8667 ns, the steep part ends at 2.5 ns, so the
+    # breakpoints end at 3.367 ns and lie 0.8667 / 8 = 0.1083 ns apart.
+    set ts {}
+    set vs {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set t [expr {$k * 1e-10}]
+        lappend ts $t
+        lappend vs [expr {$t < 2e-9 ? 3.3 : $t < 2.5e-9 ? 3.3 - 1.8e9 * ($t - 2e-9) : max(0.7, 2.4 - 0.05e9 * ($t - 2.5e-9))}]
+    }
+    set region [osib::measure::fine_region $ts $vs 8 1e-9 2.0]
+    lmap key {start grid_stop stop spacing} {format %.4g [expr {1e9 * [dict get $region $key]}]}
+} -result {1 3.367 73.72 0.1083}

@@ -128,16 +128,59 @@ test session-4b {params given again in another order cost no reset, as the deck 
 # Every chunk that CI simulates, where signoff's benches are the build, as
 # the configurations in signoff/ name them: gpiov2 strong, opendrain and
 # input at typ and xres4v2 at typ, min and max, all on the extracted
-# netlist, with the history point of the first 3-state model, a retry of
-# every V-T chunk at twice its window, and the modes chunk of
-# tests/modes.test, which runs again with our own header on the schematic
-# netlist. Identical decks run once. The extracted chunks are counted from
-# schematic decks named as extracted, because the cost depends on the
-# points and the netlist's rates only, and the extraction runs after the
-# unit tests.
+# netlist. Each V-T wave is located, located again at twice its window,
+# and run with its fine region, the fastest edge of each configuration
+# once more at a step ten times smaller, and the history point of the
+# first 3-state model. The fine regions are placed on the edges that the
+# V-T runs of the extracted netlist found at typ (run M1 of the method
+# notes, strong_slow's slow pair and opendrain's fall_vdd from their runs
+# at twice the window), each given as start and end level and its 20% and
+# 80% crossings. The modes chunk of tests/modes.test runs again with our own
+# header on the schematic netlist. Identical decks run once. The extracted
+# chunks are counted from schematic decks named as extracted, because the
+# cost depends on the points and the netlist's rates only, and the
+# extraction runs after the unit tests.
 set ci_sample {
     gpiov2  {strong opendrain input} extracted typ
     xres4v2 input                    extracted {typ min max}
+}
+
+set found_edges {
+    strong {
+        rise_gnd {0.0 1.429 4.640e-9 6.807e-9}
+        rise_vdd {0.7129 3.3 2.410e-9 2.719e-9}
+        fall_gnd {1.434 0.0 2.295e-9 2.586e-9}
+        fall_vdd {3.3 0.7143 5.341e-9 13.47e-9}
+    }
+    strong_slow {
+        rise_gnd {0.0 1.434 29.51e-9 91.2e-9}
+        rise_vdd {0.7129 3.3 2.410e-9 2.719e-9}
+        fall_gnd {1.434 0.0 2.294e-9 2.586e-9}
+        fall_vdd {3.3 0.7135 50.49e-9 121.5e-9}
+    }
+    opendrain {
+        rise_vdd {0.7129 3.3 2.877e-9 3.293e-9}
+        rise_vdd_500 {0.06746 3.3 3.410e-9 4.880e-9}
+        fall_vdd {3.3 0.7202 5.329e-9 82.45e-9}
+        fall_vdd_500 {3.3 0.06775 4.124e-9 5.699e-9}
+    }
+}
+
+# A found edge as a waveform: linear through its 20% and 80% crossings,
+# flat outside, sampled over the window
+proc found_wave {setup edge} {
+    lassign $edge start end t20 t80
+    set window [osib::bench::vt_window $setup 1]
+    set slope [expr {0.6 / ($t80 - $t20)}]
+    set ts {}
+    set vs {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set t [expr {$window * $k / 2000.0}]
+        set share [expr {min(1.0, max(0.0, 0.2 + $slope * ($t - $t20)))}]
+        lappend ts $t
+        lappend vs [expr {$start + $share * ($end - $start)}]
+    }
+    list $ts $vs
 }
 
 proc ci_chunks {sample} {
@@ -155,9 +198,25 @@ proc ci_chunks {sample} {
                 }
                 dict for {role chunk} [osib::bench::chunks $setup] {
                     dict set decks "$netlist [dict get $chunk deck]" $chunk
-                    if {$role eq "vt"} {
-                        set retry [osib::bench::vt_chunk $setup [osib::bench::vt_waves $setup] 2]
-                        dict set decks "$netlist [dict get $retry deck]" $retry
+                }
+                if {[osib::bench::model_type $setup] ni {3-state Open_drain}} {
+                    continue
+                }
+                set waves [osib::bench::vt_waves $setup]
+                set retry [osib::bench::locate_chunk $setup $waves 2]
+                dict set decks "$netlist [dict get $retry deck]" $retry
+                set found [dict create]
+                set scale [dict create]
+                foreach wave $waves {
+                    set name [dict get $wave name]
+                    dict set found $name [found_wave $setup [dict get $::found_edges $mode $name]]
+                    dict set scale $name 1
+                }
+                set plan [osib::bench::fine_plan $setup $found $scale]
+                foreach {kind role} {fine vt reference step history history} {
+                    if {[llength [dict get $plan $kind]]} {
+                        set chunk [osib::bench::runs_chunk $setup $role [dict get $plan $kind]]
+                        dict set decks "$netlist [dict get $chunk deck]" $chunk
                     }
                 }
             }
@@ -174,7 +233,7 @@ test session-5 {the CI sample fits 2 cores for 50 minutes} -body {
         puts "CI sample: [llength $chunks] chunks, [format %.0f $total] core-s estimated, [format %.0f $extracted] of them on the extracted netlist"
         list [llength $chunks] [expr {$total <= 2 * 50 * 60}]
     }
-} -result {38 1}
+} -result {42 1}
 
 test session-5b {strong_slow at typ on top takes the CI sample past 2 cores for 50 minutes} -body {
     in_scratch {

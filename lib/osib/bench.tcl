@@ -11,7 +11,11 @@ namespace eval osib::bench {
     variable swing_steps 1200          ;# largest step of the full-swing run, as a share of its window
     variable rfixture 50.0
     variable opendrain_rfixture 500.0   ;# second Open_drain fixture and the reference pull-up
-    variable steps_per_window 500
+    variable steps_per_window 500      ;# largest step of a V-T run outside its fine region, as a share of its window
+    variable locate_steps 100          ;# largest step of the run that finds each edge
+    variable region_intervals 8       ;# breakpoints per 20 to 80% time in the fine region
+    variable region_after 2.0          ;# fine region beyond the 80% crossing, in 20 to 80% times
+    variable step_refinement 10        ;# the finer run of the step check
     variable edge 100e-12
     variable edge_delay 1e-9
     variable settle_share 0.01
@@ -379,30 +383,131 @@ proc osib::bench::vt_window {setup scale} {
     expr {$scale * ($edge + $edge_delay + [dict get $seed delay] + 5 * [dict get $seed settle])}
 }
 
-proc osib::bench::vt_chunk {setup waves scale} {
+# TIME STEP
+# Each wave runs first at a coarse step to find its edge (locate), then
+# again with a fine region on the edge found (fine), and the second run
+# is written. ngspice's truncation control alone left the 20 to 80% time
+# of a 0.3 ns edge 3% long at a step of the window over 500.
+#
+# A pulse train on a node of its own holds the step in the region. Every
+# pulse corner is a breakpoint, and ngspice cuts its first step after a
+# breakpoint to a tenth of the interval, so the step stays under half the
+# spacing. NP, the pulse count, ends the train after the region. Without a
+# region the train starts at 1 s, after any window.
+proc osib::bench::grid_count {region} {
+    if {![dict size $region]} {
+        return 0
+    }
+    expr {max(1, int(ceil(([dict get $region grid_stop] - [dict get $region start]) / (4 * [dict get $region spacing]))))}
+}
+
+proc osib::bench::grid_alter {region} {
+    if {![dict size $region]} {
+        return "@Vgrid\[pulse\] = \[ 0 0.001 1 1e-09 1e-09 1e-09 4e-09 1 \]"
+    }
+    set spacing [format %.12g [dict get $region spacing]]
+    format "@Vgrid\[pulse\] = \[ 0 0.001 %.12g %s %s %s %.12g %d \]" [dict get $region start] $spacing $spacing $spacing \
+        [expr {4 * [dict get $region spacing]}] [grid_count $region]
+}
+
+# The grid starts with the input edge, and its spacing divides the edge's
+# rise time or is a whole count of it. A grid corner 39 fs from the end of
+# the input ramp stopped ngspice with "timestep too small".
+proc osib::bench::grid_spacing {spacing} {
+    variable edge
+    if {$spacing < $edge} {
+        return [expr {$edge / ceil($edge / $spacing)}]
+    }
+    expr {$edge * floor($spacing / $edge)}
+}
+
+# A run of one edge: kind (locate, fine, reference or history), the wave,
+# the window scale, the fine region (empty for locate) and, for a
+# reference, the time it stops at.
+proc osib::bench::edge_run {kind wave scale {region {}} {stop ""}} {
+    dict create kind $kind wave $wave scale $scale region $region stop $stop
+}
+
+# A locate run costs about four counted steps per step of its window,
+# because the edges hold ngspice's step under the largest (run STEP of
+# doc/method.rst: 657 to 809 Newton iterations against 1,835 at 500
+# steps). Each breakpoint costs about six.
+proc osib::bench::edge_run_point {setup run} {
     variable steps_per_window
+    variable locate_steps
+    variable step_refinement
+    variable edge
     set node [osib::deck::node [dict get $setup pad pad_pin]]
-    set window [vt_window $setup $scale]
-    set tmax [expr {$window / $steps_per_window}]
-    set points {}
-    foreach wave $waves {
-        set sense [dict get $wave sense]
+    set wave [dict get $run wave]
+    set window [vt_window $setup [dict get $run scale]]
+    set region [dict get $run region]
+    set sense [dict get $wave sense]
+    set shape [expr {$sense eq "rise" ? "0 1 1 2" : "1 0 1 2"}]
+    set stop $window
+    switch [dict get $run kind] {
+        locate {
+            set tmax [expr {$window / $locate_steps}]
+            set steps [expr {4 * $locate_steps}]
+        }
+        fine {
+            set tmax [expr {$window / $steps_per_window}]
+            set steps [expr {2 * $steps_per_window}]
+        }
+        reference {
+            set tmax [expr {min($window / ($steps_per_window * $step_refinement), [dict get $region spacing] / (2 * $step_refinement))}]
+            set region {}
+            set stop [dict get $run stop]
+            set steps [expr {int(ceil(2 * $stop / $tmax))}]
+        }
+        history {
+            set tmax [expr {$window / $steps_per_window}]
+            set shape [list 0 1 [expr {$window - $edge}] 1]
+            set stop [expr {2 * $window}]
+            set steps [expr {4 * $steps_per_window}]
+        }
+        default {
+            osib::fail "unknown edge run [dict get $run kind]"
+        }
+    }
+    # the written run carries the .meas check of its ramp
+    if {[dict get $run kind] ne "fine"} {
+        set post [list "wrdata vt@.txt v($node)"]
+    } else {
         set meas [expr {$sense eq "rise" ? "rise=1" : "fall=1"}]
-        lappend points [edge_point $setup $wave [expr {$sense eq "rise" ? "0 1 1 2" : "1 0 1 2"}] \
-            [format "tran %.6g %.6g 0 %.6g" $tmax $window $tmax] [list \
+        set post [list \
             "wrdata vt@.txt v($node)" \
             "meas tran osib_p@_vstart find v($node) at=0" \
-            "meas tran osib_p@_vend find v($node) at=[format %.6g $window]" \
+            "meas tran osib_p@_vend find v($node) at=[osib::g $stop]" \
             "let osib_low@ = osib_p@_vstart + 0.2 * (osib_p@_vend - osib_p@_vstart)" \
             "let osib_high@ = osib_p@_vstart + 0.8 * (osib_p@_vend - osib_p@_vstart)" \
             "meas tran osib_p@_t20 when v($node)=\$&osib_low@ $meas" \
-            "meas tran osib_p@_t80 when v($node)=\$&osib_high@ $meas"] [list vt_step [expr {2 * $steps_per_window}]]]
+            "meas tran osib_p@_t80 when v($node)=\$&osib_high@ $meas"]
     }
-    set chunk [edge_chunk $setup vt $points]
+
+    # breakpoints no closer than the largest step only add steps
+    if {[dict size $region]} {
+        dict set region spacing [grid_spacing [dict get $region spacing]]
+        if {[dict get $region spacing] >= $tmax} {
+            set region {}
+        }
+    }
+    set steps [expr {$steps + 6 * 4 * [grid_count $region]}]
+    set point [edge_point $setup $wave $shape [format "tran %.6g %.6g 0 %.6g" $tmax $stop $tmax] $post [list vt_step $steps]]
+    dict lappend point alters [grid_alter $region]
+    return $point
+}
+
+# A chunk of edge runs of one configuration
+proc osib::bench::runs_chunk {setup role runs {scale 1}} {
+    set chunk [edge_chunk $setup $role [lmap run $runs {edge_run_point $setup $run}]]
     if {$scale != 1} {
         dict set chunk label "[dict get $chunk label].x$scale"
     }
     return $chunk
+}
+
+proc osib::bench::locate_chunk {setup waves scale} {
+    runs_chunk $setup locate [lmap wave $waves {edge_run locate $wave $scale}] $scale
 }
 
 # HISTORY EFFECT
@@ -410,7 +515,8 @@ proc osib::bench::vt_chunk {setup waves scale} {
 # that a V-T table assumes. A pad that switched one window earlier still
 # holds charge on its inner nodes, so its next edge can cross at other
 # times. One point shows by how much: the fall into 50 ohm to VDDIO, one
-# window after a rise. It is reported and never written.
+# window after a rise. It is reported and never written. Its fine region
+# is the converged edge's, one window later.
 proc osib::bench::history_wave {setup} {
     foreach wave [vt_waves $setup] {
         if {[dict get $wave sense] eq "fall" && [dict get $wave fixture] eq "vdd"} {
@@ -420,16 +526,19 @@ proc osib::bench::history_wave {setup} {
     osib::fail "[dict get $setup mode] has no fall into a fixture to VDDIO for the history point"
 }
 
-proc osib::bench::history_chunk {setup} {
-    variable edge
-    variable steps_per_window
-    set node [osib::deck::node [dict get $setup pad pad_pin]]
-    set window [vt_window $setup 1]
-    set tmax [expr {$window / $steps_per_window}]
-    set pulse [list 0 1 [expr {$window - $edge}] 1]
-    set point [edge_point $setup [history_wave $setup] $pulse [format "tran %.6g %.6g 0 %.6g" $tmax [expr {2 * $window}] $tmax] \
-        [list "wrdata history@.txt v($node)"] [list vt_step [expr {4 * $steps_per_window}]]]
-    edge_chunk $setup history [list $point]
+# The history run's second edge, from the level at the end of the first
+# window to the run's end
+proc osib::bench::second_edge {setup ts vs scale} {
+    set window [vt_window $setup $scale]
+    set edge_ts [list $window]
+    set edge_vs [list [osib::measure::interp $window $ts $vs]]
+    foreach t $ts v $vs {
+        if {$t > $window} {
+            lappend edge_ts $t
+            lappend edge_vs $v
+        }
+    }
+    list $edge_ts $edge_vs
 }
 
 # A point of the V-T deck: the pulse on OUT and the fixture of the wave.
@@ -455,13 +564,13 @@ proc osib::bench::edge_chunk {setup role points} {
     chunk $setup $role vt.sp [dict create rfixture [osib::g $rfixture] data [osib::deck::node $data] vccd [osib::g [dict get $setup vccd]]] $points [list $data]
 }
 
-# Every chunk of one configuration, by role
+# Chunks of one configuration that run before any edge is found, by role
 proc osib::bench::chunks {setup} {
     set chunks [dict create modes [modes_chunk $setup] iv [iv_chunk $setup] ac [ac_chunk $setup] \
         charge [charge_chunk $setup] swing [swing_chunk $setup]]
     switch [model_type $setup] {
         3-state - Open_drain {
-            dict set chunks vt [vt_chunk $setup [vt_waves $setup] 1]
+            dict set chunks vt [locate_chunk $setup [vt_waves $setup] 1]
         }
         Input {
             dict set chunks thresholds [thresholds_chunk $setup]
@@ -469,9 +578,6 @@ proc osib::bench::chunks {setup} {
         default {
             osib::fail "no benches for Model_type [model_type $setup]"
         }
-    }
-    if {[dict exists $setup history] && [dict get $setup history]} {
-        dict set chunks history [history_chunk $setup]
     }
     return $chunks
 }
@@ -628,37 +734,36 @@ proc osib::bench::charge_result {entry} {
     osib::measure::charge_capacitance $ts $vs [lmap i $currents {expr {-$i}}]
 }
 
-proc osib::bench::vt_result {entry waves} {
-    set result [dict create]
+# Waveform and .meas figures of each run of a chunk, in order
+proc osib::bench::runs_result {entry runs} {
     set index 0
-    foreach wave $waves {
+    lmap run $runs {
         set columns [osib::ngspice::read_columns [file_in $entry vt$index.txt] 2]
-        dict set result [dict get $wave name] [list {*}$columns [dict filter [dict get $entry figures] key osib_p${index}_*]]
+        set wave [list {*}$columns [dict filter [dict get $entry figures] key osib_p${index}_*]]
         incr index
+        set wave
     }
-    return $result
 }
 
 # Shift of the 20, 50 and 80% crossings of the history point against the
 # same edge from the converged operating point, each edge between its own
 # first and last level
-proc osib::bench::history_result {setup entry waves} {
+proc osib::bench::history_result {setup history waves scale} {
     set wave [history_wave $setup]
     lassign [dict get $waves [dict get $wave name]] ts vs
-    set file [file_in $entry history0.txt]
-    lassign [osib::ngspice::read_columns $file 2] history_ts history_vs
-    set window [vt_window $setup 1]
+    lassign $history history_ts history_vs
+    set window [vt_window $setup $scale]
     set before [osib::measure::interp $window $history_ts $history_vs]
     set after [lindex $history_vs end]
     if {abs($before - $after) < 1e-3} {
-        osib::fail "the history point of [dict get $setup mode] does not fall after its second edge (file $file)"
+        osib::fail "the history point of [dict get $setup mode] does not fall after its second edge"
     }
     set shifts [dict create]
     foreach share {0.2 0.5 0.8} {
         set converged [osib::measure::crossing $ts $vs [expr {[lindex $vs 0] + $share * ([lindex $vs end] - [lindex $vs 0])}] fall]
         set level [expr {$before + $share * ($after - $before)}]
         if {[catch {osib::measure::crossing $history_ts $history_vs $level fall $window} repeated]} {
-            osib::fail "the history point of [dict get $setup mode] does not cross [osib::g $level] V after its second edge (file $file)"
+            osib::fail "the history point of [dict get $setup mode] does not cross [osib::g $level] V after its second edge"
         }
         dict set shifts [expr {round(100 * $share)}] [expr {$repeated - $window - $converged}]
     }
@@ -735,8 +840,11 @@ proc osib::bench::run {setup} {
 }
 
 # Runs the chunks of several configurations together, so that the workers
-# stay busy across them, then measures each configuration.
+# stay busy across them, then measures each configuration. The V-T waves
+# take three rounds: locate, locate again at twice the window where a wave
+# is short, and the fine runs with the step check.
 proc osib::bench::run_all {setups jobs} {
+    variable steps_per_window
     set started [clock milliseconds]
     set all {}
     set roles {}
@@ -747,6 +855,7 @@ proc osib::bench::run_all {setups jobs} {
     }
     set cost [osib::session::total_cost $all]
     set entries [osib::session::run $all $jobs]
+    set sessions $entries
 
     # ENTRIES BY ROLE
     set by_setup {}
@@ -761,72 +870,282 @@ proc osib::bench::run_all {setups jobs} {
     }
 
     # V-T WINDOWS
-    # A short point is run once more at twice its window, all configurations
-    # in one session list. The columns of one configuration share a table's
-    # time axis, so a wave short in any column is run again in every column.
-    set all_waves {}
+    # A wave short in its first window is located once more at twice the
+    # window. The columns of one configuration share a table's time axis,
+    # so a wave short in any column runs again in every column.
+    set located {}
     set short_names [dict create]
     foreach setup $setups mine $by_setup {
-        set waves [dict create]
+        set found [dict create]
         if {[dict exists $mine vt]} {
-            set waves [vt_result [dict get $mine vt] [vt_waves $setup]]
-            foreach wave [vt_waves $setup] {
-                if {![vt_complete [dict get $waves [dict get $wave name]]]} {
+            set waves [vt_waves $setup]
+            foreach wave $waves data [runs_result [dict get $mine vt] [lmap wave $waves {edge_run locate $wave 1}]] {
+                dict set found [dict get $wave name] $data
+                if {![vt_complete $data]} {
                     dict lappend short_names [dict get $setup mode] [dict get $wave name]
                 }
             }
         }
-        lappend all_waves $waves
+        lappend located $found
     }
-    set shorts {}
     set retries {}
+    set shorts {}
     foreach setup $setups {
         set short {}
-        if {[dict exists $short_names [dict get $setup mode]]} {
+        if {[dict exists $short_names [dict get $setup mode]] && [model_type $setup] in {3-state Open_drain}} {
             set names [dict get $short_names [dict get $setup mode]]
             set short [lmap wave [vt_waves $setup] {expr {[dict get $wave name] in $names ? $wave : [continue]}}]
-            lappend retries [vt_chunk $setup $short 2]
+            lappend retries [locate_chunk $setup $short 2]
         }
         lappend shorts $short
     }
-    set retry_entries {}
     if {[llength $retries]} {
         set cost [expr {$cost + [osib::session::total_cost $retries]}]
         set retry_entries [osib::session::run $retries $jobs]
+        lappend sessions {*}$retry_entries
     }
-    set results {}
+    set scales {}
     set next 0
-    foreach setup $setups mine $by_setup waves $all_waves short $shorts {
-        set retried {}
+    set updated {}
+    foreach setup $setups found $located short $shorts {
+        set scale [dict create]
+        foreach wave [expr {[dict size $found] ? [vt_waves $setup] : {}}] {
+            dict set scale [dict get $wave name] 1
+        }
         if {[llength $short]} {
-            set retry_entry [lindex $retry_entries $next]
+            set entry [lindex $retry_entries $next]
             incr next
-            set again [vt_result $retry_entry $short]
-            foreach wave $short {
+            foreach wave $short data [runs_result $entry [lmap wave $short {edge_run locate $wave 2}]] {
                 set name [dict get $wave name]
-                if {![vt_complete [dict get $again $name]]} {
-                    osib::fail "V-T $name of [dict get $setup mode] at [dict get $setup corner name] did not cross 20, 50 and 80% and settle within twice its window (deck [file join [dict get $retry_entry folder] deck.sp])"
+                if {![vt_complete $data]} {
+                    osib::fail "V-T $name of [dict get $setup mode] at [dict get $setup corner name] did not cross 20, 50 and 80% and settle within twice its window (deck [file join [dict get $entry folder] deck.sp])"
                 }
-                dict set waves $name [dict get $again $name]
-                lappend retried $name
+                dict set found $name $data
+                dict set scale $name 2
             }
         }
-        lappend results [measure $setup $mine $waves $retried]
+        lappend updated $found
+        lappend scales $scale
+    }
+    set located $updated
+
+    # FINE RUNS
+    # Each wave runs again with a fine region on the edge that its locate
+    # run found. The fastest edge of each configuration runs once more at a
+    # step ten times smaller, for the step check, and the history point
+    # takes the fine region of its wave one window later.
+    set plans [lmap setup $setups found $located scale $scales {
+        expr {[dict size $found] ? [fine_plan $setup $found $scale] : {}}
+    }]
+    lassign [run_plans $setups $plans $jobs] plan_data plan_entries plan_cost
+    set cost [expr {$cost + $plan_cost}]
+    lappend sessions {*}$plan_entries
+
+    # FINE REGIONS
+    set moved_plans [lmap setup $setups plan $plans data $plan_data {region_retries $setup $plan $data}]
+    set region_retries [lmap moved $moved_plans {
+        concat [lmap run [dict get $moved fine] {dict get $run wave name}] [expr {[llength [dict get $moved history]] ? "history" : ""}]
+    }]
+    if {[llength [concat {*}$region_retries]]} {
+        lassign [run_plans $setups $moved_plans $jobs] moved_data moved_entries moved_cost
+        set cost [expr {$cost + $moved_cost}]
+        lappend sessions {*}$moved_entries
+        set merged [lmap setup $setups plan $plans data $plan_data moved $moved_plans again $moved_data {
+            merge_retries $setup $plan $data $moved $again
+        }]
+        set plans [lmap pair $merged {lindex $pair 0}]
+        set plan_data [lmap pair $merged {lindex $pair 1}]
+    }
+
+    # MEASURE
+    set results {}
+    foreach setup $setups mine $by_setup plan $plans data $plan_data scale $scales moved $region_retries {
+        set edges [dict create]
+        if {[dict size $plan]} {
+            set waves [dict create]
+            foreach run [dict get $plan fine] wave [dict get $data fine] {
+                dict set waves [dict get $run wave name] $wave
+            }
+            set retried [dict keys [dict filter $scale value 2]]
+            dict set edges waves $waves
+            dict set edges retried $retried
+            dict set edges region_retried $moved
+            dict set edges regions [lmap run [dict get $plan fine] {
+                list [dict get $run wave name] [dict get $run region] [expr {[vt_window $setup [dict get $run scale]] / $steps_per_window}]
+            }]
+            set reference [lindex [dict get $plan reference] 0]
+            dict set edges reference [dict create name [dict get $reference wave name] stop [dict get $reference stop] \
+                wave [lrange [lindex [dict get $data reference] 0] 0 1]]
+            if {[llength [dict get $plan history]]} {
+                set run [lindex [dict get $plan history] 0]
+                dict set edges history [dict create scale [dict get $run scale] wave [lrange [lindex [dict get $data history] 0] 0 1]]
+            }
+        }
+        lappend results [measure $setup $mine $edges]
     }
 
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set hits 0
-    foreach entry [concat $entries $retry_entries] {
+    foreach entry $sessions {
         incr hits [dict get $entry hit]
     }
-    set runs [lmap entry [concat $entries $retry_entries] {dict filter $entry key label hit status}]
+    set runs [lmap entry $sessions {dict filter $entry key label hit status}]
     lmap result $results {
-        dict merge $result [dict create cost $cost seconds $seconds sessions [llength [concat $entries $retry_entries]] hits $hits runs $runs]
+        dict merge $result [dict create cost $cost seconds $seconds sessions [llength $sessions] hits $hits runs $runs]
     }
 }
 
+# Fine, reference and history runs of one configuration from the waves
+# that its locate runs found, and the window scale of each wave
+proc osib::bench::fine_plan {setup found scale} {
+    set plan [dict create fine {} reference {} history {}]
+    foreach wave [vt_waves $setup] {
+        set name [dict get $wave name]
+        dict lappend plan fine [edge_run fine $wave [dict get $scale $name] [edge_region [dict get $found $name]]]
+    }
+    set fastest [fastest_wave $setup $found]
+    set run [lindex [dict get $plan fine] [lsearch -exact [lmap wave [vt_waves $setup] {dict get $wave name}] $fastest]]
+    dict set plan reference [list [reference_run $setup $run [dict get $found $fastest]]]
+    if {[dict exists $setup history] && [dict get $setup history]} {
+        set wave [history_wave $setup]
+        set name [dict get $wave name]
+        set window [vt_window $setup [dict get $scale $name]]
+        set region [edge_region [dict get $found $name]]
+        dict set plan history [list [edge_run history $wave [dict get $scale $name] [dict create \
+            start [expr {[dict get $region start] + $window}] stop [expr {min(2 * $window, [dict get $region stop] + $window)}] \
+            grid_stop [expr {min(2 * $window, [dict get $region grid_stop] + $window)}] spacing [dict get $region spacing]]]]
+    }
+    return $plan
+}
+
+# FINE REGION RETRIES
+# An edge whose 20% or 80% crossing falls outside its fine region runs once
+# more with the region on the edge found, as a counted retry, and the step
+# check's run follows its wave. Returns those runs by kind.
+proc osib::bench::region_retries {setup plan data} {
+    set moved [dict create fine {} reference {} history {}]
+    if {![dict size $plan]} {
+        return $moved
+    }
+    set names [lmap run [dict get $plan fine] {dict get $run wave name}]
+    foreach run [dict get $plan fine] wave [dict get $data fine] {
+        if {![vt_complete $wave]} {
+            osib::fail "V-T [dict get $run wave name] of [dict get $setup mode] at [dict get $setup corner name] settled in its locate run and not in its fine run"
+        }
+        if {![osib::measure::in_region {*}[lrange $wave 0 1] [dict get $run region]]} {
+            dict lappend moved fine [dict set run region [edge_region $wave]]
+        }
+    }
+    foreach old [dict get $plan reference] {
+        foreach run [dict get $moved fine] {
+            if {[dict get $run wave name] eq [dict get $old wave name]} {
+                set wave [lindex [dict get $data fine] [lsearch -exact $names [dict get $run wave name]]]
+                dict lappend moved reference [reference_run $setup $run $wave]
+            }
+        }
+    }
+    foreach run [dict get $plan history] wave [dict get $data history] {
+        set window [vt_window $setup [dict get $run scale]]
+        set edge [second_edge $setup {*}[lrange $wave 0 1] [dict get $run scale]]
+        if {![osib::measure::in_region {*}$edge [dict get $run region]]} {
+            dict lappend moved history [dict set run region [edge_region $edge $window]]
+        }
+    }
+    return $moved
+}
+
+# The retried runs in place of the first ones, as {plan data}. A second
+# miss stops.
+proc osib::bench::merge_retries {setup plan data moved again} {
+    foreach kind {fine reference history} {
+        foreach run [dict get $moved $kind] wave [dict get $again $kind] {
+            if {$kind ne "reference"} {
+                set edge [lrange $wave 0 1]
+                if {$kind eq "history"} {
+                    set edge [second_edge $setup {*}$edge [dict get $run scale]]
+                }
+                if {![osib::measure::in_region {*}$edge [dict get $run region]]} {
+                    osib::fail "V-T [dict get $run wave name] ($kind run) of [dict get $setup mode] at [dict get $setup corner name] fell outside its fine region twice"
+                }
+            }
+            set runs [dict get $plan $kind]
+            set index [lsearch -exact [lmap old $runs {dict get $old wave name}] [dict get $run wave name]]
+            dict set plan $kind [lreplace $runs $index $index $run]
+            dict set data $kind [lreplace [dict get $data $kind] $index $index $wave]
+        }
+    }
+    list $plan $data
+}
+
+# Fine region of an edge found, from the input edge that starts at offset
+proc osib::bench::edge_region {wave {offset 0.0}} {
+    variable region_intervals
+    variable region_after
+    variable edge_delay
+    set region [osib::measure::fine_region {*}[lrange $wave 0 1] $region_intervals [expr {$offset + $edge_delay}] $region_after]
+    dict set region spacing [grid_spacing [dict get $region spacing]]
+}
+
+# Name of the wave whose located edge has the least 20 to 80% time
+proc osib::bench::fastest_wave {setup found} {
+    set best ""
+    foreach wave [vt_waves $setup] {
+        set name [dict get $wave name]
+        set dt [osib::measure::edge_dt {*}[lrange [dict get $found $name] 0 1]]
+        if {$best eq "" || $dt < $least} {
+            set best $name
+            set least $dt
+        }
+    }
+    return $best
+}
+
+# The step check's run of a fine run: ten times finer inside the region
+# and out, up to one 20 to 80% time after the edge has settled within 1%
+# of its end level, or the window
+proc osib::bench::reference_run {setup run found} {
+    variable settle_share
+    lassign $found ts vs
+    set settled [osib::measure::settling_time $ts $vs $settle_share]
+    set dt [osib::measure::edge_dt $ts $vs]
+    set window [vt_window $setup [dict get $run scale]]
+    set stop [expr {min($window, max($settled, [dict get $run region stop]) + $dt)}]
+    edge_run reference [dict get $run wave] [dict get $run scale] [dict get $run region] $stop
+}
+
+# Runs the fine, reference and history runs of every configuration, a
+# chunk each per kind, and returns their waves by kind, the entries and
+# the cost
+proc osib::bench::run_plans {setups plans jobs} {
+    set chunks {}
+    set slots {}
+    foreach setup $setups plan $plans {
+        set slot [dict create]
+        if {[dict size $plan]} {
+            foreach {kind role} {fine vt reference step history history} {
+                if {[llength [dict get $plan $kind]]} {
+                    dict set slot $kind [llength $chunks]
+                    lappend chunks [runs_chunk $setup $role [dict get $plan $kind]]
+                }
+            }
+        }
+        lappend slots $slot
+    }
+    set entries [expr {[llength $chunks] ? [osib::session::run $chunks $jobs] : {}}]
+    set data {}
+    foreach plan $plans slot $slots {
+        set waves [dict create fine {} reference {} history {}]
+        dict for {kind index} $slot {
+            dict set waves $kind [runs_result [lindex $entries $index] [dict get $plan $kind]]
+        }
+        lappend data $waves
+    }
+    list $data $entries [osib::session::total_cost $chunks]
+}
+
 # Figures of one configuration from its entries
-proc osib::bench::measure {setup entries waves retried} {
+proc osib::bench::measure {setup entries edges} {
+    set retried [expr {[dict exists $edges retried] ? [dict get $edges retried] : {}}]
     set result [dict create setup $setup retried $retried]
 
     # MODES
@@ -864,9 +1183,12 @@ proc osib::bench::measure {setup entries waves retried} {
     if {[dict exists $entries thresholds]} {
         dict set result thresholds [thresholds_result $setup [dict get $entries thresholds]]
     }
-    if {![dict size $waves]} {
+    if {![dict size $edges]} {
         return $result
     }
+    set waves [dict get $edges waves]
+    dict set result region_retried [dict get $edges region_retried]
+    dict set result regions [dict get $edges regions]
 
     # V-T LEVELS
     set level_rows {}
@@ -886,8 +1208,8 @@ proc osib::bench::measure {setup entries waves retried} {
     dict set result level_worst [osib::measure::worst $level_shares]
 
     # HISTORY
-    if {[dict exists $entries history]} {
-        dict set result history [history_result $setup [dict get $entries history] $waves]
+    if {[dict exists $edges history]} {
+        dict set result history [history_result $setup [dict get $edges history wave] $waves [dict get $edges history scale]]
     }
 
     # RAMP
@@ -897,7 +1219,18 @@ proc osib::bench::measure {setup entries waves retried} {
         dict set ramps $name [ramp_check [dict get $waves $name]]
     }
     dict set result ramps $ramps
+    dict set result tails [dict map {name wave} $waves {osib::measure::edge_tail {*}[lrange $wave 0 1]}]
     dict set result ramp_worst [osib::measure::worst [concat {*}[lmap {name ramp} $ramps {list [dict get $ramp dv_error] [dict get $ramp dt_error]}]]]
     dict set result ramp_waves [ramp_waves $setup]
+
+    # TIME STEP
+    # The fastest edge against its run at a step ten times smaller: the
+    # ramp's dt, and the fine run's samples as a table
+    set reference [dict get $edges reference]
+    set name [dict get $reference name]
+    lassign [dict get $waves $name] ts vs
+    set errors [osib::measure::step_errors $ts $vs $ts $vs {*}[dict get $reference wave]]
+    dict set result step [dict create wave $name stop [dict get $reference stop] reference [dict get $reference wave] \
+        ramp [dict get $errors ramp] run [dict get $errors wave]]
     return $result
 }

@@ -14,6 +14,8 @@ namespace eval osib::ibis {
         ccomp_fall_error_pct 5
         vt_level_worst_share 1
         ramp_meas_worst_pct 1
+        vt_step_ramp_pct 0.5
+        vt_step_run_pct 0.5
     }
 }
 
@@ -162,6 +164,12 @@ proc osib::ibis::model {results} {
             }
         }
         dict set model ramp $ramp
+        if {$type eq "3-state"} {
+            set rise [dict get $typ ramp_waves r]
+            dict set model tails [dict create rise $rise {*}[concat {*}[lmap column {typ min max} {
+                list $column [expr {[dict exists $columns $column] ? [dict get $columns $column tails $rise] : "NA"}]
+            }]]]
+        }
         dict set model waves [waveform_tables $columns]
     }
     return $model
@@ -179,6 +187,10 @@ proc osib::ibis::column_misses {result} {
     }
     if {[dict exists $result ramp_worst]} {
         dict set values ramp_meas_worst_pct [expr {100 * [dict get $result ramp_worst]}]
+    }
+    if {[dict exists $result step]} {
+        dict set values vt_step_ramp_pct [expr {100 * [dict get $result step ramp]}]
+        dict set values vt_step_run_pct [expr {100 * [dict get $result step run]}]
     }
     set misses {}
     dict for {figure value} $values {
@@ -236,11 +248,15 @@ proc osib::ibis::waveform_tables {columns} {
         set table [dict create name $name \
             keyword [expr {[dict get $wave sense] eq "rise" ? "Rising Waveform" : "Falling Waveform"}] \
             r_fixture [dict get $wave rfixture] axis $table_ts bound $resample_bound \
-            typ NA min NA max NA samples [dict create] errors [dict create]]
+            typ NA min NA max NA samples [dict create] errors [dict create] step_errors [dict create]]
         foreach column $present vs $table_columns pair $simulated {
             dict set table $column $vs
             dict set table samples $column [llength [lindex $pair 0]]
             dict set table errors $column [osib::measure::resample_error {*}$pair $table_ts $vs]
+            set step [dict get $columns $column step]
+            if {[dict get $step wave] eq $name} {
+                dict set table step_errors $column [dict get [osib::measure::step_errors {*}$pair $table_ts $vs {*}[dict get $step reference]] wave]
+            }
             set vfixture [expr {[dict get $wave fixture] eq "gnd" ? 0.0 : [dict get $columns $column setup vddio]}]
             dict set table [dict get {typ v_fixture min v_fixture_min max v_fixture_max} $column] $vfixture
         }
@@ -596,8 +612,37 @@ proc osib::ibis::notes {base column_bases models package} {
         lappend notes "Vmeas is half of VDDIO. The timing load is Cref of 15 pF, the capacitive load of the replay, and a 3-state model's Rref of 1 Mohm to 0 V stands for no resistive load."
         lappend notes "Each waveform table holds at most 100 rows, the IBIS 3.2 limit, placed where the voltage moves."
     }
+    foreach model $models {
+        if {[dict exists $base pad model_notes [dict get $model name]]} {
+            lappend notes "[dict get $model name]: [dict get $base pad model_notes [dict get $model name]]"
+        }
+        if {[dict exists $model tails]} {
+            lappend notes [tail_note $model]
+        }
+    }
     if {"Open_drain" in $types} {
         lappend notes "Open_drain waveforms use a fixture to VDDIO at 50 and at [format %g $osib::bench::opendrain_rfixture] ohm, because a fixture to GND holds the pad at 0 V in both states. The Ramp keyword comes from the 50 ohm pair, and Rref is the [format %g $osib::bench::opendrain_rfixture] ohm pull-up to VDDIO."
     }
     return $notes
+}
+
+# Tail of the rising [Ramp] waveform in each column, and where [Ramp]
+# reads the fast-strong column as slower than typ
+proc osib::ibis::tail_note {model} {
+    set name [dict get $model name]
+    set tails [dict get $model tails]
+    set words [lmap column {typ min max} {
+        set tau [dict get $tails $column]
+        if {$tau eq "NA"} continue
+        expr {$tau eq "" ? "none at $column" : "[format %.1f [expr {1e9 * $tau}]] ns at $column"}
+    }]
+    set text "$name: the time constant of the rising waveform into [format %g $osib::bench::rfixture] ohm to GND, from its 90% crossing to the end of its window, is [join $words {, }]."
+    append text " \[Ramp\] is dV/dt between 20% and 80% of each waveform's own swing (IBIS 3.2 specification, section 6)."
+    set typ [dict get $model ramp r typ]
+    set max [dict get $model ramp r max]
+    if {$max ne "NA" && [lindex $max 1] > [lindex $typ 1]} {
+        append text [format " The max column's rising dt of %.3f ns is longer than typ's %.3f ns although max is the fast-strong corner, so a tool that ranks the columns by \[Ramp\] would take max for the slowest." \
+            [expr {1e9 * [lindex $max 1]}] [expr {1e9 * [lindex $typ 1]}]]
+    }
+    return $text
 }

@@ -72,6 +72,20 @@ proc osib::kitcompare::on_axis {value axis} {
     return 0
 }
 
+# Index values of a point given as positions in the kit's two axes
+proc osib::kitcompare::point_values {arc_name position timing} {
+    if {[llength $position] != 2 || ![string is entier -strict [lindex $position 0]] || ![string is entier -strict [lindex $position 1]]} {
+        osib::fail "$arc_name: point '$position' is not two positions in the kit's index_1 and index_2"
+    }
+    lmap axis {index_1 index_2} at $position {
+        set values [dict get $timing cell_rise $axis]
+        if {$at < 0 || $at >= [llength $values]} {
+            osib::fail "$arc_name: position $at lies outside the kit's $axis of [llength $values] values"
+        }
+        lindex $values $at
+    }
+}
+
 # One job per point: its setup, stimulus, load, the kit's values and the
 # seeds that size its window
 proc osib::kitcompare::job {setup arc_name arc point light kit thresholds} {
@@ -217,7 +231,15 @@ proc osib::kitcompare::edge {ts inputs outputs sense from until in_swing out_swi
     }
     set slew [expr {abs([dict get $times upper] - [dict get $times lower])}]
     dict create delay [expr {[dict get $times out] - [dict get $times in]}] slew $slew \
-        transition [expr {$slew / [dict get $thresholds derate]}]
+        transition [expr {$slew / [dict get $thresholds derate]}] \
+        upper_ratio [expr {([dict get $times upper] - [dict get $times out]) / ([dict get $times out] - [dict get $times lower])}]
+}
+
+# An edge follows a slow tail when the part above its output threshold
+# takes more than twice the part below, as an RC charge takes
+# ln(5/2) / ln(8/5) = 1.95 times between 20, 50 and 80%
+proc osib::kitcompare::follows_tail {edge} {
+    expr {[dict get $edge upper_ratio] > 2.0}
 }
 
 proc osib::kitcompare::waves {entry} {
@@ -365,8 +387,12 @@ proc osib::kitcompare::run {pad_name argv} {
         }
         dict set kit_pins $pin [dict create listed $listed capacitance $pin_capacitance max_capacitance $max_capacitance]
         set kit_arc [dict create timing $timing pin_capacitance $pin_capacitance]
+        if {[dict exists $arc meas_check]} {
+            dict set arc meas_check [point_values $arc_name [dict get $arc meas_check] $timing]
+        }
         foreach {key light} {points 0 light 1} {
-            foreach point [dict get $arc $key] {
+            foreach position [dict get $arc $key] {
+                set point [point_values $arc_name $position $timing]
                 lappend jobs [job $setup $arc_name $arc $point $light $kit_arc $thresholds]
             }
         }
@@ -439,7 +465,7 @@ proc osib::kitcompare::run {pad_name argv} {
     set rows [rows $jobs $results]
     set medians [medians $rows]
 
-    set summary [dict create base $base liberty $liberty thresholds $thresholds arcs $arcs kit_pins $kit_pins \
+    set summary [dict create base $base liberty $liberty thresholds $thresholds arcs $arcs kit_pins $kit_pins results $results \
         jobs $jobs scales $scales rows $rows medians $medians check $check ccomp $ccomp \
         command [join [concat bin/osib kit [list $pad_name] $argv]] cost $cost \
         sessions [expr {[llength $chunks] + [llength $retries]}] hits $hits \
@@ -568,6 +594,24 @@ proc osib::kitcompare::report {summary} {
     lappend lines [$row main [dict get $medians main_count] [format %.2f [dict get $medians main]]]
     lappend lines [$row light [dict get $medians light_count] [format %.2f [dict get $medians light]]]
     lappend lines [$row all [dict get $medians all_count] [format %.2f [dict get $medians all]]]
+
+    # EDGE SHAPE
+    lappend lines "" "## Edge shape" ""
+    lappend lines "The strong driver ends each rising edge into 50 ohm to GND with a slow tail of its predriver (Measurement method, section Slow drive tail). Each output edge here is given as the time from its output threshold to its upper slew threshold over the time from its lower slew threshold to its output threshold. An RC edge gives 1.95, and an edge above 2 is taken to follow the tail." ""
+    lappend lines [$row point edge "upper over lower" "follows the tail"] [$row --- --- --- ---]
+    set tails {}
+    foreach job [dict get $summary jobs] result [dict get $summary results] {
+        if {[dict get $job output] ne [dict get $job setup pad pad_pin]} continue
+        foreach sense {rise fall} {
+            set edge [dict get $result $sense]
+            set tail [follows_tail $edge]
+            lappend lines [$row [dict get $job name] $sense [format %.2f [dict get $edge upper_ratio]] [expr {$tail ? "yes" : "no"}]]
+            if {$tail} {
+                lappend tails "[dict get $job name] $sense"
+            }
+        }
+    }
+    lappend lines "" [expr {[llength $tails] ? "At this corner these edges follow the tail: [join $tails {, }]. Their transition reads the tail as well as the main edge." : "No edge at this corner follows the tail."}]
 
     # MEAS CHECK
     set check [dict get $summary check]

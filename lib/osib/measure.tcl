@@ -298,17 +298,87 @@ proc osib::measure::swing_capacitance {ts vs currents split} {
 }
 
 # RAMP
-# dV and dt between 20% and 80% of the swing between the waveform's own
-# start and end levels.
-proc osib::measure::ramp {ts vs} {
+# Crossings of two shares of the swing between the waveform's own start
+# and end levels
+proc osib::measure::share_times {ts vs low_share high_share} {
     set start [lindex $vs 0]
     set end [lindex $vs end]
     set sense [expr {$end > $start ? "rise" : "fall"}]
-    set low [expr {$start + 0.2 * ($end - $start)}]
-    set high [expr {$start + 0.8 * ($end - $start)}]
+    set low [expr {$start + $low_share * ($end - $start)}]
+    set high [expr {$start + $high_share * ($end - $start)}]
     set t_low [crossing $ts $vs $low $sense]
     set t_high [crossing $ts $vs $high $sense $t_low]
+    dict create start $start end $end low $low high $high t_low $t_low t_high $t_high
+}
+
+# dV and dt between 20% and 80% of the swing
+proc osib::measure::ramp {ts vs} {
+    set times [share_times $ts $vs 0.2 0.8]
+    dict with times {}
     dict create dv [expr {abs($high - $low)}] dt [expr {$t_high - $t_low}] start $start end $end
+}
+
+# FINE REGION
+# The time step is sized inside the edge. The region runs from the input
+# edge, because the predriver's own edges come before the pad moves, to
+# after_share 20 to 80% times beyond the pad's 80% crossing. Breakpoints
+# lie a steepest 20 to 80% time (60% of the swing over the greatest slope
+# between samples) over intervals apart, from the input edge until the
+# edge last moves at a quarter of that slope, and one steepest time more.
+# Beyond that the run keeps the step of its window. The foot of a strong
+# edge into 50 ohm to GND is twice as steep as its 20 to 80% mean, and the
+# open-drain pulldown into 50 ohm to VDDIO drops fast to 2.4 V and then
+# takes some 40 ns.
+proc osib::measure::fine_region {ts vs intervals start after_share} {
+    if {![string is entier -strict $intervals] || $intervals < 1} {
+        osib::fail "a fine region needs one or more intervals per edge, not '$intervals'"
+    }
+    set times [share_times $ts $vs 0.2 0.8]
+    set dt [expr {[dict get $times t_high] - [dict get $times t_low]}]
+    if {[dict get $times t_low] < $start} {
+        osib::fail "the edge crosses 20% at [osib::g [dict get $times t_low]] s, before its input edge at [osib::g $start] s"
+    }
+    set slopes {}
+    for {set k 1} {$k < [llength $ts]} {incr k} {
+        lappend slopes [expr {abs([lindex $vs $k] - [lindex $vs $k-1]) / ([lindex $ts $k] - [lindex $ts $k-1])}]
+    }
+    set slope [tcl::mathfunc::max {*}$slopes]
+    set steepest [expr {0.6 * abs([dict get $times end] - [dict get $times start]) / $slope}]
+    set steep_end $start
+    foreach t [lrange $ts 1 end] rate $slopes {
+        if {$rate >= 0.25 * $slope} {
+            set steep_end $t
+        }
+    }
+    set stop [expr {min([lindex $ts end], [dict get $times t_high] + $after_share * $dt)}]
+    dict create start $start stop $stop spacing [expr {$steepest / $intervals}] \
+        grid_stop [expr {min($stop, $steep_end + $steepest)}]
+}
+
+# An edge lies in its region when both its 20% and its 80% crossing do
+proc osib::measure::in_region {ts vs region} {
+    set times [share_times $ts $vs 0.2 0.8]
+    expr {[dict get $times t_low] >= [dict get $region start] && [dict get $times t_high] <= [dict get $region stop]}
+}
+
+# Written ramp and table against a run at a finer step: the ramp's dt as a
+# share of the finer dt, and the finer samples' worst distance from the
+# table as a share of the swing
+proc osib::measure::step_errors {ts vs table_ts table_vs fine_ts fine_vs} {
+    set ramp [ramp $ts $vs]
+    set start [dict get $ramp start]
+    set end [dict get $ramp end]
+    set sense [expr {$end > $start ? "rise" : "fall"}]
+    set fine_t20 [crossing $fine_ts $fine_vs [expr {$start + 0.2 * ($end - $start)}] $sense]
+    set fine_dt [expr {[crossing $fine_ts $fine_vs [expr {$start + 0.8 * ($end - $start)}] $sense $fine_t20] - $fine_t20}]
+    dict create ramp [expr {abs([dict get $ramp dt] - $fine_dt) / $fine_dt}] \
+        wave [expr {[table_distance $fine_ts $fine_vs $table_ts $table_vs] / abs($end - $start)}]
+}
+
+# 20 to 80% time of an edge, for placing runs on it
+proc osib::measure::edge_dt {ts vs} {
+    set times [share_times $ts $vs 0.2 0.8]
+    expr {[dict get $times t_high] - [dict get $times t_low]}
 }
 
 # SETTLING
@@ -323,6 +393,49 @@ proc osib::measure::settled {ts vs swing share} {
         }
     }
     expr {$worst <= $share * abs($swing)}
+}
+
+# TAIL
+# Time constant of an exponential approach to a level that the wave need
+# not have reached: at three times equally spaced from from to to,
+# (v2 - v1) / (v3 - v2) = exp(half / tau). Returns "" where the wave does
+# not approach a level over the span.
+proc osib::measure::tail_constant {ts vs from to} {
+    if {$to <= $from} {
+        osib::fail "a tail fit needs a span, not [osib::g $from] to [osib::g $to] s"
+    }
+    set half [expr {($to - $from) / 2.0}]
+    set v1 [interp $from $ts $vs]
+    set v2 [interp [expr {$from + $half}] $ts $vs]
+    set v3 [interp $to $ts $vs]
+    set first [expr {$v2 - $v1}]
+    set second [expr {$v3 - $v2}]
+    if {$first * $second <= 0 || abs($second) >= abs($first)} {
+        return ""
+    }
+    expr {$half / log($first / $second)}
+}
+
+# Tail of an edge: from its 90% crossing to its end
+proc osib::measure::edge_tail {ts vs} {
+    set start [lindex $vs 0]
+    set end [lindex $vs end]
+    set sense [expr {$end > $start ? "rise" : "fall"}]
+    set t90 [crossing $ts $vs [expr {$start + 0.9 * ($end - $start)}] $sense]
+    tail_constant $ts $vs $t90 [lindex $ts end]
+}
+
+# Time after which the wave stays within share of its swing of its end level
+proc osib::measure::settling_time {ts vs share} {
+    set end [lindex $vs end]
+    set band [expr {$share * abs($end - [lindex $vs 0])}]
+    set time [lindex $ts 0]
+    foreach t $ts v $vs {
+        if {abs($v - $end) > $band} {
+            set time $t
+        }
+    }
+    return $time
 }
 
 proc osib::measure::worst {values} {
@@ -530,12 +643,18 @@ proc osib::measure::resample {ts vs rows version} {
 
 # Worst distance of the samples from the table, as a share of the swing
 proc osib::measure::resample_error {ts vs table_ts table_vs} {
-    lassign [waveform_columns $ts $vs "waveform"] ts vs
-    lassign [waveform_columns $table_ts $table_vs "table"] table_ts table_vs
     set swing [expr {[lindex $vs end] - [lindex $vs 0]}]
     if {abs($swing) < 1e-3} {
         osib::fail "the waveform swings by [osib::g $swing] V, under 1 mV"
     }
+    expr {[table_distance $ts $vs $table_ts $table_vs] / abs($swing)}
+}
+
+# Worst distance in volts of the samples from the table, linear between
+# its rows. The table must span every sample.
+proc osib::measure::table_distance {ts vs table_ts table_vs} {
+    lassign [waveform_columns $ts $vs "waveform"] ts vs
+    lassign [waveform_columns $table_ts $table_vs "table"] table_ts table_vs
     if {[lindex $table_ts 0] > [lindex $ts 0] || [lindex $table_ts end] < [lindex $ts end]} {
         osib::fail "the table spans [osib::g [lindex $table_ts 0]] to [osib::g [lindex $table_ts end]] s and misses samples from [osib::g [lindex $ts 0]] to [osib::g [lindex $ts end]] s"
     }
@@ -551,5 +670,5 @@ proc osib::measure::resample_error {ts vs table_ts table_vs} {
         set table_v [expr {$v0 + ([lindex $table_vs $row] - $v0) * ($t - $t0) / ([lindex $table_ts $row] - $t0)}]
         set worst [expr {max($worst, abs($v - $table_v))}]
     }
-    expr {$worst / abs($swing)}
+    return $worst
 }

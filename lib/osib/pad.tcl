@@ -13,6 +13,7 @@ proc osib::pad::load {name} {
         foreach key {subckt pad_pin ports rails domains hold open configs data_pin enable_pin input_pin vt_seed} {
             dict set pad $key [$description eval [list set $key]]
         }
+        dict set pad model_notes [expr {[$description eval {info exists model_notes}] ? [$description eval {set model_notes}] : {}}]
     } finally {
         interp delete $description
     }

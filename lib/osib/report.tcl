@@ -74,8 +74,24 @@ proc osib::report::body {result} {
             lappend lines [format "  %-13s start %7.4f V (tables %7.4f)  end %7.4f V (tables %7.4f)  bound %.4f V" $name $start $want_start $end $want_end $bound]
         }
         if {[llength [dict get $result retried]]} {
-            lappend lines "  rerun at twice the window: [join [dict get $result retried] {, }]"
+            lappend lines "  located again at twice the window: [join [dict get $result retried] {, }]"
         }
+        lappend lines "" "Fine regions, placed on the edge that the locate run found: from the input edge to the 80% crossing plus [osib::g $osib::bench::region_after] times the 20 to 80% time, with breakpoints over the steep part"
+        foreach entry [dict get $result regions] {
+            lassign $entry name region tmax
+            set span [format "  %-13s %8.3f to %8.3f ns" $name [expr {1e9 * [dict get $region start]}] [expr {1e9 * [dict get $region stop]}]]
+            if {[dict get $region spacing] < $tmax} {
+                lappend lines [format "%s, breakpoints %.1f ps apart to %.3f ns" $span [expr {1e12 * [dict get $region spacing]}] [expr {1e9 * [dict get $region grid_stop]}]]
+            } else {
+                lappend lines [format "%s, no breakpoints, the window's step of %.1f ps being finer" $span [expr {1e12 * $tmax}]]
+            }
+        }
+        if {[llength [dict get $result region_retried]]} {
+            lappend lines "  run again with the region on the edge found (counted retry): [join [dict get $result region_retried] {, }]"
+        }
+        set step [dict get $result step]
+        lappend lines "" "Time step: [dict get $step wave], the fastest edge, against a run at a step ten times smaller up to [format %.3f [expr {1e9 * [dict get $step stop]}]] ns"
+        lappend lines [format "  20 to 80%% time %.4f%% off, samples within %.4f%% of the swing (bound 0.5%% each)" [expr {100 * [dict get $step ramp]}] [expr {100 * [dict get $step run]}]]
         if {[dict exists $result history]} {
             set history [dict get $result history]
             lappend lines "" "History effect, reported and not written: [dict get $history wave] one window after a rise, against the same edge from the converged operating point"
@@ -87,6 +103,10 @@ proc osib::report::body {result} {
         lappend lines "" "Ramp, 20 to 80% of the waveform's own swing (IBIS \[Ramp\] takes [dict get $ramp_waves r] and [dict get $ramp_waves f])"
         dict for {name ramp} [dict get $result ramps] {
             lappend lines [format "  %-13s dV %.4f V  dt %.4f ns  (.meas dV %.4f V dt %.4f ns)" $name [dict get $ramp dv] [expr {1e9 * [dict get $ramp dt]}] [dict get $ramp meas_dv] [expr {1e9 * [dict get $ramp meas_dt]}]]
+        }
+        lappend lines "" "Tails, time constant from the 90% crossing to the end of the window (three-point fit)"
+        dict for {name tau} [dict get $result tails] {
+            lappend lines [format "  %-13s %s" $name [expr {$tau eq "" ? "no decay to fit" : [format "%.2f ns" [expr {1e9 * $tau}]]}]]
         }
     }
     return $lines
@@ -126,9 +146,19 @@ proc osib::report::figures {result} {
             ramp_fall_dv [dict get $ramps [dict get $ramp_waves f] dv] \
             ramp_fall_dt_ns [expr {1e9 * [dict get $ramps [dict get $ramp_waves f] dt]}] \
             ramp_meas_worst_pct [expr {100 * [dict get $result ramp_worst]}]
+        lappend figures \
+            vt_step_ramp_pct [expr {100 * [dict get $result step ramp]}] \
+            vt_step_run_pct [expr {100 * [dict get $result step run]}] \
+            vt_window_retries [llength [dict get $result retried]] \
+            vt_region_retries [llength [dict get $result region_retried]]
         if {[dict exists $result history]} {
             dict for {share shift} [dict get $result history shifts] {
                 lappend figures history_t${share}_shift_ps [expr {1e12 * $shift}]
+            }
+        }
+        dict for {name tau} [dict get $result tails] {
+            if {$tau ne ""} {
+                lappend figures vt_${name}_tail_ns [expr {1e9 * $tau}]
             }
         }
         foreach row [dict get $result level_rows] {
@@ -173,6 +203,8 @@ proc osib::report::model_checks {result model} {
         ccomp_fall_error_pct "C_comp against the charge of a full swing from VDDIO to 0, %"
         vt_level_worst_share "V-T start and end levels against the tables and fixture, share of 2% of swing or 10 mV"
         ramp_meas_worst_pct "\[Ramp\] dV and dt against ngspice .meas, %"
+        vt_step_ramp_pct "fastest edge's 20 to 80% time against a run at a step ten times smaller, %"
+        vt_step_run_pct "fastest edge's samples against a run at a step ten times smaller, % of swing"
     } {
         if {[dict exists $figures $figure]} {
             lappend rows [list $figure [dict get $figures $figure] [dict get $gates $figure] $about]
@@ -181,6 +213,13 @@ proc osib::report::model_checks {result model} {
     if {[dict exists $model waves] && ![dict exists $model left_out $column]} {
         set errors [lmap wave [dict get $model waves] {dict get $wave errors $column}]
         lappend rows [list vt_resample_worst_pct [expr {100 * [osib::measure::worst $errors]}] [expr {100 * $osib::ibis::resample_bound}] "written V-T table against the simulated edge, % of swing"]
+        set step_errors [concat {*}[lmap wave [dict get $model waves] {
+            expr {[dict exists $wave step_errors $column] ? [dict get $wave step_errors $column] : [continue]}
+        }]]
+        if {[llength $step_errors] != 1} {
+            osib::fail "the $column column of [dict get $model name] has [llength $step_errors] written tables with a step check, not one"
+        }
+        lappend rows [list vt_step_wave_pct [expr {100 * [lindex $step_errors 0]}] [dict get $gates vt_step_run_pct] "fastest edge's written V-T table against a run at a step ten times smaller, % of swing"]
     }
     return $rows
 }

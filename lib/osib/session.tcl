@@ -17,7 +17,7 @@ namespace eval osib::session {
     # (run M1), so it has rates of its own.
     variable rates {
         schematic {load 14.0 reset 25.0 op_point 0.9 dc_point 0.15 ac_point 0.11 tran_step 0.03 vt_step 0.03 klu_step 0.03}
-        extracted {load 18.0 op_point 10.0 dc_point 0.55 ac_point 0.29 tran_step 0.08 vt_step 0.125 klu_step 0.041}
+        extracted {load 18.0 op_point 10.0 dc_point 0.55 ac_point 0.29 tran_step 0.08 vt_step 0.11 klu_step 0.041}
         xres4v2/extracted {load 12.0 op_point 2.0 dc_point 0.1 ac_point 0.05 tran_step 0.009}
     }
 
