@@ -482,7 +482,13 @@ Findings
      - medium
      - The region is placed on the edge found, and the 20% and 80%
        crossings must lie inside it, else one counted retry.
-     - Not built yet (it comes with the V-T step). On the pending list.
+     - Built for the V-T bench: each wave is located at a coarse step,
+       and its fine region runs from the input edge to the found 80%
+       crossing plus two 20 to 80% times. A miss runs once more with the
+       region on the edge found, a second miss stops (tests/bench.test,
+       bench-region-3 to 5). The arc bench places its region from the
+       trip point when it comes, and the kit comparison's arcs stand on
+       the pending list.
    * - R31
      - A cache hit runs no ngspice, so it cannot report an operating-point
        fallback or the tolerance that the first run had.

@@ -60,6 +60,28 @@ column:
   minutes. ``probes/abstol.tcl compare`` prints the figures. Its
   thresholds decks were written before that bench set 1 pA itself, so a
   new ``decks`` run writes them at 1 pA on both sides.
+* run STEP: the time step probe, the strong V-T points at typ cut by hand
+  from their cache entries of run M1, one wave a deck with ``rusage all``,
+  with the pulse train of the fine region added at the stated places and
+  spacings, and a reference with breakpoints a tenth as far apart and a
+  largest step of 26 ps throughout, three or four decks at once on this
+  machine
+* run T: the tail probe, ``tclsh8.6 probes/tail.tcl decks build/probe/tail``
+  and ``run``, the strong rise into 50 Ω to GND at typ and max and the fall
+  into 50 Ω to VDDIO at typ, cut from their cache entries of run M1 with
+  the predriver and output gate nodes saved, and variants of them, two at
+  a time
+* run CL: ``bin/osib ibis gpiov2 -modes strong,opendrain,input -columns
+  typ -jobs 4``, extracted netlist, in the work tree while this bench was
+  built (fine regions to three 20 to 80% times, breakpoints over the whole
+  region, a reference with breakpoints), with up to four probe decks beside
+  it. It gave the chunk times of the locate, fine, step-check and history
+  runs.
+* run K3: ``bin/osib kit gpiov2 -corner ss_ss_100C_1v60_3v00 -jobs 3``,
+  extracted netlist, in the work tree
+* run M3: the main job, ``bin/osib ibis gpiov2 -jobs 8`` and then
+  ``bin/osib ibis xres4v2 -jobs 8``, in the work tree at commit a302ff9,
+  with every chunk other than the V-T runs taken from the cache of run M1
 * run C: the cost probe, hand-written decks from the strong bench's cache
   entries run on both netlists and on variants of the extracted one
 * run P: the DC probe, osib's iv decks of gpiov2 strong at the three
@@ -462,7 +484,7 @@ operating point             0.9        10         1.4              2.3
 DC sweep point              0.15       0.55       1.3              4.1
 AC frequency point (KLU)    0.11       0.29       1                2.2
 transient step              0.03       0.08       1.2              1.2
-V-T transient step          0.03       0.125      1                2.1
+V-T transient step          0.03       0.12       1                2.1
 arc transient step (KLU)    0.03       0.041      1                1
 ==========================  =========  =========  ===============  ===============
 
@@ -481,13 +503,22 @@ to VDDIO the most (1740 s for its four waves), so the ff factor of 2.1 fits
 the sum of the three configurations and not each chunk. xres4v2 has rates of
 its own (load 12 s, operating point 2 s, DC point 0.1 s, AC point 0.05 s,
 transient step 0.009 s, 1.4 on an AC point at ff), from its chunks in run
-M1. No extracted bench issues a ``reset`` yet, so that rate is not
+M1. A V-T run counts two steps for each step of a largest step over its
+span, a locate run four (its edges hold ngspice's step under the largest,
+657 to 809 Newton iterations in run STEP against 1,835 at 500 steps), and
+each breakpoint of a fine region six (4.4 accepted points an interval,
+2.5 iterations each). The V-T step of 0.12 s is the highest that the V-T
+chunks of runs M1 and CL took a counted step, with the load taken off:
+0.09 to 0.121 s in M1, and 0.095 and 0.115 s for the locate chunks of
+strong and opendrain in CL. No extracted bench issues a ``reset`` yet, so that rate is not
 measured, and a chunk that would need it is refused. A chunk holds at most
 1800 estimated core-seconds, so that no chunk outlasts CI on one core, and a
 point over that alone is refused. The CI sample comes to an estimate of
-5118 core-s against a budget of 2 cores for 50 minutes (tests/session.test,
-session-5), and strong_slow at typ on top would take it to 6877
-(session-5b).
+5846 core-s against a budget of 2 cores for 50 minutes (tests/session.test,
+session-5), with its fine regions placed on the edges that run M1 found,
+and strong_slow at typ on top would take it to 8099 (session-5b). The
+history point is written only where a file holds all three columns, so CI,
+which writes typ alone, has none.
 
 Main job
 ~~~~~~~~
@@ -863,7 +894,7 @@ load.
 The window of a point is the 100 ps input edge, plus the 1 ns edge delay,
 plus the seed delay, plus five seed settling constants. The seeds are stated
 per configuration in the pad description, size the run only and never reach
-a figure. The maximum step is the window over 500.
+a figure.
 
 ============  ===========  ========  ========
 seed          delay        settle    window
@@ -887,6 +918,126 @@ from 20 to 80%, and the open-drain pulldown into 50 Ω to VDDIO stalls near
 2.4 V for about 10 ns and then falls with a time constant of some 40 ns.
 Both needed the retry with a 25 ns settling seed, which is why theirs is
 50 ns.
+
+Time step
+^^^^^^^^^
+
+Each wave is run twice. The locate run takes a largest step of its window
+over 100 and finds the edge. It is also the run that the window test above
+judges, and a short wave is located again at twice its window. The fine
+run, which is written, takes a largest step of the window over 500 and a
+fine region placed on the edge that the locate run found. The region runs
+from the input edge at 1 ns to the 80% crossing plus two 20 to 80% times.
+Over its steep part breakpoints hold the step: a pulse train on a node of
+its own, whose corners lie a steepest 20 to 80% time over 8 apart. The
+steepest time is 60% of the swing over the greatest slope between two
+samples of the located edge, and the steep part ends one steepest time
+after the edge last moves at a quarter of that slope. ngspice cuts its
+first step after a breakpoint to a tenth of the interval and then doubles
+it, so the step stays under about half the spacing. The spacing divides
+the 100 ps input ramp, or is a whole count of it, because a corner 39 fs
+from the end of the ramp stopped ngspice with "timestep too small". Where
+the spacing is no finer than the window's step, no train is placed. The
+20% and 80% crossings of the fine run must lie inside its region, or it
+runs once more with the region on the edge that it found, as a counted
+retry, and a second miss stops the command with the deck named. The
+history point takes the region of its wave one window later.
+
+The region starts at the input edge because the predriver's own edges come
+before the pad moves. In run STEP, breakpoints from 2 ns on left the strong
+rise into 50 Ω to VDDIO 5.4 ps late against a run that was fine
+throughout, 1.15% of its swing, while a region from the input edge put it
+within 0.07%. The steepest slope sets the spacing, because the foot of the
+strong rise into 50 Ω to GND is twice as steep as its 20 to 80% mean, and
+the open-drain pulldown into 50 Ω to VDDIO drops fast to 2.4 V and then
+takes some 40 ns.
+
+The fastest edge of each configuration at each column runs a third time
+for the step check: from 0 s to one 20 to 80% time after the fine run has
+settled within 1% of its end level, with a largest step of a tenth of the
+largest step that the fine run takes in its region (the spacing over 20)
+and no train. Its 20 and 80% crossings of the written wave's own levels
+give the ramp error, and its samples against the written table give the
+waveform error. Both must stay within 0.5%, of dt and of the swing, and a
+min or max column that misses is left out of the file. signoff/gpiov2.toml
+bounds both at typ for strong and opendrain.
+
+Run STEP cut the strong points at typ from their cache entries of run M1
+and added the pulse train by hand. Each figure is set against a run with
+breakpoints a tenth as far apart and a largest step of 26 ps throughout:
+
+=========================================  =======  ==========  ==========
+rise_vdd (dt 0.300 ns)                     Newton   dt          samples
+=========================================  =======  ==========  ==========
+window over 500, no region (before)        1,835    +3.07%      4.05%
+region from 2 ns, 40 ps breakpoints        1,963    -0.002%     1.15%
+region from the input edge, 25 ps          3,046    +0.042%     0.071%
+locate run, window over 100                697      +3.07%      4.05%
+=========================================  =======  ==========  ==========
+
+=========================================  =======  ==========  ==========
+rise_gnd (dt 2.151 ns)                     Newton   dt          samples
+=========================================  =======  ==========  ==========
+window over 500, no region (before)        1,792    +0.79%      1.77%
+region from 2.5 ns, 217 ps breakpoints     1,638    +0.33%      0.46%
+region from the input edge, 100 ps         2,499    +0.016%     0.145%
+locate run, window over 100                657      +5.14%      2.47%
+=========================================  =======  ==========  ==========
+
+Slow drive tail
+^^^^^^^^^^^^^^^
+
+The strong driver ends its rising edge into 50 Ω to GND in a slow tail
+that the pad's own predriver makes. Run T (``probes/tail.tcl``) saved the
+nodes of the chain from OUT to PAD on the extracted netlist. The level
+shifter has settled by 3.06 ns and drvhi_h by 3.38 ns. A self-timed assist
+in the pull-up predriver (nbias_out) lets go of the gate of 26 of the 46
+enabled pull-up legs (pu_h_n[3]) at 6.57 ns, while that gate is still at
+0.851 V and PAD at 78.0% of its swing. Two 0.42/4 µm fingers then finish
+the gate alone, and PAD follows it:
+
+============  ==========  ================  ==========
+run           tau, PAD    tau, pu_h_n[3]    fit
+============  ==========  ================  ==========
+typ           30.71 ns    31.03 ns          61-111 ns
+typ, 520 ns   30.50 ns    30.69 ns          64-135 ns
+max           17.95 ns    18.27 ns          46-86 ns
+schematic     20.27 ns    20.07 ns          43-87 ns
+============  ==========  ================  ==========
+
+At max the assist lets go at 4.82 ns with PAD at 70.1%, so its 80% point
+falls into the tail and its 20 to 80% time is 6.31 ns against 2.17 ns at
+typ. The tail is the circuit's, not the bench's. A 1 ns input edge moves
+the waveform by 0.514 ns and within 0.28% of the swing, an edge 20 ns
+later moves it by 20 ns and within 0.01 mV, a 520 ns window gives the same first
+130 ns, a ten times smaller step over 0 to 40 ns keeps the time constants,
+and the two slow fingers made four times stronger cut the time constant to 8.3 ns. The
+pull-down has the same kind of assist (pbias_out on pd_h[4]), but on the
+extracted layout it holds on until PAD has fallen to 98.8%, so the fall
+into 50 Ω to VDDIO ends with less than 1.2% of its swing left.
+
+[Ramp] stays as the IBIS 3.2 specification defines it, between 20 and 80%
+of each waveform's own swing. The IBIS file's notes give the tail's time
+constant of each column and say so where the max column's rising [Ramp]
+is slower than typ's, because a tool that ranks the columns by [Ramp]
+would take the fast-strong corner for the slowest. The report gives the
+tail of every wave (from its 90% crossing to the end of the window, a
+three-point fit), and tests/measure.test works the time constant of the
+typ rise by hand from the committed waveform of run T.
+
+Settling and the written table
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The window test takes the last fifth of the window, so a tail of 31 ns in
+a 130 ns window passes once it moves by less than 1% of the swing over the
+last 26 ns. The last sample is therefore not the level of the tail's end,
+and in run T the typ rise sits 5 mV (0.35% of its swing) under the level
+that a 520 ns window reaches. The written table keeps the first and last
+samples as its first and last rows, and osib refuses a table that does
+not. The level check below holds those rows against the level that the I-V
+tables and the fixture give, within 2% of the swing or 10 mV. The rows
+between are placed where the voltage moves, so a tail takes few of the
+100 rows that IBIS 3.2 allows.
 
 The start and end levels of each waveform are checked against the levels
 that the I-V tables and the fixture predict. The predicted level is the pad
@@ -1088,16 +1239,32 @@ its window is sized from the kit's own delay and transition, which never
 reach a figure. For one point ngspice's ``.meas`` times the rising delay and
 transition again in the same session.
 
-================================  =========  =========
-figure set                        run K0     run K2
-================================  =========  =========
-netlist                           schematic  extracted
-PAD capacitance, driver off       0.606 pF   2.030 pF
-median, 12 main figures           23.37%     5.35%
-median, 8 light-load figures      43.63%     10.14%
-median, all 20                    31.58%     6.90%
-``.meas`` against waveform        2.1e-5%    1.6e-5%
-================================  =========  =========
+A point is named by its positions in the kit's index_1 and index_2, so it
+lands on the same table entry at every corner, because the kit's load index
+holds the pin's own capacitance, which differs between corners.
+
+================================  =========  =========  =====================
+figure set                        run K0     run K2     run K3
+================================  =========  =========  =====================
+corner                            tt         tt         ss_ss_100C_1v60_3v00
+netlist                           schematic  extracted  extracted
+kit PAD capacitance               1.117 pF   1.117 pF   1.163 pF
+PAD capacitance, driver off       0.606 pF   2.030 pF   2.102 pF
+median, 12 main figures           23.37%     5.35%      4.49%
+median, 8 light-load figures      43.63%     10.14%     2.92%
+median, all 20                    31.58%     6.90%      3.93%
+``.meas`` against waveform        2.1e-5%    1.6e-5%    1.4e-5%
+================================  =========  =========  =====================
+
+The ss corner is the one of the IBIS min column (ss, 100 °C, VCCD 1.60 V,
+VDDIO 3.00 V), for which the kit ships a Liberty. There osib is faster than
+the kit throughout: OUT to PAD by 2.3 to 9.8% (the rise transition most)
+and PAD to IN by 1.1 to 12.8% (the fall transition most), where at tt it is
+slower at most points. Each report also gives the shape of every output
+edge, the time from its 50% to its 80% crossing over the time from its 20%
+to its 50% crossing (1.95 for an RC edge). Into the kit's capacitive loads
+no edge of either corner goes above 1.80, so none follows the drive tail,
+which shows into 50 Ω to GND.
 
 The main figures are cell_rise, cell_fall, rise_transition and
 fall_transition of OUT to PAD (strong) at 0.01 ns and 15.58 pF and at 1 ns
@@ -1106,7 +1273,8 @@ figures are the same arcs at the kit's lightest index. On the extracted
 netlist the OUT to PAD figures lie between -6.2 and +7.6% of the kit at the
 main points, and the fall transition at the lightest load is 15.2% slow.
 PAD to IN runs 2.3 to 20.7% slow, the rise transition worst. samples/
-kit_compare_gpiov2_tt.md holds the whole table. The 10% median gate comes
+kit_compare_gpiov2_tt.md and samples/kit_compare_gpiov2_ss_ss_100C_1v60_3v00.md
+hold the whole tables. The 10% median gate comes
 with the Liberty (Design review, R21), so this comparison is reported and
 not gated.
 
@@ -1131,6 +1299,8 @@ MODEL_COLUMN_ccomp_fall     ccomp_fall_error_pct                 5
 MODEL_COLUMN_vt_levels      vt_level_worst_share                 1
 MODEL_COLUMN_ramp_meas      ramp_meas_worst_pct                  1
 MODEL_COLUMN_vt_resample    vt_resample_worst_pct                1
+MODEL_COLUMN_vt_step_ramp   vt_step_ramp_pct                     0.5
+MODEL_COLUMN_vt_step_wave   vt_step_wave_pct                     0.5
 MODEL_COLUMN_drive_modes    drive_modes_wrong                    0
 MODEL_vt_rows               vt_rows_max                          100
 ibis_syntax                 ibis_syntax_problems                 0
@@ -1144,29 +1314,31 @@ all on the extracted netlist (signoff/gpiov2.toml and signoff/xres4v2.toml).
 strong_slow and the min and max columns of the drivers are written by the
 main job and stand on the pending list.
 
-The values below come from the main job, run M1, which wrote every column
+The values below come from the main job, run M3, which wrote every column
 of every model from the extracted netlist. C_comp's three charge errors are
-the 0.2 V step and the full swing up and down, V-T lev. is the worst
+the 0.2 V step and the full swing up and down, V-T is the worst
 steady-level error as a share of its bound, .meas the worst difference of
-[Ramp] from ngspice's own measure, and cut table the worst departure of a
-written V-T table from its simulated edge, as a share of the swing.
+[Ramp] from ngspice's own measure, cut the worst departure of a written
+V-T table from its simulated edge, as a share of the swing, and step the
+ramp and table errors of the fastest edge against its run at a step ten
+times smaller.
 
-=================  ========  ===================  =====  ===============  ===============  =======  ======
-model, column      C_comp    charge errors        V-T    dV/dt_r          dV/dt_f          .meas    cut
-=================  ========  ===================  =====  ===============  ===============  =======  ======
-strong typ         2.0297pF  0.12, 2.49, 2.72%    0.162  0.8572/2.168n    1.5514/8.126n    0.0017%  0.058%
-strong min         2.1020pF  0.91, 2.91, 3.61%    0.591  0.6205/2.891n    1.2395/13.23n    0.0004%  0.080%
-strong max         1.9785pF  0.04, 2.19, 1.68%    0.030  1.1474/6.314n    1.8220/4.979n    0.0022%  0.052%
-strong_slow typ    2.0297pF  0.12, 2.49, 2.72%    0.037  0.8602/61.69n    1.5519/71.03n    0.0008%  0.072%
-strong_slow min    2.1020pF  0.91, 2.91, 3.61%    0.199  0.6277/111.2n    1.2367/120.1n    0.0011%  0.099%
-strong_slow max    1.9785pF  0.04, 2.19, 1.68%    0.030  1.1477/34.39n    1.8221/40.70n    0.0003%  0.055%
-opendrain typ      2.0297pF  0.12, 2.49, 2.72%    0.037  1.5523/0.4157n   1.5523/77.67n    0.0005%  0.067%
-opendrain min      2.1163pF  1.59, 3.60, 4.31%    0.046  1.2428/0.6857n   1.2419/139.7n    0.0012%  0.085%
-opendrain max      1.9785pF  0.04, 2.19, 1.68%    0.030  1.8221/0.2880n   1.8221/47.92n    0.0004%  0.052%
-input typ          2.0297pF  0.12, 2.49, 2.73%
-input min          2.1163pF  1.59, 3.60, 4.29%
-input max          1.9785pF  0.04, 2.19, 1.67%
-=================  ========  ===================  =====  ===============  ===============  =======  ======
+===============  ========  =================  =====  =============  =============  =======  ======  =============
+model, column    C_comp    charge errors      V-T    dV/dt_r        dV/dt_f        .meas    cut     step
+===============  ========  =================  =====  =============  =============  =======  ======  =============
+strong typ       2.0297pF  0.12, 2.49, 2.72%  0.166  0.8571/2.151n  1.5514/8.126n  0.0020%  0.107%  0.056, 0.106%
+strong min       2.1020pF  0.91, 2.91, 3.61%  0.590  0.6205/2.868n  1.2395/13.23n  0.0005%  0.148%  0.047, 0.130%
+strong max       1.9785pF  0.04, 2.19, 1.68%  0.030  1.1474/6.790n  1.8220/4.979n  0.0036%  0.078%  0.078, 0.106%
+strong_slow typ  2.0297pF  0.12, 2.49, 2.72%  0.037  0.8602/61.70n  1.5519/71.14n  0.0007%  0.115%  0.052, 0.097%
+strong_slow min  2.1020pF  0.91, 2.91, 3.61%  0.200  0.6277/111.2n  1.2367/120.1n  0.0010%  0.154%  0.049, 0.148%
+strong_slow max  1.9785pF  0.04, 2.19, 1.68%  0.030  1.1477/34.40n  1.8221/40.70n  0.0006%  0.085%  0.078, 0.093%
+opendrain typ    2.0297pF  0.12, 2.49, 2.72%  0.037  1.5523/0.405n  1.5523/80.22n  0.0002%  0.089%  0.040, 0.065%
+opendrain min    2.1163pF  1.59, 3.60, 4.31%  0.046  1.2428/0.656n  1.2419/139.9n  0.0009%  0.101%  0.052, 0.091%
+opendrain max    1.9785pF  0.04, 2.19, 1.68%  0.030  1.8221/0.282n  1.8221/47.00n  0.0004%  0.072%  0.072, 0.114%
+input typ        2.0297pF  0.12, 2.49, 2.73%
+input min        2.1163pF  1.59, 3.60, 4.29%
+input max        1.9785pF  0.04, 2.19, 1.67%
+===============  ========  =================  =====  =============  =============  =======  ======  =============
 
 Vinh and Vinl are 1.9586 V and 1.1986 V for gpiov2 and 1.9421 V and 1.2590 V
 for xres4v2, over the three columns, as in runs X3 and XR2.

@@ -8,6 +8,7 @@
 # today's rates and the rate of its main unit with the load taken off.
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require osib
+source [file join [file dirname [file normalize [info script]]] plan.tcl]
 
 lassign $argv pad_name times_file modes
 set times [dict create]
@@ -23,15 +24,24 @@ set pad [dict get $base pad]
 if {$modes eq ""} {
     set modes [dict keys [dict get $pad configs]]
 }
-set main {modes op_point iv dc_point ac ac_point charge tran_step swing tran_step thresholds tran_step vt vt_step history vt_step}
+set main {modes op_point iv dc_point ac ac_point charge tran_step swing tran_step thresholds tran_step vt vt_step step vt_step history vt_step}
 set rows {}
+set short [dict create]
 foreach column_base [osib::bench::columns $base {typ min max}] {
     foreach mode $modes {
         set setup [osib::bench::configure $column_base $mode]
         if {$mode eq [lindex $modes 0] && [dict get $setup column] eq "typ" && [osib::bench::model_type $setup] eq "3-state"} {
             dict set setup history 1
         }
-        dict for {role chunk} [osib::bench::chunks $setup] {
+        set chunks [osib::bench::chunks $setup]
+        if {[osib::bench::model_type $setup] in {3-state Open_drain}} {
+            if {![dict exists $short $mode]} {
+                dict set short $mode [short_names [lmap column [osib::bench::columns $base {typ min max}] {osib::bench::configure $column $mode}]]
+            }
+            dict unset chunks vt
+            set chunks [concat $chunks [dict get [replan $setup [dict get $short $mode]] chunks]]
+        }
+        foreach {role chunk} $chunks {
             set label [dict get $chunk label]
             if {![dict exists $times $label]} continue
             set seconds [dict get $times $label]

@@ -287,19 +287,6 @@ proc read_waves {folder} {
     return $waves
 }
 
-# Last time at which the wave lies further than share of its swing from its end level
-proc settle_time {ts vs share} {
-    set end [lindex $vs end]
-    set band [expr {$share * abs($end - [lindex $vs 0])}]
-    set last [lindex $ts 0]
-    foreach t $ts v $vs {
-        if {abs($v - $end) > $band} {
-            set last $t
-        }
-    }
-    return $last
-}
-
 # Time constant of the last part of an exponential settling: the slope of
 # ln|dv/dt| over [from, to], with dv/dt taken over 1 ns on a 0.5 ns grid.
 # It needs no end level, so a tail that is still moving at the window end
@@ -389,7 +376,7 @@ proc report_run {out name} {
         if {abs($swing) > 1e-3 && ![string match i_* $role]} {
             set half [expr {[catch {share_time $ts $vs 0.5} t50] ? "-" : [format %.3f [expr {1e9 * $t50}]]}]
             puts [format "%-14s %9.4f %9.4f %9.4f %12s %12.3f %11.1f%%" $role $start $end $swing $half \
-                [expr {1e9 * [settle_time $ts $vs 0.01]}] [expr {100.0 * $moved / $swing}]]
+                [expr {1e9 * [osib::measure::settling_time $ts $vs 0.01]}] [expr {100.0 * $moved / $swing}]]
         } else {
             puts [format "%-14s %9.4g %9.4g %9.4g %12s %12s %12s" $role $start $end $swing - - [format %.4g $moved]]
         }

@@ -267,3 +267,28 @@ test ibis-step-2 {a coarse-step column is left out of the file with its step fig
     set model [osib::ibis::model [list $typ $coarse]]
     lmap miss [dict get $model left_out max] {lindex $miss 0}
 } -result {vt_step_ramp_pct vt_step_run_pct}
+
+# HISTORY POINT
+proc history_setups {columns} {
+    set setups {}
+    foreach column $columns {
+        foreach {mode type} {input Input opendrain Open_drain strong 3-state strong_slow 3-state} {
+            lappend setups [dict create column $column mode $mode config [dict create model_type $type]]
+        }
+    }
+    return $setups
+}
+
+test ibis-history-1 {the history point goes to the first 3-state model at typ when all three columns run, and nowhere with typ alone} -body {
+    lmap columns {{typ min max} {max typ min} typ {typ max}} {
+        lmap setup [osib::ibis::with_history [history_setups $columns]] {
+            expr {[dict exists $setup history] ? "[dict get $setup mode].[dict get $setup column]" : [continue]}
+        }
+    }
+} -result {strong.typ strong.typ {} {}}
+
+test ibis-table-ends-1 {a written column must start and end on its samples, to a nanovolt, at either end} -body {
+    list [osib::ibis::table_ends rise_gnd typ {0.0 0.5 1.4287} {5e-10 0.2 0.3 1.4287}] \
+        [fails_with "the typ column of the rise_gnd table ends at 1.42 V, not at its sample of 1.4287 V" {osib::ibis::table_ends rise_gnd typ {0.0 1.42} {0.0 1.4287}}] \
+        [fails_with "the min column of the fall_vdd table ends at 3.29 V, not at its sample of 3.3 V" {osib::ibis::table_ends fall_vdd min {3.29 0.7} {3.3 0.7}}]
+} -result {{} ok ok}

@@ -590,9 +590,11 @@ test measure-step-3 {a coarse step misses both step bounds} -body {
     list [expr {[dict get $errors wave] > 0.005}] [expr {[dict get $errors ramp] > 0.005}]
 } -result {1 1}
 
-test measure-step-4 {a finer run that never crosses the written levels fails} -body {
-    fails_with "the waveform never crosses*" {osib::measure::step_errors {*}[linear_rise 2e-9 3e-9] {*}[linear_rise 2e-9 3e-9] {0 1e-9} {0 0.1}}
-} -result ok
+test measure-step-4 {a finer run that never crosses the written levels misses both bounds, and a garbled finer run fails} -body {
+    set errors [osib::measure::step_errors {*}[linear_rise 2e-9 3e-9] {*}[linear_rise 2e-9 3e-9] {0 1e-9} {0 0.1}]
+    list [dict get $errors ramp] [expr {[dict get $errors wave] > 0.005}] \
+        [fails_with "the waveform has 2 times and 1 voltages" {osib::measure::step_errors {*}[linear_rise 2e-9 3e-9] {*}[linear_rise 2e-9 3e-9] {0 1e-9} {0}}]
+} -result {1.0 1 ok}
 
 # WAVEFORM TABLE OF AN EDGE WITH A SLOW TAIL
 # 0 to 0.8 V from 1 to 2 ns, 0.8 to 1.0 V from 2 to 102 ns, then flat to

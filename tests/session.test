@@ -129,9 +129,9 @@ test session-4b {params given again in another order cost no reset, as the deck 
 # the configurations in signoff/ name them: gpiov2 strong, opendrain and
 # input at typ and xres4v2 at typ, min and max, all on the extracted
 # netlist. Each V-T wave is located, located again at twice its window,
-# and run with its fine region, the fastest edge of each configuration
-# once more at a step ten times smaller, and the history point of the
-# first 3-state model. The fine regions are placed on the edges that the
+# and run with its fine region, and the fastest edge of each configuration
+# once more at a step ten times smaller. The history point needs all three
+# columns, so CI has none. The fine regions are placed on the edges that the
 # V-T runs of the extracted netlist found at typ (run M1 of the method
 # notes, strong_slow's slow pair and opendrain's fall_vdd from their runs
 # at twice the window), each given as start and end level and its 20% and
@@ -188,36 +188,34 @@ proc ci_chunks {sample} {
     foreach {pad modes netlist columns} $sample {
         set base [osib::bench::base $pad [dict merge [osib::bench::common_options] {jobs 2 netlist schematic}]]
         dict set base netlist_name $netlist
-        set history 1
+        set setups {}
         foreach column_base [osib::bench::columns $base $columns] {
             foreach mode $modes {
-                set setup [osib::bench::configure $column_base $mode]
-                if {$history && [osib::bench::model_type $setup] eq "3-state" && [dict get $setup column] eq "typ"} {
-                    dict set setup history 1
-                    set history 0
-                }
-                dict for {role chunk} [osib::bench::chunks $setup] {
+                lappend setups [osib::bench::configure $column_base $mode]
+            }
+        }
+        foreach setup [osib::ibis::with_history $setups] {
+            dict for {role chunk} [osib::bench::chunks $setup] {
+                dict set decks "$netlist [dict get $chunk deck]" $chunk
+            }
+            if {[osib::bench::model_type $setup] ni {3-state Open_drain}} {
+                continue
+            }
+            set waves [osib::bench::vt_waves $setup]
+            set retry [osib::bench::locate_chunk $setup $waves 2]
+            dict set decks "$netlist [dict get $retry deck]" $retry
+            set found [dict create]
+            set scale [dict create]
+            foreach wave $waves {
+                set name [dict get $wave name]
+                dict set found $name [found_wave $setup [dict get $::found_edges [dict get $setup mode] $name]]
+                dict set scale $name 1
+            }
+            set plan [osib::bench::fine_plan $setup $found $scale]
+            foreach {kind role} {fine vt reference step history history} {
+                if {[llength [dict get $plan $kind]]} {
+                    set chunk [osib::bench::runs_chunk $setup $role [dict get $plan $kind]]
                     dict set decks "$netlist [dict get $chunk deck]" $chunk
-                }
-                if {[osib::bench::model_type $setup] ni {3-state Open_drain}} {
-                    continue
-                }
-                set waves [osib::bench::vt_waves $setup]
-                set retry [osib::bench::locate_chunk $setup $waves 2]
-                dict set decks "$netlist [dict get $retry deck]" $retry
-                set found [dict create]
-                set scale [dict create]
-                foreach wave $waves {
-                    set name [dict get $wave name]
-                    dict set found $name [found_wave $setup [dict get $::found_edges $mode $name]]
-                    dict set scale $name 1
-                }
-                set plan [osib::bench::fine_plan $setup $found $scale]
-                foreach {kind role} {fine vt reference step history history} {
-                    if {[llength [dict get $plan $kind]]} {
-                        set chunk [osib::bench::runs_chunk $setup $role [dict get $plan $kind]]
-                        dict set decks "$netlist [dict get $chunk deck]" $chunk
-                    }
                 }
             }
         }
@@ -233,7 +231,7 @@ test session-5 {the CI sample fits 2 cores for 50 minutes} -body {
         puts "CI sample: [llength $chunks] chunks, [format %.0f $total] core-s estimated, [format %.0f $extracted] of them on the extracted netlist"
         list [llength $chunks] [expr {$total <= 2 * 50 * 60}]
     }
-} -result {42 1}
+} -result {41 1}
 
 test session-5b {strong_slow at typ on top takes the CI sample past 2 cores for 50 minutes} -body {
     in_scratch {

@@ -161,7 +161,7 @@ proc osib::bench::pin_node {pad pin} {
 
 # The extracted netlist sets abstol to 100 pA for its transients. The iv
 # sweep reads high-Z currents of some 100 pA, and at 100 pA the input
-# buffer's trip point moved by up to 8 mV (run AB of doc/method.rst), so
+# buffer's trip point moved by up to 8 mV (run AB of the Measurement method notes), so
 # these two benches set 1 pA again at every point, after any reset.
 proc osib::bench::fine_tolerance {point} {
     variable fine_abstol
@@ -429,9 +429,9 @@ proc osib::bench::edge_run {kind wave scale {region {}} {stop ""}} {
 }
 
 # A locate run costs about four counted steps per step of its window,
-# because the edges hold ngspice's step under the largest (run STEP of
-# doc/method.rst: 657 to 809 Newton iterations against 1,835 at 500
-# steps). Each breakpoint costs about six.
+# because the edges hold ngspice's step under the largest (run STEP of the
+# Measurement method notes: 657 to 809 Newton iterations against 1,835 at
+# 500 steps). Each breakpoint costs about six.
 proc osib::bench::edge_run_point {setup run} {
     variable steps_per_window
     variable locate_steps

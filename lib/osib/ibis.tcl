@@ -250,6 +250,7 @@ proc osib::ibis::waveform_tables {columns} {
             r_fixture [dict get $wave rfixture] axis $table_ts bound $resample_bound \
             typ NA min NA max NA samples [dict create] errors [dict create] step_errors [dict create]]
         foreach column $present vs $table_columns pair $simulated {
+            table_ends $name $column $vs [lindex $pair 1]
             dict set table $column $vs
             dict set table samples $column [llength [lindex $pair 0]]
             dict set table errors $column [osib::measure::resample_error {*}$pair $table_ts $vs]
@@ -264,6 +265,16 @@ proc osib::ibis::waveform_tables {columns} {
         lappend waves $table
     }
     return $waves
+}
+
+# The level check holds the first and last samples of a wave, so a written
+# column must start and end on them
+proc osib::ibis::table_ends {name column table_vs samples} {
+    foreach end {0 end} {
+        if {abs([lindex $table_vs $end] - [lindex $samples $end]) > 1e-9} {
+            osib::fail "the $column column of the $name table ends at [osib::g [lindex $table_vs $end]] V, not at its sample of [osib::g [lindex $samples $end]] V"
+        }
+    }
 }
 
 # TEXT
@@ -511,14 +522,7 @@ proc osib::ibis::run {pad_name argv} {
         }
     }
 
-    # one history point, for the first 3-state model at typ
-    set index [lsearch -exact [lmap setup $setups {expr {[osib::bench::model_type $setup] eq "3-state" && [dict get $setup column] eq "typ"}}] 1]
-    if {$index >= 0} {
-        set setup [lindex $setups $index]
-        dict set setup history 1
-        lset setups $index $setup
-    }
-
+    set setups [with_history $setups]
     set results [osib::bench::run_all $setups [dict get $base jobs]]
     set by_mode [dict create]
     foreach result $results {
@@ -542,6 +546,23 @@ proc osib::ibis::run {pad_name argv} {
     }
     dict set report netlist_name [dict get $base netlist_name]
     return $report
+}
+
+# One history point, for the first 3-state model at typ, where the file
+# holds all three columns. CI's sample, typ alone, leaves it out to stay
+# within its core budget.
+proc osib::ibis::with_history {setups} {
+    set columns [lsort -unique [lmap setup $setups {dict get $setup column}]]
+    if {$columns ne {max min typ}} {
+        return $setups
+    }
+    set index [lsearch -exact [lmap setup $setups {expr {[osib::bench::model_type $setup] eq "3-state" && [dict get $setup column] eq "typ"}}] 1]
+    if {$index >= 0} {
+        set setup [lindex $setups $index]
+        dict set setup history 1
+        lset setups $index $setup
+    }
+    return $setups
 }
 
 proc osib::ibis::source_text {base column_bases} {

@@ -363,16 +363,20 @@ proc osib::measure::in_region {ts vs region} {
 
 # Written ramp and table against a run at a finer step: the ramp's dt as a
 # share of the finer dt, and the finer samples' worst distance from the
-# table as a share of the swing
+# table as a share of the swing. A finer run that never crosses the written
+# wave's 20% or 80% level has no ramp to set against it, and its ramp error
+# is taken as 100%.
 proc osib::measure::step_errors {ts vs table_ts table_vs fine_ts fine_vs} {
     set ramp [ramp $ts $vs]
     set start [dict get $ramp start]
     set end [dict get $ramp end]
     set sense [expr {$end > $start ? "rise" : "fall"}]
-    set fine_t20 [crossing $fine_ts $fine_vs [expr {$start + 0.2 * ($end - $start)}] $sense]
-    set fine_dt [expr {[crossing $fine_ts $fine_vs [expr {$start + 0.8 * ($end - $start)}] $sense $fine_t20] - $fine_t20}]
-    dict create ramp [expr {abs([dict get $ramp dt] - $fine_dt) / $fine_dt}] \
-        wave [expr {[table_distance $fine_ts $fine_vs $table_ts $table_vs] / abs($end - $start)}]
+    set ramp_error 1.0
+    if {![catch {crossing $fine_ts $fine_vs [expr {$start + 0.2 * ($end - $start)}] $sense} fine_t20] &&
+        ![catch {crossing $fine_ts $fine_vs [expr {$start + 0.8 * ($end - $start)}] $sense $fine_t20} fine_t80]} {
+        set ramp_error [expr {abs([dict get $ramp dt] - ($fine_t80 - $fine_t20)) / ($fine_t80 - $fine_t20)}]
+    }
+    dict create ramp $ramp_error wave [expr {[table_distance $fine_ts $fine_vs $table_ts $table_vs] / abs($end - $start)}]
 }
 
 # 20 to 80% time of an edge, for placing runs on it

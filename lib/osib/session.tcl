@@ -12,12 +12,14 @@ namespace eval osib::session {
     # M1): 8 operating points 98 s, three DC sweeps of 75 points 134 s, 17 AC
     # sweeps under KLU 51 to 71 s, the charge and swing runs 189 to 211 s,
     # four V-T runs 376 to 502 s, all with the load, and an OUT to PAD arc
-    # of 1000 counted steps 58 to 60 s under KLU (run K2). The xres4v2
+    # of 1000 counted steps 58 to 60 s under KLU (run K2). A V-T step is
+    # counted at the highest that runs M1 and CL took, 0.121 s and 0.115 s
+    # with the load taken off. The xres4v2
     # layout is much smaller: its chunks took 11 to 33 s each with the load
     # (run M1), so it has rates of its own.
     variable rates {
         schematic {load 14.0 reset 25.0 op_point 0.9 dc_point 0.15 ac_point 0.11 tran_step 0.03 vt_step 0.03 klu_step 0.03}
-        extracted {load 18.0 op_point 10.0 dc_point 0.55 ac_point 0.29 tran_step 0.08 vt_step 0.11 klu_step 0.041}
+        extracted {load 18.0 op_point 10.0 dc_point 0.55 ac_point 0.29 tran_step 0.08 vt_step 0.12 klu_step 0.041}
         xres4v2/extracted {load 12.0 op_point 2.0 dc_point 0.1 ac_point 0.05 tran_step 0.009}
     }
 

@@ -2,7 +2,7 @@
 
 osib characterises the sky130 IO pads from the kit's transistor netlist with ngspice and writes the views that a pad integrator needs. It is a Tcl 8.6 program. Every figure comes from an ngspice run that osib writes and runs itself, and runs are cached by a hash of the deck, so a rerun with nothing changed starts no simulator.
 
-This release writes the IBIS file of sky130_fd_io__top_gpiov2 (strong, strong_slow, opendrain and input) and of sky130_fd_io__top_xres4v2 (input) with typ, min and max columns (tt, ss at 100 C and ff at -40 C), by the method of the reference article "IBIS Modeling: Why and How to Create Your Own IBIS Model", and compares a few timing arcs of gpiov2 with the kit's shipped Liberty. Every view is taken from the kit's layout extracted with capacitance (see Netlists). The other commands of the specification (replay, scale, sheet) are not built yet, and signoff/pending lists each of them with every other part that is not met or not built.
+This release writes the IBIS file of sky130_fd_io__top_gpiov2 (strong, strong_slow, opendrain and input) and of sky130_fd_io__top_xres4v2 (input) with typ, min and max columns (tt, ss at 100 C and ff at -40 C), by the method of the reference article "IBIS Modeling: Why and How to Create Your Own IBIS Model", and compares a few timing arcs of gpiov2 with the kit's shipped Liberty at tt and at ss_ss_100C_1v60_3v00, the corner of the min column. Every view is taken from the kit's layout extracted with capacitance (see Netlists). The other commands of the specification (replay, scale, sheet) are not built yet, and signoff/pending lists each of them with every other part that is not met or not built.
 
 ## Commands
 
@@ -20,7 +20,7 @@ The tests:
 |---|---|
 | `osib ibis PAD [-modes M1,M2] [-columns typ,min,max] [-out DIR] [-package NAME] [-vddio V] [-corner C]` | runs the benches of each configuration, writes DIR/PAD.ibs and DIR/PAD.ibis_report.md, checks the file with the own syntax rules and both peer parsers, prints the figures |
 | `osib bench PAD [-mode M] [-corner C] [-vddio V] [-temp T]` | runs the benches of one configuration and prints the report and figures |
-| `osib kit PAD [-netlist N] [-out DIR]` | simulates the kit comparison arcs of kit/arcs.tcl and writes DIR/kit_compare_PAD_CORNER.md (default samples/) |
+| `osib kit PAD [-corner C] [-netlist N] [-out DIR]` | simulates the kit comparison arcs of kit/arcs.tcl at a corner for which the kit ships a Liberty and writes DIR/kit_compare_PAD_CORNER.md (default samples/) |
 | `osib netlist PAD [-netlist N]` | writes the netlist (by default the extracted one, which runs `signoff extract` where needed) and prints its path |
 
 `-modes` defaults to every configuration of the pad, `-columns` to all three, `-out` to gen/ibis and `-vddio` to the corner's VDDIO. The min and max columns take their VDDIO from kit/corners.tcl by the nominal VDDIO of typ (3.00 and 3.60 V at 3.3 V, 1.65 and 1.95 V at 1.8 V, 4.50 and 5.50 V at 5.0 V), and any other nominal is refused unless `-columns typ` is given. A min or max column that misses one of its checks is left out (NA) and the file says why. `-package NAME` reads packages/NAME.tcl (R_pkg, L_pkg and C_pkg with typ, min and max, and the source of the values). No package file is shipped, because none has been measured. Without one, [Package] holds zeros and the file and the report say so. `-netlist` is `extracted` (the default) or `schematic`. `-jobs N` sets the number of ngspice processes. By default it is one per core, or fewer where the available memory holds fewer ngspice processes of the netlist (up to 2.6 GB each on the extracted one, the largest ngspice process of the main job). `-header FILE -netlist FILE` replace the model section and the netlist, as signoff does, and the netlist is then named by the file it includes.
@@ -50,7 +50,7 @@ Each configuration becomes one [Model], and the PAD pin carries the first one. T
 | ac | AC at 17 biases from 0 to VDDIO, 1 to 100 MHz, driver off | yes | yes | yes |
 | charge | transient 0.2 V step about VDDIO, driver off | yes | yes | yes |
 | swing | transient full swing from 0 to VDDIO and back, driver off | yes | yes | yes |
-| vt | transient fast OUT edge, both edges | 50 ohm to GND and to VDDIO | 50 and 500 ohm to VDDIO | no |
+| vt | transient fast OUT edge, both edges: a locate run, a fine run with a region on the edge found, and the fastest edge again at a step ten times smaller | 50 ohm to GND and to VDDIO | 50 and 500 ohm to VDDIO | no |
 | thresholds | slow triangle ramp on PAD, up and down, input buffer output observed | no | no | yes |
 
 Each bench runs at each column. The checks and their bounds are the rows of the signoff configurations, one set per model and column:
@@ -62,11 +62,16 @@ Each bench runs at each column. The checks and their bounds are the rows of the 
 | clamp and driver tables summed against the transistor sweep at -VDDIO, 0, VDDIO, 2 VDDIO | 5% or 1 uA |
 | dV and dt of each 20 to 80% edge against ngspice .meas | 1% |
 | written V-T table (at most 100 rows) against the simulated edge | 1% of the swing |
+| the fastest edge's [Ramp] dt and written V-T table against a run at a step ten times smaller | 0.5% of dt and of the swing |
 | rows per I-V and V-T table | 100 |
 | own syntax rules broken, peer reads failed, peer mismatches | 0 |
 | drive-mode codes confirmed by the DC bench | all |
 
-Each planted fault in tests/faults/ is applied by signoff to a copy and must fail its row. doc/method.rst gives the definitions, and doc/design_review.rst the review of the plan.
+Each planted fault in tests/faults/ is applied by signoff to a copy and must fail its row. The Measurement method notes give the definitions, and the Design review the review of the plan (both in doc/).
+
+Each V-T wave is first located at a step of its window over 100. It is then run again and written with a fine region placed on the edge found, from the input edge to the 80% crossing plus two 20 to 80% times, whose steep part holds breakpoints a steepest 20 to 80% time over 8 apart. An edge whose 20% or 80% crossing falls outside its region runs once more with the region on the edge found, as a counted retry, and a second miss stops. Before the region, the largest step of the window over 500 read the 0.3 ns edges into 50 ohm 3% long, and now the fastest edge of each model and column is within 0.5% of a run at a step ten times smaller (Measurement method, Time step).
+
+The strong driver ends its rising edge into 50 ohm to GND in a slow tail of its own predriver: a self-timed assist lets go of the largest pull-up gate group (pu_h_n[3]) before it is fully on, and weak fingers finish it with a time constant of about 31 ns at typ and 18 ns at max. The max column's rising [Ramp] therefore reads slower than typ's. [Ramp] stays as the IBIS 3.2 specification defines it, and the file's notes say so (Measurement method, Slow drive tail).
 
 ## Netlists
 
@@ -79,7 +84,7 @@ Each pad has two netlists, and every report, figure line and IBIS [Source] names
 
 `signoff extract` writes build/extracted/CELL.spice only when the layout matches the schematic that it is given. The kit's schematic does not match its own layout. In gpiov2 two RI8 stubs that the schematic ties to VDDIO_Q run to floating metal1 in the layout, 72 metal2 option straps and 115 metal1 shorts are drawn at other widths, and the gate-grounded esd_nfet_g5v0d10v5 is drawn 5.57 um wide where the schematic says 5.4. xres4v2 has four such stubs at VCC_IO, 78 metal2 straps and 148 metal1 shorts and stubs of other sizes, and the same esd_nfet. osib therefore writes a prepared schematic, build/netlist/CELL.prepared.sp, with every change of kit/layout.tcl and its reason, and the layout is matched against it. Each changed resistor is a metal short of at most 0.148 ohm. The extraction is capacitance only, because Magic 8.3's resistance extraction stops with signal 11 in extresist on this layout, so the extracted netlist has no wiring resistance.
 
-The extracted netlist ends with two options of kit/extracted.tcl, so that signoff's own runs of the file get them too. `rshunt=1e12` lets the operating point converge without stepping. `abstol=1e-10` sets Newton's current test to 100 pA, because at ngspice's own 1 pA the weak nodes of the layout stall the transients that hold the pad high (the strong fall into 50 ohm to VDDIO took 1005 s and fell back to a transient start, where it now takes 103 s). The iv bench, which reads currents of some 100 pA in high-Z, and the thresholds bench, whose trip points moved by up to 8 mV at 100 pA, set 1 pA again in their control script. Every point lists the options that its analysis ran with, and osib checks the abstol as it checks the temperature. Against a run at 1 pA from the same start, every compared figure of the typ and min columns moved by less than the 0.1% that doc/method.rst states, and three 20 to 80% times of the max column moved by 0.10 to 0.40%, which stands on signoff/pending (run AB of doc/method.rst).
+The extracted netlist ends with two options of kit/extracted.tcl, so that signoff's own runs of the file get them too. `rshunt=1e12` lets the operating point converge without stepping. `abstol=1e-10` sets Newton's current test to 100 pA, because at ngspice's own 1 pA the weak nodes of the layout stall the transients that hold the pad high (the strong fall into 50 ohm to VDDIO took 1005 s and fell back to a transient start, where it now takes 103 s). The iv bench, which reads currents of some 100 pA in high-Z, and the thresholds bench, whose trip points moved by up to 8 mV at 100 pA, set 1 pA again in their control script. Every point lists the options that its analysis ran with, and osib checks the abstol as it checks the temperature. Against a run at 1 pA from the same start, every compared figure of the typ and min columns moved by less than the 0.1% that the Measurement method notes state, and three 20 to 80% times of the max column moved by 0.10 to 0.40% at the V-T step before the fine region, which stands on signoff/pending (run AB of those notes).
 
 The stand-ins of kit/substitutions.tcl are applied to both netlists. The esd_nfet_g5v0d10v5 of W=5.57 um has no model bin (the kit's bins start at W=17.495 um), so it is simulated as an nfet_g5v0d10v5 of the same size. The rule matches by model and out-of-bin size, because the extracted netlist is flat. The count replaced in the extracted netlist must equal the count that the schematic's hierarchy places (2 in gpiov2, 4 in xres4v2), or the run stops, and each replaced device is listed by its extracted name in the file's header. The extracted subcircuit's port order is checked against the pad description.
 
@@ -108,7 +113,7 @@ The cost count of tests/session.test puts this sample at 5118 core-seconds again
 | pads/, kit/ | pad descriptions, kit corners, layout changes, netlist stand-ins, extraction options and the kit comparison arcs |
 | samples/ | short committed reports, each with the command that made it |
 | peers/ | the peer parser script and its pinned requirements |
-| probes/ | scripts of the probe runs that doc/method.rst quotes |
+| probes/ | scripts of the probe runs that the Measurement method notes quote |
 | signoff/ | the signoff configurations and the pending list |
 | tests/ | tcltest files, tests/cases/ our own inputs, tests/fixtures/ files from elsewhere, tests/faults/ the planted patches |
 | doc/ | design notes and the design review |

@@ -9,7 +9,7 @@ This report was written by `bin/osib kit gpiov2 -jobs 3`.
 - Substituted: X520 W=5.57 L=0.6: sky130_fd_pr__esd_nfet_g5v0d10v5 -> sky130_fd_pr__nfet_g5v0d10v5 (no esd_nfet_g5v0d10v5 bin holds the gate-grounded device of W=5.57 um, because its bins start at W=17.495 um)
 - Substituted: X1663 W=5.57 L=0.6: sky130_fd_pr__esd_nfet_g5v0d10v5 -> sky130_fd_pr__nfet_g5v0d10v5 (no esd_nfet_g5v0d10v5 bin holds the gate-grounded device of W=5.57 um, because its bins start at W=17.495 um)
 - Kit Liberty: /opt/pdk/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib
-- Runs: 7 ngspice sessions (6 from the cache), estimated cost 417 core-s, 4 s of wall time
+- Runs: 7 ngspice sessions (6 from the cache), estimated cost 426 core-s, 4 s of wall time
 
 ## Method
 
@@ -54,12 +54,12 @@ The error is (osib - kit) / kit.
 
 | point | figure | kit (ns) | osib (ns) | error (%) |
 | --- | --- | --- | --- | --- |
-| out_pad_0p01_15p58 | cell_rise | 4.8932 | 5.1132 | +4.50 |
+| out_pad_0p01_15p58 | cell_rise | 4.8932 | 5.1131 | +4.49 |
 | out_pad_0p01_15p58 | rise_transition | 2.0318 | 1.9862 | -2.24 |
 | out_pad_0p01_15p58 | cell_fall | 5.2618 | 5.5281 | +5.06 |
 | out_pad_0p01_15p58 | fall_transition | 2.5250 | 2.5695 | +1.76 |
 | out_pad_1_90p30 | cell_rise | 10.5700 | 10.4355 | -1.27 |
-| out_pad_1_90p30 | rise_transition | 9.8544 | 9.2425 | -6.21 |
+| out_pad_1_90p30 | rise_transition | 9.8544 | 9.2424 | -6.21 |
 | out_pad_1_90p30 | cell_fall | 10.1512 | 10.7227 | +5.63 |
 | out_pad_1_90p30 | fall_transition | 5.2639 | 5.6635 | +7.59 |
 | out_pad_0p01_1p13 | cell_rise | 3.0909 | 3.1781 | +2.82 |
@@ -81,13 +81,28 @@ The error is (osib - kit) / kit.
 | light | 8 | 10.14 |
 | all | 20 | 6.90 |
 
+## Edge shape
+
+The strong driver ends each rising edge into 50 ohm to GND with a slow tail of its predriver (Measurement method, section Slow drive tail). Each output edge here is given as the time from its output threshold to its upper slew threshold over the time from its lower slew threshold to its output threshold. An RC edge gives 1.95, and an edge above 2 is taken to follow the tail.
+
+| point | edge | upper over lower | follows the tail |
+| --- | --- | --- | --- |
+| out_pad_0p01_15p58 | rise | 1.04 | no |
+| out_pad_0p01_15p58 | fall | 0.89 | no |
+| out_pad_1_90p30 | rise | 1.37 | no |
+| out_pad_1_90p30 | fall | 1.24 | no |
+| out_pad_0p01_1p13 | rise | 1.46 | no |
+| out_pad_0p01_1p13 | fall | 1.19 | no |
+
+No edge at this corner follows the tail.
+
 ## Second measurement
 
 For out_pad_0p01_15p58, ngspice's own .meas takes the rising delay and the rising 20 to 80% time in the same session, and they are set against the waveform measurement above.
 
 | figure | .meas (ns) | waveform (ns) |
 | --- | --- | --- |
-| delay, rising edge | 5.1132 | 5.1132 |
+| delay, rising edge | 5.1131 | 5.1131 |
 | transition, rising edge | 1.9862 | 1.9862 |
 
-The worst difference is 1.56173e-05%.
+The worst difference is 3.00574e-06%.
