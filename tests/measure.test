@@ -695,12 +695,15 @@ test measure-tail-3 {the strong rise's tail on PAD follows its pull-up gate, wit
         [expr {$on_pad > 25e-9 && $on_pad < 37e-9}] [format %.1f [expr {1e9 * $on_pad}]] [format %.1f [expr {1e9 * $by_hand}]] [format %.1f [expr {1e9 * $on_gate}]]
 } -result {1 1 1 30.7 30.7 31.1}
 
-test measure-region-5 {breakpoints stop one steepest time after the edge last moves at a quarter of its steepest slope, and the region still holds the slow part} -body {
+test measure-region-5 {breakpoints run through the 80% crossing of a slow part and past a steep part by one steepest time, and the region holds both} -body {
     # 3.3 V to 2.4 V in 0.5 ns from 2 ns at 1.8 V/ns, then on to 0.7 V at
     # 0.05 V/ns. By hand: 20% (2.78 V) at 2.289 ns, 80% (1.22 V) at 26.1 ns,
     # so the region ends at 26.1 + 2 x 23.81 = 73.72 ns. The steepest time
-    # is 0.6 x 2.6 / 1.8 = 0.8667 ns, the steep part ends at 2.5 ns, so the
-    # breakpoints end at 3.367 ns and lie 0.8667 / 8 = 0.1083 ns apart.
+    # is 0.6 x 2.6 / 1.8 = 0.8667 ns and the steep part ends at 2.5 ns, so
+    # the breakpoints lie 0.8667 / 8 = 0.1083 ns apart and end at the 80%
+    # crossing, after 3.367 ns. The linear rise from 2 to 3 ns moves at its
+    # steepest until 3 ns, so its breakpoints end 0.6 ns later, past its
+    # 80% crossing at 2.8 ns.
     set ts {}
     set vs {}
     for {set k 0} {$k <= 2000} {incr k} {
@@ -709,5 +712,7 @@ test measure-region-5 {breakpoints stop one steepest time after the edge last mo
         lappend vs [expr {$t < 2e-9 ? 3.3 : $t < 2.5e-9 ? 3.3 - 1.8e9 * ($t - 2e-9) : max(0.7, 2.4 - 0.05e9 * ($t - 2.5e-9))}]
     }
     set region [osib::measure::fine_region $ts $vs 8 1e-9 2.0]
-    lmap key {start grid_stop stop spacing} {format %.4g [expr {1e9 * [dict get $region $key]}]}
-} -result {1 3.367 73.72 0.1083}
+    set fast [osib::measure::fine_region {*}[linear_rise 2e-9 3e-9] 8 1e-9 2.0]
+    list {*}[lmap key {start grid_stop stop spacing} {format %.4g [expr {1e9 * [dict get $region $key]}]}] \
+        [format %.4g [expr {1e9 * [dict get $fast grid_stop]}]]
+} -result {1 26.1 73.72 0.1083 3.6}

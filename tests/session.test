@@ -128,9 +128,10 @@ test session-4b {params given again in another order cost no reset, as the deck 
 # Every chunk that CI simulates, where signoff's benches are the build, as
 # the configurations in signoff/ name them: gpiov2 strong, opendrain and
 # input at typ and xres4v2 at typ, min and max, all on the extracted
-# netlist. Each V-T wave is located, located again at twice its window,
-# and run with its fine region, and the fastest edge of each configuration
-# once more at a step ten times smaller. The history point needs all three
+# netlist. Each V-T wave is located, the waves that the main job found
+# short are located again at twice their window, every wave runs with its
+# fine region, and the fastest edge of each configuration once more at a
+# step ten times smaller. The history point needs all three
 # columns, so CI has none. The fine regions are placed on the edges that the
 # V-T runs of the extracted netlist found at typ (run M1 of the method
 # notes, strong_slow's slow pair and opendrain's fall_vdd from their runs
@@ -143,6 +144,14 @@ test session-4b {params given again in another order cost no reset, as the deck 
 set ci_sample {
     gpiov2  {strong opendrain input} extracted typ
     xres4v2 input                    extracted {typ min max}
+}
+
+# Waves that the locate runs found short in their first window and ran
+# again at twice it (runs M1, CI13 and M3 of the method notes)
+set located_again {
+    strong {}
+    strong_slow {rise_gnd fall_vdd}
+    opendrain {fall_vdd}
 }
 
 set found_edges {
@@ -202,8 +211,11 @@ proc ci_chunks {sample} {
                 continue
             }
             set waves [osib::bench::vt_waves $setup]
-            set retry [osib::bench::locate_chunk $setup $waves 2]
-            dict set decks "$netlist [dict get $retry deck]" $retry
+            set short [lmap wave $waves {expr {[dict get $wave name] in [dict get $::located_again [dict get $setup mode]] ? $wave : [continue]}}]
+            if {[llength $short]} {
+                set retry [osib::bench::locate_chunk $setup $short 2]
+                dict set decks "$netlist [dict get $retry deck]" $retry
+            }
             set found [dict create]
             set scale [dict create]
             foreach wave $waves {
@@ -231,7 +243,7 @@ test session-5 {the CI sample fits 2 cores for 50 minutes} -body {
         puts "CI sample: [llength $chunks] chunks, [format %.0f $total] core-s estimated, [format %.0f $extracted] of them on the extracted netlist"
         list [llength $chunks] [expr {$total <= 2 * 50 * 60}]
     }
-} -result {41 1}
+} -result {40 1}
 
 test session-5b {strong_slow at typ on top takes the CI sample past 2 cores for 50 minutes} -body {
     in_scratch {

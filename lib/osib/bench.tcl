@@ -484,12 +484,8 @@ proc osib::bench::edge_run_point {setup run} {
             "meas tran osib_p@_t80 when v($node)=\$&osib_high@ $meas"]
     }
 
-    # breakpoints no closer than the largest step only add steps
     if {[dict size $region]} {
         dict set region spacing [grid_spacing [dict get $region spacing]]
-        if {[dict get $region spacing] >= $tmax} {
-            set region {}
-        }
     }
     set steps [expr {$steps + 6 * 4 * [grid_count $region]}]
     set point [edge_point $setup $wave $shape [format "tran %.6g %.6g 0 %.6g" $tmax $stop $tmax] $post [list vt_step $steps]]
@@ -1001,7 +997,7 @@ proc osib::bench::fine_plan {setup found scale} {
     set plan [dict create fine {} reference {} history {}]
     foreach wave [vt_waves $setup] {
         set name [dict get $wave name]
-        dict lappend plan fine [edge_run fine $wave [dict get $scale $name] [edge_region [dict get $found $name]]]
+        dict lappend plan fine [edge_run fine $wave [dict get $scale $name] [edge_region [dict get $found $name] [fine_step $setup [dict get $scale $name]]]]
     }
     set fastest [fastest_wave $setup $found]
     set run [lindex [dict get $plan fine] [lsearch -exact [lmap wave [vt_waves $setup] {dict get $wave name}] $fastest]]
@@ -1010,7 +1006,7 @@ proc osib::bench::fine_plan {setup found scale} {
         set wave [history_wave $setup]
         set name [dict get $wave name]
         set window [vt_window $setup [dict get $scale $name]]
-        set region [edge_region [dict get $found $name]]
+        set region [edge_region [dict get $found $name] [fine_step $setup [dict get $scale $name]]]
         dict set plan history [list [edge_run history $wave [dict get $scale $name] [dict create \
             start [expr {[dict get $region start] + $window}] stop [expr {min(2 * $window, [dict get $region stop] + $window)}] \
             grid_stop [expr {min(2 * $window, [dict get $region grid_stop] + $window)}] spacing [dict get $region spacing]]]]
@@ -1033,7 +1029,7 @@ proc osib::bench::region_retries {setup plan data} {
             osib::fail "V-T [dict get $run wave name] of [dict get $setup mode] at [dict get $setup corner name] settled in its locate run and not in its fine run"
         }
         if {![osib::measure::in_region {*}[lrange $wave 0 1] [dict get $run region]]} {
-            dict lappend moved fine [dict set run region [edge_region $wave]]
+            dict lappend moved fine [dict set run region [edge_region $wave [fine_step $setup [dict get $run scale]]]]
         }
     }
     foreach old [dict get $plan reference] {
@@ -1048,7 +1044,7 @@ proc osib::bench::region_retries {setup plan data} {
         set window [vt_window $setup [dict get $run scale]]
         set edge [second_edge $setup {*}[lrange $wave 0 1] [dict get $run scale]]
         if {![osib::measure::in_region {*}$edge [dict get $run region]]} {
-            dict lappend moved history [dict set run region [edge_region $edge $window]]
+            dict lappend moved history [dict set run region [edge_region $edge [fine_step $setup [dict get $run scale]] $window]]
         }
     }
     return $moved
@@ -1077,13 +1073,21 @@ proc osib::bench::merge_retries {setup plan data moved again} {
     list $plan $data
 }
 
-# Fine region of an edge found, from the input edge that starts at offset
-proc osib::bench::edge_region {wave {offset 0.0}} {
+# Fine region of an edge found, from the input edge that starts at offset.
+# Its breakpoints lie no further apart than the window's step, so that
+# they hold the step of a slow edge to half of it too.
+proc osib::bench::edge_region {wave tmax {offset 0.0}} {
     variable region_intervals
     variable region_after
     variable edge_delay
     set region [osib::measure::fine_region {*}[lrange $wave 0 1] $region_intervals [expr {$offset + $edge_delay}] $region_after]
-    dict set region spacing [grid_spacing [dict get $region spacing]]
+    dict set region spacing [grid_spacing [expr {min([dict get $region spacing], $tmax)}]]
+}
+
+# Largest step of a fine run outside its region
+proc osib::bench::fine_step {setup scale} {
+    variable steps_per_window
+    expr {[vt_window $setup $scale] / $steps_per_window}
 }
 
 # Name of the wave whose located edge has the least 20 to 80% time

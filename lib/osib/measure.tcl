@@ -323,12 +323,13 @@ proc osib::measure::ramp {ts vs} {
 # edge, because the predriver's own edges come before the pad moves, to
 # after_share 20 to 80% times beyond the pad's 80% crossing. Breakpoints
 # lie a steepest 20 to 80% time (60% of the swing over the greatest slope
-# between samples) over intervals apart, from the input edge until the
-# edge last moves at a quarter of that slope, and one steepest time more.
-# Beyond that the run keeps the step of its window. The foot of a strong
-# edge into 50 ohm to GND is twice as steep as its 20 to 80% mean, and the
-# open-drain pulldown into 50 ohm to VDDIO drops fast to 2.4 V and then
-# takes some 40 ns.
+# between samples) over intervals apart, from the input edge through the
+# 80% crossing, and on until one steepest time after the edge last moves
+# at a quarter of that slope. Beyond that the run keeps the step of its
+# window. The foot of a strong edge into 50 ohm to GND is twice as steep
+# as its 20 to 80% mean, and the open-drain pulldown into 50 ohm to VDDIO
+# drops fast to 2.4 V, stalls there for some 20 ns and then lets go, which
+# the window's step of 1 ns put 3.9% late in its 20 to 80% time.
 proc osib::measure::fine_region {ts vs intervals start after_share} {
     if {![string is entier -strict $intervals] || $intervals < 1} {
         osib::fail "a fine region needs one or more intervals per edge, not '$intervals'"
@@ -352,7 +353,7 @@ proc osib::measure::fine_region {ts vs intervals start after_share} {
     }
     set stop [expr {min([lindex $ts end], [dict get $times t_high] + $after_share * $dt)}]
     dict create start $start stop $stop spacing [expr {$steepest / $intervals}] \
-        grid_stop [expr {min($stop, $steep_end + $steepest)}]
+        grid_stop [expr {min($stop, max($steep_end + $steepest, [dict get $times t_high]))}]
 }
 
 # An edge lies in its region when both its 20% and its 80% crossing do

@@ -76,15 +76,12 @@ proc osib::report::body {result} {
         if {[llength [dict get $result retried]]} {
             lappend lines "  located again at twice the window: [join [dict get $result retried] {, }]"
         }
-        lappend lines "" "Fine regions, placed on the edge that the locate run found: from the input edge to the 80% crossing plus [osib::g $osib::bench::region_after] times the 20 to 80% time, with breakpoints over the steep part"
+        lappend lines "" "Fine regions, placed on the edge that the locate run found: from the input edge to the 80% crossing plus [osib::g $osib::bench::region_after] times the 20 to 80% time, with breakpoints through the 80% crossing and the steep part"
         foreach entry [dict get $result regions] {
             lassign $entry name region tmax
-            set span [format "  %-13s %8.3f to %8.3f ns" $name [expr {1e9 * [dict get $region start]}] [expr {1e9 * [dict get $region stop]}]]
-            if {[dict get $region spacing] < $tmax} {
-                lappend lines [format "%s, breakpoints %.1f ps apart to %.3f ns" $span [expr {1e12 * [dict get $region spacing]}] [expr {1e9 * [dict get $region grid_stop]}]]
-            } else {
-                lappend lines [format "%s, no breakpoints, the window's step of %.1f ps being finer" $span [expr {1e12 * $tmax}]]
-            }
+            lappend lines [format "  %-13s %8.3f to %8.3f ns, breakpoints %.1f ps apart to %.3f ns, then the window's step of %.1f ps" $name \
+                [expr {1e9 * [dict get $region start]}] [expr {1e9 * [dict get $region stop]}] [expr {1e12 * [dict get $region spacing]}] \
+                [expr {1e9 * [dict get $region grid_stop]}] [expr {1e12 * $tmax}]]
         }
         if {[llength [dict get $result region_retried]]} {
             lappend lines "  run again with the region on the edge found (counted retry): [join [dict get $result region_retried] {, }]"
