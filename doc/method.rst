@@ -82,6 +82,15 @@ column:
 * run M3: the main job, ``bin/osib ibis gpiov2 -jobs 8`` and then
   ``bin/osib ibis xres4v2 -jobs 8``, in the work tree at commit a302ff9,
   with every chunk other than the V-T runs taken from the cache of run M1
+* run R: the fine decks of run M3 for the strong rise into 50 Ω to GND at
+  max and the open-drain fall into 50 Ω to VDDIO at typ, cut to that
+  point with the project's .spiceinit, and run once at the fine run's own
+  settings and once with breakpoints a tenth as far apart and a tenth of
+  the window's step, to 30 and 110 ns, in build/probe/maxrise and
+  build/probe/odfall
+* run M4: the main job at commit aacb96d in the work tree, -jobs 5 on five
+  cores beside run CI17, taking every chunk from the cache of run M3 but
+  the fine V-T runs and the history point
 * run C: the cost probe, hand-written decks from the strong bench's cache
   entries run on both netlists and on variants of the extracted one
 * run P: the DC probe, osib's iv decks of gpiov2 strong at the three
@@ -514,9 +523,10 @@ strong and opendrain in CL. No extracted bench issues a ``reset`` yet, so that r
 measured, and a chunk that would need it is refused. A chunk holds at most
 1800 estimated core-seconds, so that no chunk outlasts CI on one core, and a
 point over that alone is refused. The CI sample comes to an estimate of
-5846 core-s against a budget of 2 cores for 50 minutes (tests/session.test,
-session-5), with its fine regions placed on the edges that run M1 found,
-and strong_slow at typ on top would take it to 8099 (session-5b). The
+5829 core-s against a budget of 2 cores for 50 minutes (tests/session.test,
+session-5), with its fine regions placed on the edges that run M1 found
+and the locate runs at twice the window that the main job took, and
+strong_slow at typ on top would take it to 8548 (session-5b). The
 history point is written only where a file holds all three columns, so CI,
 which writes typ alone, has none.
 
@@ -536,6 +546,13 @@ last first-pass chunk. The charge and swing runs of the four gpiov2
 configurations hold the pad in high-Z states whose C_comp agrees to four
 digits at typ and within 0.7% at min, and they are the largest share that
 a change of method could remove.
+
+The fine V-T runs came after run M2. In run M3 the V-T runs of gpiov2 (36
+located waves and 9 located again at twice the window, 9 fine chunks, 9 step checks
+and the history point) took 11,135 s of user CPU time in 33 min 5 s on 8
+cores, with every other chunk from the cache, against the 5,234 core-s of
+the V-T runs of M2. A main job from a fresh clone would now count some
+22,000 core-s, and it has not been timed.
 
 DC sweeps
 ~~~~~~~~~
@@ -928,13 +945,15 @@ judges, and a short wave is located again at twice its window. The fine
 run, which is written, takes a largest step of the window over 500 and a
 fine region placed on the edge that the locate run found. The region runs
 from the input edge at 1 ns to the 80% crossing plus two 20 to 80% times.
-Over its steep part breakpoints hold the step: a pulse train on a node of
-its own, whose corners lie a steepest 20 to 80% time over 8 apart. The
-steepest time is 60% of the swing over the greatest slope between two
-samples of the located edge, and the steep part ends one steepest time
-after the edge last moves at a quarter of that slope. ngspice cuts its
-first step after a breakpoint to a tenth of the interval and then doubles
-it, so the step stays under about half the spacing. The spacing divides
+Breakpoints hold the step from the input edge through the 80% crossing,
+and on over the steep part: a pulse train on a node of its own, whose
+corners lie a steepest 20 to 80% time over 8 apart, and never further
+apart than the window's step. The steepest time is 60% of the swing over
+the greatest slope between two samples of the located edge, and the steep
+part ends one steepest time after the edge last moves at a quarter of
+that slope. ngspice cuts its first step after a breakpoint to a tenth of
+the interval and then doubles it, so the step stays under about half the
+spacing. The spacing divides
 the 100 ps input ramp, or is a whole count of it, because a corner 39 fs
 from the end of the ramp stopped ngspice with "timestep too small". Where
 the spacing is no finer than the window's step, no train is placed. The
@@ -944,7 +963,12 @@ retry, and a second miss stops the command with the deck named. The
 history point takes the region of its wave one window later.
 
 The region starts at the input edge because the predriver's own edges come
-before the pad moves. In run STEP, breakpoints from 2 ns on left the strong
+before the pad moves, and the breakpoints run through the 80% crossing
+because a slow edge can hold a fast event. The open-drain pulldown into
+50 Ω to VDDIO drops to 2.4 V, stalls there until about 26 ns and then
+lets go. With breakpoints over the first drop alone its release came a
+nanosecond late at the window's step of 1 ns, and its 20 to 80% time read
+80.22 ns against 77.24 ns in a run ten times finer (+3.86%, run R). In run STEP, breakpoints from 2 ns on left the strong
 rise into 50 Ω to VDDIO 5.4 ps late against a run that was fine
 throughout, 1.15% of its swing, while a region from the input edge put it
 within 0.07%. The steepest slope sets the spacing, because the foot of the
@@ -964,7 +988,10 @@ bounds both at typ for strong and opendrain.
 
 Run STEP cut the strong points at typ from their cache entries of run M1
 and added the pulse train by hand. Each figure is set against a run with
-breakpoints a tenth as far apart and a largest step of 26 ps throughout:
+breakpoints a tenth as far apart and a largest step of 26 ps throughout.
+These decks ran without the project's .spiceinit (ngbehavior=hsa), and
+the one without a region gave the cached wave of run M1 again within
+36 µV:
 
 =========================================  =======  ==========  ==========
 rise_vdd (dt 0.300 ns)                     Newton   dt          samples
@@ -983,6 +1010,29 @@ region from 2.5 ns, 217 ps breakpoints     1,638    +0.33%      0.46%
 region from the input edge, 100 ps         2,499    +0.016%     0.145%
 locate run, window over 100                657      +5.14%      2.47%
 =========================================  =======  ==========  ==========
+
+The step check runs on the fastest edge alone, which is not always the
+hardest. Run R set three slower [Ramp] edges of run M3 against runs with
+breakpoints a tenth as far apart over the same span and a tenth of the
+window's step, from the fine decks of run M3 with the project's
+.spiceinit:
+
+================================  ==========  =========  ==========  =========
+edge                              before, dt  samples    M3, dt      samples
+================================  ==========  =========  ==========  =========
+strong max rise_gnd (to 30 ns)    -6.93%      1.68%      +0.086%     0.26%
+opendrain typ fall_vdd (110 ns)   +0.55%      0.56%      +3.86%      1.71%
+  with breakpoints through 80%                           -0.043%     0.10%
+strong typ fall_vdd (run STEP)    -0.005%     0.47%
+================================  ==========  =========  ==========  =========
+
+Before is the bench without a fine region (run M1). The strong max rise
+reads 6.79 ns where the bench before read 6.31 ns, because its 80% point
+lies in the slow tail below, where a few millivolts move the crossing by
+a nanosecond. The open-drain fall led to the breakpoints through the 80%
+crossing, and the strong fall into 50 Ω to VDDIO, which had no
+breakpoints in run M3, now takes them no further apart than the window's
+step. Run M4 is the main job with that rule.
 
 Slow drive tail
 ^^^^^^^^^^^^^^^

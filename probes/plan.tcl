@@ -52,10 +52,9 @@ proc replan {setup names} {
         }
     }
     set plan [osib::bench::fine_plan $setup $found $scale]
-    foreach {kind role} {fine vt reference step history history} {
-        if {[llength [dict get $plan $kind]]} {
-            lappend chunks $role [osib::bench::runs_chunk $setup $role [dict get $plan $kind]]
-        }
+    set roles {fine vt reference step history history}
+    foreach {kind chunk} [osib::bench::plan_chunks $setup $plan] {
+        lappend chunks [dict get $roles $kind] $chunk
     }
     dict create chunks $chunks found $found scale $scale plan $plan
 }

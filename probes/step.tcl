@@ -47,21 +47,16 @@ proc entry_of {slave chunk} {
 proc new_edges {slave setup names} {
     set replan [$slave eval [list replan $setup $names]]
     set plan [dict get $replan plan]
-    set chunks [dict get $replan chunks]
     set reference [lindex [dict get $plan reference] 0]
     set name [dict get $reference wave name]
-    set index [lsearch -exact [lmap run [dict get $plan fine] {dict get $run wave name}] $name]
+    set run [lindex [dict get $plan fine] [lsearch -exact [lmap run [dict get $plan fine] {dict get $run wave name}] $name]]
     set fine {}
     set finer {}
-    foreach {role chunk} $chunks {
-        switch $role {
-            vt {
-                if {[string match *.locate.* [dict get $chunk label]]} continue
-                set fine [lindex [$slave eval [list osib::bench::runs_result [entry_of $slave $chunk] [dict get $plan fine]]] $index]
-            }
-            step {
-                set finer [lindex [$slave eval [list osib::bench::runs_result [entry_of $slave $chunk] [dict get $plan reference]]] 0]
-            }
+    foreach {role chunk} [dict get $replan chunks] {
+        if {[string match *.vt.*.$name [dict get $chunk label]]} {
+            set fine [lindex [$slave eval [list osib::bench::runs_result [entry_of $slave $chunk] [list $run]]] 0]
+        } elseif {$role eq "step"} {
+            set finer [lindex [$slave eval [list osib::bench::runs_result [entry_of $slave $chunk] [list $reference]]] 0]
         }
     }
     dict create name $name scale [dict get $replan scale $name] fine [lrange $fine 0 1] finer [lrange $finer 0 1] stop [dict get $reference stop]

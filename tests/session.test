@@ -223,12 +223,8 @@ proc ci_chunks {sample} {
                 dict set found $name [found_wave $setup [dict get $::found_edges [dict get $setup mode] $name]]
                 dict set scale $name 1
             }
-            set plan [osib::bench::fine_plan $setup $found $scale]
-            foreach {kind role} {fine vt reference step history history} {
-                if {[llength [dict get $plan $kind]]} {
-                    set chunk [osib::bench::runs_chunk $setup $role [dict get $plan $kind]]
-                    dict set decks "$netlist [dict get $chunk deck]" $chunk
-                }
+            foreach {kind chunk} [osib::bench::plan_chunks $setup [osib::bench::fine_plan $setup $found $scale]] {
+                dict set decks "$netlist [dict get $chunk deck]" $chunk
             }
         }
     }
@@ -243,7 +239,7 @@ test session-5 {the CI sample fits 2 cores for 50 minutes} -body {
         puts "CI sample: [llength $chunks] chunks, [format %.0f $total] core-s estimated, [format %.0f $extracted] of them on the extracted netlist"
         list [llength $chunks] [expr {$total <= 2 * 50 * 60}]
     }
-} -result {40 1}
+} -result {46 1}
 
 test session-5b {strong_slow at typ on top takes the CI sample past 2 cores for 50 minutes} -body {
     in_scratch {

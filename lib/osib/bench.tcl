@@ -15,6 +15,7 @@ namespace eval osib::bench {
     variable locate_steps 100          ;# largest step of the run that finds each edge
     variable region_intervals 8       ;# breakpoints per 20 to 80% time in the fine region
     variable region_after 2.0          ;# fine region beyond the 80% crossing, in 20 to 80% times
+    variable grid_limit 400            ;# breakpoint intervals of a fine region at most
     variable step_refinement 10        ;# the finer run of the step check
     variable edge 100e-12
     variable edge_delay 1e-9
@@ -1075,13 +1076,17 @@ proc osib::bench::merge_retries {setup plan data moved again} {
 
 # Fine region of an edge found, from the input edge that starts at offset.
 # Its breakpoints lie no further apart than the window's step, so that
-# they hold the step of a slow edge to half of it too.
+# they hold the step of a slow edge to half of it too, and there are at
+# most grid_limit of them, so that a slow edge with a steep foot (strong
+# with SLOW at 1, some 100 ns) stays one point under the chunk cap.
 proc osib::bench::edge_region {wave tmax {offset 0.0}} {
     variable region_intervals
     variable region_after
     variable edge_delay
+    variable grid_limit
     set region [osib::measure::fine_region {*}[lrange $wave 0 1] $region_intervals [expr {$offset + $edge_delay}] $region_after]
-    dict set region spacing [grid_spacing [expr {min([dict get $region spacing], $tmax)}]]
+    set least [expr {([dict get $region grid_stop] - [dict get $region start]) / $grid_limit}]
+    dict set region spacing [grid_spacing [expr {min(max([dict get $region spacing], $least), $tmax)}]]
 }
 
 # Largest step of a fine run outside its region
@@ -1117,30 +1122,46 @@ proc osib::bench::reference_run {setup run found} {
     edge_run reference [dict get $run wave] [dict get $run scale] [dict get $run region] $stop
 }
 
-# Runs the fine, reference and history runs of every configuration, a
-# chunk each per kind, and returns their waves by kind, the entries and
-# the cost
+# Chunks of a plan, one a run, so that the waves of one configuration run
+# side by side and a long one stays under the chunk cap, as {kind chunk}
+proc osib::bench::plan_chunks {setup plan} {
+    set chunks {}
+    foreach {kind role} {fine vt reference step history history} {
+        foreach run [dict get $plan $kind] {
+            set chunk [runs_chunk $setup $role [list $run]]
+            dict set chunk label "[dict get $chunk label].[dict get $run wave name]"
+            lappend chunks $kind $chunk
+        }
+    }
+    return $chunks
+}
+
+# Runs the fine, reference and history runs of every configuration and
+# returns their waves by kind, the entries and the cost
 proc osib::bench::run_plans {setups plans jobs} {
     set chunks {}
-    set slots {}
+    set kinds {}
     foreach setup $setups plan $plans {
-        set slot [dict create]
+        set mine {}
         if {[dict size $plan]} {
-            foreach {kind role} {fine vt reference step history history} {
-                if {[llength [dict get $plan $kind]]} {
-                    dict set slot $kind [llength $chunks]
-                    lappend chunks [runs_chunk $setup $role [dict get $plan $kind]]
-                }
+            foreach {kind chunk} [plan_chunks $setup $plan] {
+                lappend chunks $chunk
+                lappend mine $kind
             }
         }
-        lappend slots $slot
+        lappend kinds $mine
     }
     set entries [expr {[llength $chunks] ? [osib::session::run $chunks $jobs] : {}}]
     set data {}
-    foreach plan $plans slot $slots {
+    set index 0
+    foreach plan $plans mine $kinds {
         set waves [dict create fine {} reference {} history {}]
-        dict for {kind index} $slot {
-            dict set waves $kind [runs_result [lindex $entries $index] [dict get $plan $kind]]
+        set taken [dict create fine 0 reference 0 history 0]
+        foreach kind $mine {
+            set run [lindex [dict get $plan $kind] [dict get $taken $kind]]
+            dict incr taken $kind
+            dict lappend waves $kind [lindex [runs_result [lindex $entries $index] [list $run]] 0]
+            incr index
         }
         lappend data $waves
     }
