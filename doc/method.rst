@@ -88,9 +88,14 @@ column:
   settings and once with breakpoints a tenth as far apart and a tenth of
   the window's step, to 30 and 110 ns, in build/probe/maxrise and
   build/probe/odfall
-* run M4: the main job at commit aacb96d in the work tree, -jobs 5 on five
-  cores beside run CI17, taking every chunk from the cache of run M3 but
-  the fine V-T runs and the history point
+* run M4: the main job, ``bin/osib ibis gpiov2 -jobs 6``, at commit
+  911c268 in the work tree, on six cores with up to six processes of two
+  abandoned CI runs beside it, taking every chunk from the cache of run M3
+  but the fine V-T runs and the history point
+* run CI17: ``.ci/run`` on a fresh clone of commit 7b9a0cc (fine runs
+  with breakpoints over the steep part alone), HOME empty, on two cores
+  (``taskset -c 0,1``), with the probes of run R and a main job beside it
+  for its last 20 minutes
 * run C: the cost probe, hand-written decks from the strong bench's cache
   entries run on both netlists and on variants of the extracted one
 * run P: the DC probe, osib's iv decks of gpiov2 strong at the three
@@ -947,8 +952,10 @@ fine region placed on the edge that the locate run found. The region runs
 from the input edge at 1 ns to the 80% crossing plus two 20 to 80% times.
 Breakpoints hold the step from the input edge through the 80% crossing,
 and on over the steep part: a pulse train on a node of its own, whose
-corners lie a steepest 20 to 80% time over 8 apart, and never further
-apart than the window's step. The steepest time is 60% of the swing over
+corners lie a steepest 20 to 80% time over 8 apart, never further apart
+than the window's step, and at most 400 to a region, so that a slow edge
+with a steep foot (strong with SLOW at 1, some 100 ns) stays under the
+chunk cap. The steepest time is 60% of the swing over
 the greatest slope between two samples of the located edge, and the steep
 part ends one steepest time after the edge last moves at a quarter of
 that slope. ngspice cuts its first step after a breakpoint to a tenth of
@@ -976,8 +983,9 @@ strong rise into 50 Ω to GND is twice as steep as its 20 to 80% mean, and
 the open-drain pulldown into 50 Ω to VDDIO drops fast to 2.4 V and then
 takes some 40 ns.
 
-The fastest edge of each configuration at each column runs a third time
-for the step check: from 0 s to one 20 to 80% time after the fine run has
+Each fine run is a chunk of its own, so that the waves of a configuration
+run side by side. The fastest edge of each configuration at each column
+runs a third time for the step check: from 0 s to one 20 to 80% time after the fine run has
 settled within 1% of its end level, with a largest step of a tenth of the
 largest step that the fine run takes in its region (the spacing over 20)
 and no train. Its 20 and 80% crossings of the written wave's own levels
@@ -1364,8 +1372,9 @@ all on the extracted netlist (signoff/gpiov2.toml and signoff/xres4v2.toml).
 strong_slow and the min and max columns of the drivers are written by the
 main job and stand on the pending list.
 
-The values below come from the main job, run M3, which wrote every column
-of every model from the extracted netlist. C_comp's three charge errors are
+The values below come from the main job, runs M3 and M4, which wrote every
+column of every model from the extracted netlist (M4 the fine V-T runs
+with the breakpoints through the 80% crossing). C_comp's three charge errors are
 the 0.2 V step and the full swing up and down, V-T is the worst
 steady-level error as a share of its bound, .meas the worst difference of
 [Ramp] from ngspice's own measure, cut the worst departure of a written
@@ -1376,22 +1385,37 @@ times smaller.
 ===============  ========  =================  =====  =============  =============  =======  ======  =============
 model, column    C_comp    charge errors      V-T    dV/dt_r        dV/dt_f        .meas    cut     step
 ===============  ========  =================  =====  =============  =============  =======  ======  =============
-strong typ       2.0297pF  0.12, 2.49, 2.72%  0.166  0.8571/2.151n  1.5514/8.126n  0.0020%  0.107%  0.056, 0.106%
-strong min       2.1020pF  0.91, 2.91, 3.61%  0.590  0.6205/2.868n  1.2395/13.23n  0.0005%  0.148%  0.047, 0.130%
-strong max       1.9785pF  0.04, 2.19, 1.68%  0.030  1.1474/6.790n  1.8220/4.979n  0.0036%  0.078%  0.078, 0.106%
-strong_slow typ  2.0297pF  0.12, 2.49, 2.72%  0.037  0.8602/61.70n  1.5519/71.14n  0.0007%  0.115%  0.052, 0.097%
-strong_slow min  2.1020pF  0.91, 2.91, 3.61%  0.200  0.6277/111.2n  1.2367/120.1n  0.0010%  0.154%  0.049, 0.148%
-strong_slow max  1.9785pF  0.04, 2.19, 1.68%  0.030  1.1477/34.40n  1.8221/40.70n  0.0006%  0.085%  0.078, 0.093%
-opendrain typ    2.0297pF  0.12, 2.49, 2.72%  0.037  1.5523/0.405n  1.5523/80.22n  0.0002%  0.089%  0.040, 0.065%
-opendrain min    2.1163pF  1.59, 3.60, 4.31%  0.046  1.2428/0.656n  1.2419/139.9n  0.0009%  0.101%  0.052, 0.091%
-opendrain max    1.9785pF  0.04, 2.19, 1.68%  0.030  1.8221/0.282n  1.8221/47.00n  0.0004%  0.072%  0.072, 0.114%
+strong typ       2.0297pF  0.12, 2.49, 2.72%  0.166  0.8571/2.151n  1.5514/8.123n  0.0020%  0.107%  0.056, 0.106%
+strong min       2.1020pF  0.91, 2.91, 3.61%  0.590  0.6205/2.868n  1.2396/13.24n  0.0005%  0.148%  0.047, 0.130%
+strong max       1.9785pF  0.04, 2.19, 1.68%  0.030  1.1474/6.789n  1.8220/4.984n  0.0038%  0.078%  0.078, 0.106%
+strong_slow typ  2.0297pF  0.12, 2.49, 2.72%  0.037  0.8602/61.68n  1.5519/70.22n  0.0007%  0.086%  0.052, 0.097%
+strong_slow min  2.1020pF  0.91, 2.91, 3.61%  0.199  0.6277/111.2n  1.2367/120.1n  0.0010%  0.152%  0.049, 0.148%
+strong_slow max  1.9785pF  0.04, 2.19, 1.68%  0.030  1.1477/34.36n  1.8221/40.70n  0.0006%  0.086%  0.078, 0.093%
+opendrain typ    2.0297pF  0.12, 2.49, 2.72%  0.037  1.5523/0.405n  1.5523/77.21n  0.0004%  0.089%  0.040, 0.065%
+opendrain min    2.1163pF  1.59, 3.60, 4.31%  0.046  1.2428/0.656n  1.2419/138.9n  0.0009%  0.101%  0.052, 0.091%
+opendrain max    1.9785pF  0.04, 2.19, 1.68%  0.030  1.8221/0.282n  1.8221/47.31n  0.0004%  0.072%  0.072, 0.114%
 input typ        2.0297pF  0.12, 2.49, 2.73%
 input min        2.1163pF  1.59, 3.60, 4.29%
 input max        1.9785pF  0.04, 2.19, 1.67%
 ===============  ========  =================  =====  =============  =============  =======  ======  =============
 
+Against run M1, the bench without a fine region, the [Ramp] dt of strong
+and strong_slow moved by 1.1% or less, but for the strong rise at max
+(+7.5%, 6.314 to 6.789 ns), and the open-drain release, its fastest edge,
+by -2.1 to -4.3% (0.6857 to 0.6556 ns at min) and its fall by -0.6 to
+-1.3%. The rising [Ramp] of strong still orders typ 2.151 ns, min
+2.868 ns and max 6.789 ns, because the max column's 80% point lies in the
+drive tail, and the falling one orders max 4.984 ns, typ 8.123 ns and min
+13.24 ns.
+
 Vinh and Vinl are 1.9586 V and 1.1986 V for gpiov2 and 1.9421 V and 1.2590 V
 for xres4v2, over the three columns, as in runs X3 and XR2.
+
+Run CI17 passed in 2676 s with SIGNOFF PASS in both configurations:
+install 25 s, unit tests 155 s (430 tests), netlists 84 s, signoff gpiov2
+2325 s (the rows and the five faults) and signoff xres4v2 87 s. Its
+gpiov2 bench took 4,293 core-s by its chunks' own clocks, 2,436 of them
+in the locate, fine and step-check runs.
 
 Run CI13 passed in 1655 s with SIGNOFF PASS in both configurations:
 install 27 s, unit tests 117 s (403 tests), netlists 73 s, signoff gpiov2
