@@ -1316,9 +1316,11 @@ median, all 20                    31.58%     6.90%      3.93%
 
 The ss corner is the one of the IBIS min column (ss, 100 °C, VCCD 1.60 V,
 VDDIO 3.00 V), for which the kit ships a Liberty. There osib is faster than
-the kit throughout: OUT to PAD by 2.3 to 9.8% (the rise transition most)
-and PAD to IN by 1.1 to 12.8% (the fall transition most), where at tt it is
-slower at most points. Each report also gives the shape of every output
+the kit at 18 of the 20 figures: OUT to PAD by 2.3 to 9.8% (the rise
+transition most) and PAD to IN by 1.1 to 12.8% (the fall transition most),
+where at tt it is slower at most points. The other two are the fall
+transition of OUT to PAD at the lightest load (+2.9%) and the rise
+transition of PAD to IN there (+0.2%). Each report also gives the shape of every output
 edge, the time from its 50% to its 80% crossing over the time from its 20%
 to its 50% crossing (1.95 for an RC edge). Into the kit's capacitive loads
 no edge of either corner goes above 1.80, so none follows the drive tail,
