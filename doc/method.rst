@@ -528,10 +528,10 @@ strong and opendrain in CL. No extracted bench issues a ``reset`` yet, so that r
 measured, and a chunk that would need it is refused. A chunk holds at most
 1800 estimated core-seconds, so that no chunk outlasts CI on one core, and a
 point over that alone is refused. The CI sample comes to an estimate of
-5829 core-s against a budget of 2 cores for 50 minutes (tests/session.test,
+5937 core-s against a budget of 2 cores for 50 minutes (tests/session.test,
 session-5), with its fine regions placed on the edges that run M1 found
 and the locate runs at twice the window that the main job took, and
-strong_slow at typ on top would take it to 8548 (session-5b). The
+strong_slow at typ on top would take it to 8710 (session-5b). The
 history point is written only where a file holds all three columns, so CI,
 which writes typ alone, has none.
 
@@ -962,8 +962,7 @@ that slope. ngspice cuts its first step after a breakpoint to a tenth of
 the interval and then doubles it, so the step stays under about half the
 spacing. The spacing divides
 the 100 ps input ramp, or is a whole count of it, because a corner 39 fs
-from the end of the ramp stopped ngspice with "timestep too small". Where
-the spacing is no finer than the window's step, no train is placed. The
+from the end of the ramp stopped ngspice with "timestep too small". The
 20% and 80% crossings of the fine run must lie inside its region, or it
 runs once more with the region on the edge that it found, as a counted
 retry, and a second miss stops the command with the deck named. The
@@ -985,8 +984,8 @@ takes some 40 ns.
 
 Each fine run is a chunk of its own, so that the waves of a configuration
 run side by side. The fastest edge of each configuration at each column
-runs a third time for the step check: from 0 s to one 20 to 80% time after the fine run has
-settled within 1% of its end level, with a largest step of a tenth of the
+runs a third time for the step check: from 0 s to one 20 to 80% time after
+the located edge has settled within 1% of its end level, with a largest step of a tenth of the
 largest step that the fine run takes in its region (the spacing over 20)
 and no train. Its 20 and 80% crossings of the written wave's own levels
 give the ramp error, and its samples against the written table give the

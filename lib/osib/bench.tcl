@@ -1109,9 +1109,10 @@ proc osib::bench::fastest_wave {setup found} {
     return $best
 }
 
-# The step check's run of a fine run: ten times finer inside the region
-# and out, up to one 20 to 80% time after the edge has settled within 1%
-# of its end level, or the window
+# The step check's run of a fine run: a step of a tenth of the largest
+# that the fine run takes in its region (half the spacing), from 0 s to
+# one 20 to 80% time after the edge found has settled within 1% of its
+# end level, or the window
 proc osib::bench::reference_run {setup run found} {
     variable settle_share
     lassign $found ts vs

@@ -69,7 +69,7 @@ Each bench runs at each column. The checks and their bounds are the rows of the 
 
 Each planted fault in tests/faults/ is applied by signoff to a copy and must fail its row. The Measurement method notes give the definitions, and the Design review the review of the plan (both in doc/).
 
-Each V-T wave is first located at a step of its window over 100. It is then run again and written with a fine region placed on the edge found, from the input edge to the 80% crossing plus two 20 to 80% times, whose steep part holds breakpoints a steepest 20 to 80% time over 8 apart. An edge whose 20% or 80% crossing falls outside its region runs once more with the region on the edge found, as a counted retry, and a second miss stops. Before the region, the largest step of the window over 500 read the 0.3 ns edges into 50 ohm 3% long, and now the fastest edge of each model and column is within 0.5% of a run at a step ten times smaller (Measurement method, Time step).
+Each V-T wave is first located at a step of its window over 100. It is then run again and written with a fine region placed on the edge found, from the input edge to the 80% crossing plus two 20 to 80% times, with breakpoints through the 80% crossing and over the steep part, a steepest 20 to 80% time over 8 apart and never further apart than the window's step. Each fine run is a chunk of its own. An edge whose 20% or 80% crossing falls outside its region runs once more with the region on the edge found, as a counted retry, and a second miss stops. Before the region, the largest step of the window over 500 read the 0.3 ns edges into 50 ohm 3% long, and now the fastest edge of each model and column is within 0.5% of a run at a step ten times smaller (Measurement method, Time step).
 
 The strong driver ends its rising edge into 50 ohm to GND in a slow tail of its own predriver: a self-timed assist lets go of the largest pull-up gate group (pu_h_n[3]) before it is fully on, and weak fingers finish it with a time constant of about 31 ns at typ and 18 ns at max. The max column's rising [Ramp] therefore reads slower than typ's. [Ramp] stays as the IBIS 3.2 specification defines it, and the file's notes say so (Measurement method, Slow drive tail).
 
@@ -101,7 +101,7 @@ CI extracts both pads on every landing and then runs the signoff configurations,
 | signoff/gpiov2.toml | extracted | gpiov2 strong, opendrain and input, typ, and the planted faults | the published driver models, pad capacitance and trip points |
 | signoff/xres4v2.toml | extracted | xres4v2 input, typ, min and max | the second pad's published view, and the min and max columns |
 
-The cost count of tests/session.test puts this sample at 5829 core-seconds against the 6000 that 2 cores buy in 50 minutes, with the locate runs at twice the window that the main job took. strong_slow at typ on top would count 8548, so strong_slow and the min and max columns of the drivers are written by the main job and not judged in CI, and that stands on signoff/pending. The history point needs all three columns, so CI writes none. The main job (`bin/osib ibis gpiov2 && bin/osib ibis xres4v2`) writes every configuration of both pads at all three columns from the extracted netlist. Run M2 timed it at 39 minutes on 8 cores from a fresh clone before the fine V-T runs. The V-T runs of run M3 (locate, fine and step check) took 11,135 core-s against 5,234 in M2, so a fresh main job now counts some 22,000 core-s, and it has not been timed from a fresh clone since (Measurement method, Main job). The schematic netlist (`-netlist schematic`) is kept for development and is not judged in CI.
+The cost count of tests/session.test puts this sample at 5937 core-seconds against the 6000 that 2 cores buy in 50 minutes, with the locate runs at twice the window that the main job took. strong_slow at typ on top would count 8710, so strong_slow and the min and max columns of the drivers are written by the main job and not judged in CI, and that stands on signoff/pending. The history point needs all three columns, so CI writes none. The main job (`bin/osib ibis gpiov2 && bin/osib ibis xres4v2`) writes every configuration of both pads at all three columns from the extracted netlist. Run M2 timed it at 39 minutes on 8 cores from a fresh clone before the fine V-T runs. The V-T runs of run M3 (locate, fine and step check) took 11,135 core-s against 5,234 in M2, so a fresh main job now counts some 22,000 core-s, and it has not been timed from a fresh clone since (Measurement method, Main job). The schematic netlist (`-netlist schematic`) is kept for development and is not judged in CI.
 
 ## Layout
 
