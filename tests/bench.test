@@ -451,3 +451,12 @@ test bench-region-5 {the history run's second edge past its region, one window l
             [format %.4g [expr {1e9 * ([dict get [lindex [dict get $moved history] 0] region stop] - $window)}]]
     }
 } -result {1 1 65}
+
+test bench-grid-1 {the grid spacing divides the 100 ps input ramp or is a whole count of it, and stays as it is when taken twice} -body {
+    set twice 0
+    for {set n 1} {$n <= 200} {incr n} {
+        set once [osib::bench::grid_spacing [expr {100e-12 / $n}]]
+        incr twice [expr {$once != [osib::bench::grid_spacing $once]}]
+    }
+    list [lmap spacing {27.5e-12 33.4e-12 45e-12 100e-12 260.2e-12 1.02e-9} {format %.4g [expr {1e12 * [osib::bench::grid_spacing $spacing]}]}] $twice
+} -result {{25 33.33 33.33 100 200 1000} 0}

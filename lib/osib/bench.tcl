@@ -413,13 +413,14 @@ proc osib::bench::grid_alter {region} {
 
 # The grid starts with the input edge, and its spacing divides the edge's
 # rise time or is a whole count of it. A grid corner 39 fs from the end of
-# the input ramp stopped ngspice with "timestep too small".
+# the input ramp stopped ngspice with "timestep too small". The counts are
+# rounded within a billionth, so that a spacing taken twice stays as it is.
 proc osib::bench::grid_spacing {spacing} {
     variable edge
     if {$spacing < $edge} {
-        return [expr {$edge / ceil($edge / $spacing)}]
+        return [expr {$edge / ceil($edge / $spacing - 1e-9)}]
     }
-    expr {$edge * floor($spacing / $edge)}
+    expr {$edge * floor($spacing / $edge + 1e-9)}
 }
 
 # A run of one edge: kind (locate, fine, reference or history), the wave,
@@ -485,9 +486,6 @@ proc osib::bench::edge_run_point {setup run} {
             "meas tran osib_p@_t80 when v($node)=\$&osib_high@ $meas"]
     }
 
-    if {[dict size $region]} {
-        dict set region spacing [grid_spacing [dict get $region spacing]]
-    }
     set steps [expr {$steps + 6 * 4 * [grid_count $region]}]
     set point [edge_point $setup $wave $shape [format "tran %.6g %.6g 0 %.6g" $tmax $stop $tmax] $post [list vt_step $steps]]
     dict lappend point alters [grid_alter $region]
