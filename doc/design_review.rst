@@ -503,8 +503,9 @@ Findings
      - low
      - The installed versions are compared with the pins at start and
        reported, and a mismatch rebuilds the venv.
-     - Not built yet in osib itself (.ci/run rebuilds on a mismatch). On the
-       pending list.
+     - Built. osib ibis and the test command compare the venv with the pins
+       at start (osib::peers::setup), make it again on a mismatch and report
+       the versions, and .ci/run calls the same set-up (tests/setup.test).
    * - R33
      - The plan called moving the supply capacitors to ground exact and
        adopted, against the measurement, and R19 listed them in the netlist

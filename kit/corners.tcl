@@ -7,8 +7,17 @@ set kits {
         liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_io/lib
         bins    $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
         layout  $PDK_ROOT/sky130A/libs.ref/sky130_fd_io/mag
+        rated   {vddio {1.65 5.50} vccd {1.35 1.95} temp {-55 150}}
     }
 }
+
+# RATED RANGE
+# VDDIO and VCCD span the corners of the kit's Liberty files of both pads
+# (libs.ref/sky130_fd_io/lib, sky130_fd_io__top_gpiov2_* and
+# sky130_fd_io__top_xres4v2_*): VDDIO from 1v65 to 5v50 and VCCD from 1v35
+# to 1v95. The kit's model files state no temperature range, so -55 to
+# 150 C is a house limit. It holds the -40 to 125 C grid of the scale
+# command with room for the points that it marks extrapolated.
 
 # Corners whose core and IO devices share one process corner. The name is
 # the kit's own, so every view has a shipped counterpart.

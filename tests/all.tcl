@@ -6,6 +6,14 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
 package require osib
 
+# PEER PARSERS
+# The venv is made here as the main job makes it, so that a fresh clone
+# needs nothing run before the tests.
+if {[catch {osib::peers::setup} message]} {
+    puts "osib: $message"
+    exit 1
+}
+
 # Scratch folders go under build/, which git ignores
 set scratch [file join [file dirname $here] build tests]
 file mkdir $scratch

@@ -92,7 +92,7 @@ proc column_bases {argv names} {
 
 test bench-9b {typ, min and max columns at 3.3 V nominal, with their own models and one shared axis} -body {
     in_scratch {
-        lmap column [column_bases {-jobs 1 -netlist schematic -header /dev/null} {typ min max}] {
+        lmap column [column_bases [list -jobs 1 -netlist schematic -header [file join $tests_dir cases options header_inside.spice]] {typ min max}] {
             list [dict get $column column] [dict get $column corner name] [dict get $column corner process] \
                 [dict get $column vddio] [dict get $column vccd] [dict get $column temp] \
                 [expr {[dict get $column header] ne ""}] [dict get $column shared step] [dict get $column shared rows]
@@ -146,8 +146,8 @@ test bench-9g {only the iv deck leaves the HSPICE mode, after the netlist is rea
 
 # NEWTON CURRENT TOLERANCE
 proc tolerant_setup {abstol} {
-    osib::write_file header.sp "* header\n"
-    osib::write_file sky130_fd_io__top_gpiov2.extracted.sp "* pad\n.option rshunt=1e12 abstol=$abstol\n"
+    osib::write_file header.sp "* header\n.model nch nmos level=1\n"
+    osib::write_file sky130_fd_io__top_gpiov2.extracted.sp "* pad\n.subckt sky130_fd_io__top_gpiov2 PAD\n.ends\n.option rshunt=1e12 abstol=$abstol\n"
     osib::bench::setup gpiov2 [list -jobs 1 -header [file join [pwd] header.sp] -netlist [file join [pwd] sky130_fd_io__top_gpiov2.extracted.sp]]
 }
 

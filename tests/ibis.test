@@ -137,14 +137,14 @@ test ibis-8 {an unknown package is refused} -body {
 test ibis-9 {a package file without a value is refused} -body {
     in_scratch {
         osib::write_file short.tcl "set source test\nset R_pkg {typ 0.1 min 0.1 max 0.1}\nset L_pkg {typ 1e-9 min 1e-9}\nset C_pkg {typ 1e-12 min 1e-12 max 1e-12}\n"
-        fails_with "package short gives no max value of L_pkg" {osib::ibis::package_load short [pwd]}
+        fails_with "*short.tcl: L_pkg gives no max value" {osib::ibis::package_load short [pwd]}
     }
 } -result ok
 
 test ibis-10 {a package file that does not say where its values come from is refused} -body {
     in_scratch {
         osib::write_file bare.tcl "set R_pkg {typ 0.1 min 0.1 max 0.1}\nset L_pkg {typ 1e-9 min 1e-9 max 1e-9}\nset C_pkg {typ 1e-12 min 1e-12 max 1e-12}\n"
-        fails_with "*does not say where*" {osib::ibis::package_load bare [pwd]}
+        fails_with "*bare.tcl: source is not set (where the values were measured)" {osib::ibis::package_load bare [pwd]}
     }
 } -result ok
 

@@ -73,6 +73,16 @@ set rule_cases {
     model_required    rule_model_required.ibs     {{model_required 25}}
     driver_tables     rule_driver_tables.ibs      {{driver_tables 25}}
     subparameter      rule_subparameter.ibs       {{subparameter 32}}
+    number_range      rule_number_range.ibs       {{number_range 31}}
+    c_comp_positive   rule_c_comp_positive.ibs    {{c_comp_positive 34}}
+    c_pkg_positive    rule_c_pkg_positive.ibs     {{c_pkg_positive 18}}
+    r_fixture_positive rule_r_fixture.ibs         {{r_fixture_positive 79}}
+    ramp_positive     rule_ramp_positive.ibs      {{ramp_positive 74}}
+    threshold_order   rule_threshold_order.ibs    {{threshold_order 118}}
+    model_name_unique rule_model_unique.ibs       {{model_name_unique 116}}
+    pin_unique        rule_pin_unique.ibs         {{pin_unique 23}}
+    keyword_once      rule_keyword_once.ibs       {{keyword_once 56}}
+    subparameter_once rule_subparam_once.ibs      {{subparameter_once 27}}
 }
 foreach {rule file want} $rule_cases {
     test ibischeck-rule-$rule "$file breaks only $rule" -body [list found [case $file]] -result $want
@@ -82,7 +92,7 @@ test ibischeck-3 {every rule of the list has its broken file} -body {
     set listed [lsort [lmap rule [osib::ibischeck::rules] {dict get $rule rule}]]
     set covered [lsort [lmap {rule file want} $rule_cases {set rule}]]
     list [expr {$listed eq $covered}] [llength $listed]
-} -result {1 23}
+} -result {1 33}
 
 test ibischeck-4 {every rule cites an IBIS 3.2 section and says what it requires} -body {
     set wrong {}
@@ -287,6 +297,125 @@ test ibischeck-42 {a missing file fails} -body {
 test ibischeck-43 {a folder in place of the file fails} -body {
     fails_with "cannot read *" {osib::ibischeck::check $edits_dir}
 } -result ok
+
+# NUMBER RANGE
+test ibischeck-44 {number refuses a value beyond a double, before or after its scale letter} -body {
+    lmap text {1e999 -1e999 1e308k 1e310f 1.8e308 1e307 1e305k 1.7976931348623157e308 -1e307} {
+        set value [osib::ibischeck::number $text]
+        expr {$value eq "" ? "refused" : [format %.6g $value]}
+    }
+} -result {refused refused refused refused refused 1e+307 1e+308 1.79769e+308 -1e+307}
+
+test ibischeck-44b {number refuses a non-zero value that reads as zero, and reads 010 as ten} -body {
+    lmap text {1e-999 -1e-999 1e-320f 0.0e-999 0 1e-300 1e-290f 010} {
+        set value [osib::ibischeck::number $text]
+        expr {$value eq "" ? "refused" : [format %.6g $value]}
+    }
+} -result {refused refused refused 0 0 1e-300 1e-305 10}
+
+test ibischeck-45 {the writer's value fails on a number beyond a double} -body {
+    list [fails_with "*1e999*" {osib::ibis::value 1e999}] [fails_with "*1e308k*" {osib::ibis::value 1e308k}]
+} -result {ok ok}
+
+test ibischeck-46 {1e307 and 1e305k pass, 1e999 and 1e308k fail in a subparameter, a C_comp column, an I-V row and a ramp} -body {
+    list [found [edited range_1e307.ibs {31 {Rref = 1e307}}]] [found [edited range_1e305k.ibs {31 {Rref = 1e305k}}]] \
+        [found [edited range_kilo.ibs {31 {Rref = 1e308k}}]] \
+        [found [edited range_ccomp.ibs {34 {C_comp          0.6056pF    1e999pF     NA}}]] \
+        [found [edited range_iv.ibs {46 {6.60            -1e999      NA          NA}}]] \
+        [found [edited range_axis.ibs {46 {1e999           9.000e-02   NA          NA}}]] \
+        [found [edited range_ramp.ibs {74 {dV/dt_r         0.9109/1e999n      NA      NA}}]]
+} -result {{} {} {{number_range 31}} {{number_range 34}} {{number_range 46}} {{number_range 46}} {{number_range 74}}}
+
+test ibischeck-47 {a garbled number stays a format problem} -body {
+    list [found [edited garbled_rref.ibs {31 {Rref = 1e99x9}}]] [found [edited garbled_ramp.ibs {74 {dV/dt_r         0.9109/1e9e9n      NA      NA}}]]
+} -result {{{number_format 31}} {{number_format 74}}}
+
+# SIGNS
+test ibischeck-48 {C_comp of a tiny positive value passes, zero or negative in any column fails} -body {
+    list [found [edited ccomp_tiny.ibs {34 {C_comp          1e-6pF      NA          NA}}]] \
+        [found [edited ccomp_negative.ibs {34 {C_comp          -0.6pF      NA          NA}}]] \
+        [found [edited ccomp_min_zero.ibs {34 {C_comp          0.6pF       0.0pF       0.7pF}}]] \
+        [found [edited ccomp_max_negative.ibs {34 {C_comp          0.6pF       0.5pF       -0.7pF}}]] \
+        [found [edited ccomp_input_zero.ibs {121 {C_comp          0           NA          NA}}]]
+} -result {{} {{c_comp_positive 34}} {{c_comp_positive 34}} {{c_comp_positive 34}} {{c_comp_positive 121}}}
+
+test ibischeck-49 {a [Package] of zeros passes, a zero or negative C_pkg beside other values fails} -body {
+    list [found [edited pkg_zeros.ibs {16 {R_pkg 0.0 0.0 0.0} 17 {L_pkg 0.0nH 0.0nH 0.0nH} 18 {C_pkg 0.0pF 0.0pF 0.0pF}}]] \
+        [found [edited pkg_c_zero.ibs {16 {R_pkg           0.18        NA          NA}}]] \
+        [found [edited pkg_c_tiny.ibs {16 {R_pkg           0.18        NA          NA} 18 {C_pkg           1e-6pF      NA          NA}}]] \
+        [found [edited pkg_min_zero.ibs {18 {C_pkg           0.5pF       0.0pF       NA}}]] \
+        [found [edited pkg_max_negative.ibs {18 {C_pkg           0.5pF       NA          -0.1pF}}]]
+} -result {{} {{c_pkg_positive 18}} {} {{c_pkg_positive 18}} {{c_pkg_positive 18}}}
+
+test ibischeck-50 {R_fixture of a tiny positive value passes, zero or negative fails in any table} -body {
+    list [found [edited rfix_tiny.ibs {79 {R_fixture = 1m}}]] [found [edited rfix_negative.ibs {79 {R_fixture = -50}}]] \
+        [found [edited rfix_falling.ibs {107 {R_fixture = 0.0}}]]
+} -result {{} {{r_fixture_positive 79}} {{r_fixture_positive 107}}}
+
+test ibischeck-51 {[Ramp] dV and dt must be above zero in every column; tiny values pass} -body {
+    list [found [edited ramp_tiny.ibs {74 {dV/dt_r         1e-6/1.6095n 1e-6/1f NA}}]] \
+        [found [edited ramp_dv_zero.ibs {74 {dV/dt_r         0.0/1.6095n         NA      NA}}]] \
+        [found [edited ramp_dv_negative.ibs {75 {dV/dt_f         -1.5401/5.6231n     NA      NA}}]] \
+        [found [edited ramp_dt_negative.ibs {74 {dV/dt_r         0.9109/-1.6095n     NA      NA}}]] \
+        [found [edited ramp_min_dt_zero.ibs {74 {dV/dt_r         0.9109/1.6095n 0.8/0.0n NA}}]]
+} -result {{} {{ramp_positive 74}} {{ramp_positive 75}} {{ramp_positive 74}} {{ramp_positive 74}}}
+
+# THRESHOLDS
+test ibischeck-52 {Vinl just below Vinh passes, equal or above fails, whichever line moves or comes first} -body {
+    list [found [edited vinl_below.ibs {118 {Vinl = 1.89V}}]] [found [edited vinl_equal.ibs {118 {Vinl = 1.90V}}]] \
+        [found [edited vinh_above.ibs {119 {Vinh = 1.21V}}]] [found [edited vinh_below.ibs {119 {Vinh = 1.00V}}]] \
+        [found [edited vinh_first.ibs {118 {Vinh = 1.90V} 119 {Vinl = 2.50V}}]] \
+        [found [edited vinh_first_ok.ibs {118 {Vinh = 1.90V} 119 {Vinl = 1.20V}}]]
+} -result {{} {{threshold_order 118}} {} {{threshold_order 118}} {{threshold_order 119}} {}}
+
+test ibischeck-53 {[Model Spec] Vinl and Vinh compare column by column where both hold a number} -body {
+    set spec {122 {[Model Spec]} 123 {Vinl 1.20V 1.10V 1.30V} 124 {Vinh 1.90V 1.80V 2.00V}}
+    list [found [edited spec_ok.ibs $spec]] \
+        [found [edited spec_max.ibs [list {*}$spec 123 {Vinl 1.20V 1.10V 2.10V}]]] \
+        [found [edited spec_min_equal.ibs [list {*}$spec 123 {Vinl 1.20V 1.80V 1.30V}]]] \
+        [found [edited spec_typ_vinh.ibs [list {*}$spec 124 {Vinh 1.10V 1.80V 2.00V}]]] \
+        [found [edited spec_na.ibs [list {*}$spec 123 {Vinl 1.20V NA 2.50V} 124 {Vinh 1.90V 1.80V NA}]]] \
+        [found [edited spec_garbled.ibs [list {*}$spec 123 {Vinl 1.20V 1,1V 1.30V}]]]
+} -result {{} {{threshold_order 123}} {{threshold_order 123}} {{threshold_order 123}} {} {{number_format 123}}}
+
+# REPEATS
+test ibischeck-54 {a keyword repeated in its scope fails, [Comment Char] may repeat} -body {
+    list [found [edited twice_file_rev.ibs {11 {[File Rev]      0.2}}]] [found [edited twice_package.ibs {19 {[Package]}}]] \
+        [found [edited twice_range.ibs {35 {[Voltage Range]      3.30V  NA          NA}}]] \
+        [found [edited twice_clamp.ibs {134 {[GND Clamp]}}]] \
+        [found [edited twice_comment.ibs {11 {[Comment Char]  |_char} 19 {[Comment Char]  |_char}}]]
+} -result {{{keyword_once 11}} {{keyword_once 19}} {{keyword_once 38}} {{keyword_once 134}} {}}
+
+test ibischeck-55 {a repeated subparameter fails: C_comp, V_fixture of one table, R_pkg, a [Ramp] row, R_load and Vinl} -body {
+    list [found [edited twice_ccomp.ibs {35 {C_comp          0.6056pF    NA          NA}}]] \
+        [found [edited twice_vfixture.ibs {81 {V_fixture = 0.0}}]] \
+        [found [edited twice_rpkg.ibs {15 {R_pkg           0.0         NA          NA}}]] \
+        [found [edited twice_ramp_row.ibs {73 {dV/dt_r         0.9109/1.6095n      NA      NA}}]] \
+        [found [edited twice_rload.ibs {77 {R_load = 50}}]] \
+        [found [edited twice_vinl.ibs {120 {Vinl = 1.20V}}]]
+} -result {{{subparameter_once 35}} {{subparameter_once 81}} {{subparameter_once 16}} {{subparameter_once 74}} {{subparameter_once 77}} {{subparameter_once 120}}}
+
+test ibischeck-56 {a pin named twice fails on its second row, in either order of the rows} -body {
+    list [found [edited pin_twice_last.ibs {23 {1       VSSIO           GND}}]] \
+        [found [edited pin_twice_middle.ibs {22 {3       VDDIO           POWER}}]]
+} -result {{{pin_unique 23}} {{pin_unique 23}}}
+
+test ibischeck-57 {model names compare with case} -body {
+    found [edited model_case.ibs {116 {[Model]         Strong}}]
+} -result {}
+
+# WRITTEN FILES
+testConstraint written_ibis [llength [glob -nocomplain -directory [file join $project_dir gen ibis] *.ibs]]
+
+test ibischeck-58 {the files in gen/ibis pass every rule} -constraints written_ibis -body {
+    set failing {}
+    foreach file [glob -directory [file join $project_dir gen ibis] *.ibs] {
+        if {[llength [found $file]]} {
+            lappend failing [file tail $file] [found $file]
+        }
+    }
+    return $failing
+} -result {}
 
 file delete -force $edits_dir
 cleanupTests

@@ -108,10 +108,41 @@ test peers-6 {a number written where the Input model says NA is a mismatch in bo
 
 # GARBLED FILES
 set shared_garbled [file join $tests_dir cases ibis garbled.ibs]
-test peers-7 {both peers refuse a table row with a letter in a number} -body {
-    list [fails_with "pyibis-ami cannot read *garbled.ibs: expected:* at line 39, column 1" {osib::peers::read pyibis-ami $garbled}] \
-        [fails_with "eda-ibis-parser cannot read *garbled.ibs: IBISError: Cannot convert '6.1l0e-02'*" {osib::peers::read eda-ibis-parser $garbled}]
-} -result {ok ok}
+set peer_cases [file join $tests_dir cases peers]
+
+# Line number of the first line holding the last text, where each text is
+# looked for after the line of the one before
+proc file_line {file args} {
+    set lines [split [osib::read_file $file] \n]
+    set index 0
+    foreach text $args {
+        while {$index < [llength $lines] && [string first $text [lindex $lines $index]] < 0} {
+            incr index
+        }
+        if {$index == [llength $lines]} {
+            error "[file tail $file] holds no '$text' where expected"
+        }
+        incr index
+    }
+    return $index
+}
+
+# The message of a peer that refuses the file, after its "cannot read FILE: "
+proc refusal {peer file args} {
+    if {![catch {osib::peers::read $peer $file {*}$args} message options]} {
+        return "read with no error"
+    }
+    set prefix "$peer cannot read $file: "
+    if {[dict get $options -errorcode] ne "OSIB" || [string first $prefix $message] != 0} {
+        return "other error: $message"
+    }
+    string range $message [string length $prefix] end
+}
+
+test peers-7 {both peers refuse a table row with a letter in a number, at its line in the strong model} -body {
+    list [file_line $garbled "\[Model\]         strong" "\[Pulldown\]" 6.1l0e-02] \
+        [refusal pyibis-ami $garbled] [refusal eda-ibis-parser $garbled]
+} -result {39 {model strong, keyword [Pulldown], line 39: expected: ends with [End] at line 39, column 1} {model strong, keyword [Pulldown], line 39: IBISError: Cannot convert '6.1l0e-02' to a number.}}
 
 test peers-8 {check lists both refusals of the garbled file} -body {
     set report [osib::peers::check $garbled [small_written]]
@@ -120,11 +151,12 @@ test peers-8 {check lists both refusals of the garbled file} -body {
     }
 } -result {{failed 1} {failed 1}}
 
-test peers-9 {both peers refuse the shared garbled case, a keyword without its closing bracket} -body {
+test peers-9 {both peers refuse the shared garbled case, a keyword without its closing bracket, within the keyword before it} -body {
     set report [osib::peers::check $shared_garbled [small_written]]
-    list [dict get $report pyibis-ami status] [dict get $report pyibis-ami message] \
+    list [file_line $shared_garbled "\[Model\]         strong" "\[Voltage Range\]" "\[Pulldown"] \
+        [dict get $report pyibis-ami status] [dict get $report pyibis-ami message] \
         [dict get $report eda-ibis-parser status] [dict get $report eda-ibis-parser message]
-} -match glob -result {failed {pyibis-ami cannot read *garbled.ibs: expected: ends with ] at line 40, column 10} failed {eda-ibis-parser cannot read *garbled.ibs: IBISError: Unexpected line '\[Pulldown' in \[Voltage Range\] at line 40*}}
+} -match glob -result {40 failed {pyibis-ami cannot read *garbled.ibs: model strong, keyword \[Voltage Range\], line 40: expected: ends with ] at line 40, column 10} failed {eda-ibis-parser cannot read *garbled.ibs: model strong, keyword \[Voltage Range\], line 40: IBISError: Unexpected line '\[Pulldown' in \[Voltage Range\] at line 40*}}
 
 test peers-10 {a misspelt keyword is skipped by pyibis-ami, which the compare catches, and refused by eda-ibis-parser} -body {
     in_scratch {
@@ -219,16 +251,17 @@ test peers-20 {a written rail pin that the file lacks is skipped by pyibis-ami a
 # MISSING VENV AND FILE
 test peers-21 {read fails where the venv folder has none} -body {
     in_scratch {
-        list [fails_with "no peer parser venv at [pwd]*" {osib::peers::read eda-ibis-parser $small -venv [pwd]}] \
-            [fails_with "no peer parser venv at [pwd]*" {osib::peers::check $small [small_written] -venv [pwd]}]
+        file mkdir venv
+        list [fails_with "no peer parser venv at venv (osib::peers::setup makes it)" {osib::peers::read eda-ibis-parser $small -venv [file join [pwd] venv]}] \
+            [fails_with "no peer parser venv at venv*" {osib::peers::check $small [small_written] -venv [file join [pwd] venv]}]
     }
 } -result {ok ok}
 
-test peers-22 {a missing file fails in each peer with its own message} -body {
+test peers-22 {a missing file fails in each peer with its own message, at the file level and with no line} -body {
     in_scratch {
         set file [file join [pwd] nofile.ibs]
-        list [fails_with "pyibis-ami cannot read *No such file or directory*" {osib::peers::read pyibis-ami $file}] \
-            [fails_with "eda-ibis-parser cannot read *IBIS file not found*" {osib::peers::read eda-ibis-parser $file}]
+        list [fails_with "pyibis-ami cannot read $file: no model, no keyword, line unknown: *No such file or directory*" {osib::peers::read pyibis-ami $file}] \
+            [fails_with "eda-ibis-parser cannot read $file: no model, no keyword, line unknown: *IBIS file not found*" {osib::peers::read eda-ibis-parser $file}]
     }
 } -result {ok ok}
 
@@ -367,5 +400,55 @@ test peers-38 {an extra model or pin in the read is a mismatch} -body {
     dict set read pins PAD2 strong
     mismatches [osib::peers::compare [small_written] $read]
 } -result {{pins/PAD2 absent present} {models/spare absent present}}
+
+# WHERE A PEER STOPS
+test peers-39 {both peers refuse a letter in a clamp row of the second model, at that row} -body {
+    set file [file join $peer_cases garbled_clamp.ibs]
+    list [file_line $file "\[Model\]         input" "\[GND Clamp\]" -3.1O0e-10] \
+        [refusal pyibis-ami $file] [refusal eda-ibis-parser $file]
+} -result {88 {model input, keyword [GND Clamp], line 88: [Model] input: Unusable I-V table: [gnd_clamp]: Insufficient number of I-V data points!} {model input, keyword [GND Clamp], line 88: IBISError: Cannot convert '-3.1O0e-10' to a number.}}
+
+test peers-40 {pyibis-ami refuses an NA typical current at the lowest voltage of an Input clamp, which eda-ibis-parser reads} -body {
+    set file [file join $peer_cases na_clamp.ibs]
+    list [file_line $file "\[Model\]         input" "\[GND Clamp\]"] [refusal pyibis-ami $file] \
+        [dict get [osib::peers::read eda-ibis-parser $file] models input tables gnd_clamp first]
+} -result {85 {model input, keyword [GND Clamp], line 85: [Model] input: Unusable I-V table: [gnd_clamp]: The lowest and highest voltages need a typical current (not NA).} {-3.3 NA NA NA}}
+
+test peers-41 {both peers refuse a C_comp without its max column, on the C_comp line of the input model} -body {
+    set file [file join $peer_cases c_comp_columns.ibs]
+    list [file_line $file "\[Model\]         input" C_comp] [refusal pyibis-ami $file] [refusal eda-ibis-parser $file]
+} -result {78 {model input, keyword [Model], line 78: [Model] input: Missing [Voltage Range] (or [Pullup Reference]/[POWER Clamp Reference])!} {model input, keyword [Model], line 78: [Model] input C_comp reads as SpaceSignStrNode, not DictNode}}
+
+test peers-42 {pyibis-ami crashes on C_comp_pullup with an equals sign and names the model it was building, eda-ibis-parser reads} -body {
+    set file [file join $peer_cases c_comp_split.ibs]
+    list [file_line $file "\[Model\]         input"] [refusal pyibis-ami $file] \
+        [dict exists [osib::peers::read eda-ibis-parser $file] models input c_comp]
+} -result {74 {model input, keyword [Model], line 74: TypeError: object of type 'float' has no len()} 0}
+
+test peers-43 {a letter in the first Pulldown row ends the model early in pyibis-ami and is refused at that row by eda-ibis-parser} -body {
+    set file [file join $peer_cases first_row.ibs]
+    list [file_line $file "\[Model\]         strong" "\[Pulldown\]"] [file_line $file "\[Model\]         strong" -3.37Oe+00] \
+        [refusal pyibis-ami $file] [refusal eda-ibis-parser $file]
+} -result {36 38 {model strong, keyword [Pulldown], line 36: [pulldown] read outside any [Model]} {model strong, keyword [Pulldown], line 38: IBISError: Cannot convert '-3.37Oe+00' to a number.}}
+
+test peers-44 {a file that stops after the Pin table is refused at the file level by both peers, on its last line} -body {
+    set file [file join $peer_cases no_models.ibs]
+    list [llength [split [string trimright [osib::read_file $file] \n] \n]] \
+        [refusal pyibis-ami $file] [refusal eda-ibis-parser $file]
+} -result {20 {no model, keyword [Pin], line 20: expected: ends with [End] at line 21, column 1} {no model, keyword [Pin], line 20: IBISError: Last block must be '[End]', got '[Pin]'}}
+
+test peers-45 {a Pin row without its model is refused at the file level by eda-ibis-parser and misread by pyibis-ami} -body {
+    set file [file join $peer_cases pin_row.ibs]
+    list [file_line $file "\[Pin\]" VDDIO] [refusal eda-ibis-parser $file] [dict get [osib::peers::read pyibis-ami $file] pins]
+} -result {17 {no model, keyword [Pin], line 17: IBISError: Unexpected line '2       VDDIO' in [Pin] at line 17 (range [15, 19])} {PAD strong VDDIO 3}}
+
+test peers-46 {an error object says which of model, keyword and line it leaves out} -body {
+    in_scratch {
+        set bare [stand_in {echo '{"error": "boom"}'; exit 1}]
+        set bare_message [refusal eda-ibis-parser $small -venv $bare]
+        set placed [stand_in {echo '{"error": "boom", "model": "", "keyword": "[Pin]", "line": 7}'; exit 1}]
+        list $bare_message [refusal eda-ibis-parser $small -venv $placed]
+    }
+} -result {{model unknown, keyword unknown, line unknown: boom} {no model, keyword [Pin], line 7: boom}}
 
 cleanupTests

@@ -29,22 +29,94 @@ proc osib::bench::common_options {} {
     dict create corner tt vddio "" temp "" kit sky130 jobs "" header "" netlist extracted
 }
 
-# Everything that the configurations of one pad share
-proc osib::bench::base {pad_name options} {
-    variable iv_points
+# OPTION CHECKS
+# Everything that an option can get wrong is refused here, before a
+# netlist is written or a simulator starts.
+proc osib::bench::checked {pad_name options} {
     set kit [osib::kit::load [dict get $options kit]]
     set pad [osib::pad::load $pad_name]
     set corner [osib::kit::corner $kit [dict get $options corner]]
 
-    set vddio [expr {[dict get $options vddio] eq "" ? [dict get $corner vddio] : [osib::number [dict get $options vddio] -vddio]}]
-    set temp [expr {[dict get $options temp] eq "" ? [dict get $corner temp] : [osib::number [dict get $options temp] -temp]}]
-    if {$vddio <= 0} {
-        osib::fail "-vddio must be above 0 V"
+    set vddio [expr {[dict get $corner vddio]}]
+    if {[dict get $options vddio] ne ""} {
+        set vddio [osib::kit::rated $kit vddio [dict get $options vddio] -vddio]
+    }
+    set temp [expr {[dict get $corner temp]}]
+    if {[dict get $options temp] ne ""} {
+        set temp [osib::kit::rated $kit temp [dict get $options temp] -temp]
     }
     set jobs [dict get $options jobs]
-    if {$jobs ne "" && (![string is integer -strict $jobs] || $jobs < 1)} {
-        osib::fail "-jobs must be a positive count"
+    if {$jobs ne "" && (![string is integer -strict $jobs] || $jobs < 1 || $jobs > 1024)} {
+        osib::fail "-jobs must be a count from 1 to 1024: '$jobs'"
     }
+
+    models_file $kit
+    set header [dict get $options header]
+    set choice [dict get $options netlist]
+    if {$header ne ""} {
+        spice_file $header -header model
+    }
+    if {$choice ni {schematic extracted}} {
+        if {$header eq ""} {
+            osib::fail "-netlist is schematic or extracted, or a file given with -header"
+        }
+        spice_file $choice -netlist [dict get $pad subckt]
+    }
+    dict create kit $kit pad $pad corner $corner vddio $vddio temp $temp jobs $jobs
+}
+
+# The min and max columns load the kit's own models file even where a
+# header is given
+proc osib::bench::models_file {kit} {
+    set models [dict get $kit models]
+    if {![file isfile $models] || ![file readable $models]} {
+        osib::fail "the kit's models file [osib::shown_path $models] does not exist or cannot be read"
+    }
+    return $models
+}
+
+# A -header file must hold a model section and a -netlist file the pad's
+# subcircuit, in the file or in the one file that it includes. Every file
+# that a header includes or loads must exist.
+proc osib::bench::spice_file {file option holds} {
+    if {![file isfile $file] || ![file readable $file]} {
+        osib::fail "$option $file does not exist or cannot be read"
+    }
+    set text [osib::read_file $file]
+    if {[string trim $text] eq ""} {
+        osib::fail "$option $file is empty"
+    }
+    if {$holds eq "model"} {
+        set loads [regexp -all -inline -line -nocase {^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?} $text]
+        set models [regexp -all -line -nocase {^\s*\.model\s} $text]
+        if {![llength $loads] && !$models} {
+            osib::fail "$option $file holds no model section (.lib, .include or .model)"
+        }
+        foreach {- loaded} $loads {
+            if {[file pathtype $loaded] eq "relative"} {
+                set loaded [file join [file dirname $file] $loaded]
+            }
+            if {![file isfile $loaded]} {
+                osib::fail "$option $file loads [osib::shown_path $loaded], which does not exist"
+            }
+        }
+        return
+    }
+    set included [osib::kit::netlist_file $file]
+    if {$included ne $file && ![file isfile $included]} {
+        osib::fail "$option $file includes [osib::shown_path $included], which does not exist"
+    }
+    set pattern "^\\s*\\.subckt\\s+[string tolower $holds]\\s"
+    if {![regexp -line -nocase $pattern [osib::read_file $included]]} {
+        osib::fail "$option $file holds no subcircuit $holds"
+    }
+}
+
+# Everything that the configurations of one pad share
+proc osib::bench::base {pad_name options} {
+    variable iv_points
+    set checked [checked $pad_name $options]
+    dict with checked {}
 
     lassign [netlist $kit $pad [dict get $options netlist] [dict get $options header]] netlist netlist_name substitutions
     if {$jobs eq ""} {
@@ -65,9 +137,7 @@ proc osib::bench::base {pad_name options} {
 # columns share.
 proc osib::bench::columns {base names} {
     variable iv_points
-    if {[lindex $names 0] ne "typ" || [llength [lsort -unique $names]] != [llength $names]} {
-        osib::fail "the IBIS columns are typ, then any of min and max, each once (not '[join $names ,]')"
-    }
+    column_names $names $base
     set typ [dict merge [dict get $base corner] [dict create vddio [dict get $base vddio] temp [dict get $base temp]]]
     set points [dict create typ $typ]
     if {[llength $names] > 1} {
@@ -89,6 +159,22 @@ proc osib::bench::columns {base names} {
     }
     set shared [osib::measure::shared_axis [lmap column $bases {dict get $column vddio}] $iv_points]
     lmap column $bases {dict set column shared $shared}
+}
+
+# Column names, and the min and max points of the nominal VDDIO, checked
+# before any netlist is written
+proc osib::bench::column_names {names checked} {
+    if {[lindex $names 0] ne "typ" || [llength [lsort -unique $names]] != [llength $names]} {
+        osib::fail "the IBIS columns are typ, then any of min and max, each once (not '[join $names ,]')"
+    }
+    foreach name $names {
+        if {$name ni {typ min max}} {
+            osib::fail "unknown IBIS column '$name' (known: typ, min, max)"
+        }
+    }
+    if {[llength $names] > 1} {
+        osib::kit::columns [dict get $checked kit] [dict merge [dict get $checked corner] [dict create vddio [dict get $checked vddio]]]
+    }
 }
 
 # -netlist is schematic or extracted, or a file that goes with -header as

@@ -52,30 +52,31 @@ proc osib::ibis::package_load {name {folder ""}} {
         set known [lmap f [glob -nocomplain -tails -directory $folder *.tcl] {file rootname $f}]
         osib::fail "unknown package '$name' (known: [join [lsort $known] {, }])"
     }
-    set description [interp create -safe]
-    try {
-        $description eval [osib::read_file $file]
-        set result [dict create name $name]
-        foreach key {R_pkg L_pkg C_pkg} {
-            if {![$description eval [list info exists $key]]} {
-                osib::fail "package $name gives no $key"
-            }
-            set values [$description eval [list set $key]]
-            foreach column {typ min max} {
-                if {![dict exists $values $column]} {
-                    osib::fail "package $name gives no $column value of $key"
-                }
-                dict set result $key $column [osib::number [dict get $values $column] "$key $column of package $name"]
-            }
+    set shown [osib::shown_path $file]
+    set values [osib::data::read $file $shown]
+    foreach key [dict keys $values] {
+        if {$key ni {source R_pkg L_pkg C_pkg}} {
+            osib::fail "$shown: unknown key $key (known: source, R_pkg, L_pkg, C_pkg)"
         }
-        if {[$description eval {info exists source}]} {
-            dict set result source [$description eval {set source}]
-        } else {
-            osib::fail "package $name does not say where its values were measured (set source)"
-        }
-    } finally {
-        interp delete $description
     }
+    set result [dict create name $name]
+    foreach key {R_pkg L_pkg C_pkg} {
+        set values_of [osib::data::dict_of [osib::data::get $values $shown $key] $shown $key]
+        foreach column {typ min max} {
+            if {![dict exists $values_of $column]} {
+                osib::fail "$shown: $key gives no $column value"
+            }
+            set value [osib::number [dict get $values_of $column] "$shown: $key $column"]
+            if {$value < 0} {
+                osib::fail "$shown: $key $column is negative ([osib::g $value])"
+            }
+            dict set result $key $column $value
+        }
+    }
+    if {![dict exists $values source] || [string trim [dict get $values source]] eq ""} {
+        osib::fail "$shown: source is not set (where the values were measured)"
+    }
+    dict set result source [dict get $values source]
     return $result
 }
 
@@ -498,19 +499,26 @@ proc osib::ibis::no_package {} {
 
 proc osib::ibis::run {pad_name argv} {
     set options [osib::options $argv [options]]
-    set pad [osib::pad::load $pad_name]
+    set checked [osib::bench::checked $pad_name $options]
+    set pad [dict get $checked pad]
+    osib::bench::column_names [split [dict get $options columns] ,] $checked
     set modes [split [dict get $options modes] ,]
     if {![llength $modes]} {
         set modes [dict keys [dict get $pad configs]]
     }
     foreach mode $modes {
         osib::pad::config $pad $mode
+        if {[llength [lsearch -all -exact $modes $mode]] > 1} {
+            osib::fail "-modes names $mode twice"
+        }
     }
     if {[dict get $options package] eq ""} {
         set package [no_package]
     } else {
         set package [package_load [dict get $options package]]
     }
+    osib::writable_folder [dict get $options out] -out
+    osib::peers::setup
 
     # the extracted netlist may run signoff extract, so it comes last
     set base [osib::bench::base $pad_name $options]

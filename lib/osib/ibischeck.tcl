@@ -12,6 +12,8 @@ namespace eval osib::ibischeck {
     }
 
     variable scales {T 1e12 G 1e9 M 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    variable number_pattern {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([TGMkmunpf]?)([A-Za-z]*)$}
+    variable double_max 1.7976931348623157e308
 
     # KEYWORDS OF IBIS 3.2
     # Names are compared in lower case with underscores read as spaces.
@@ -35,6 +37,11 @@ namespace eval osib::ibischeck {
         {power clamp reference} {gnd clamp reference}
     }
     variable text_keywords {date source notes disclaimer copyright manufacturer}
+
+    # Keywords that may repeat in their scope, all others stand once
+    variable repeated_header_keywords {{comment char}}
+    variable repeated_component_keywords {component {model selector}}
+    variable repeated_model_keywords {{rising waveform} {falling waveform} {series mosfet}}
 
     variable model_types {
         input output i/o 3-state open_drain i/o_open_drain open_sink i/o_open_sink
@@ -100,6 +107,26 @@ osib::ibischeck::rule driver_tables {Section 6} \
     "A 3-state model carries \[Pulldown\] and \[Pullup\], an Open_drain model \[Pulldown\] and no \[Pullup\], and an Input model neither, which is the table set that osib writes for these buffer types."
 osib::ibischeck::rule subparameter {Sections 5 and 6} \
     "Only the subparameters and data rows that IBIS 3.2 defines for a keyword stand under it."
+osib::ibischeck::rule number_range {Section 3, General Syntax Rules and Guidelines} \
+    "Every number lies within the range of a double-precision value (magnitude at most 1.797e308), both before and after its scale letter is applied, and a number with a non-zero digit does not read as zero. IBIS 3.2 states no such bound, so this is a house rule, held because a simulator reads each number as a double."
+osib::ibischeck::rule c_comp_positive {Section 6, [Model]} \
+    "Every C_comp column that holds a number is greater than zero. IBIS 3.2 gives C_comp no sign, so this is a house rule."
+osib::ibischeck::rule c_pkg_positive {Section 5, [Package]} \
+    "Every C_pkg column that holds a number is greater than zero, unless every number of R_pkg, L_pkg and C_pkg is zero, the form that stands for no package. IBIS 3.2 gives C_pkg no sign, so this is a house rule."
+osib::ibischeck::rule r_fixture_positive {Section 6, [Rising Waveform] and [Falling Waveform]} \
+    "R_fixture of every waveform table is greater than zero. IBIS 3.2 gives R_fixture no sign, so this is a house rule."
+osib::ibischeck::rule ramp_positive {Section 6, [Ramp]} \
+    "In every column of dV/dt_r and dV/dt_f that holds a fraction, dV and dt are both greater than zero, because they give the size of the 20% to 80% swing and the time it takes on the falling edge as well as on the rising one. The sign is a house rule, as IBIS 3.2 does not state it."
+osib::ibischeck::rule threshold_order {Section 6, [Model] and [Model Spec]} \
+    "Vinl lies below Vinh, for the two subparameters of \[Model\] and for every column of \[Model Spec\] in which both hold a number. IBIS 3.2 defines the two thresholds without stating their order, so this is a house rule."
+osib::ibischeck::rule model_name_unique {Section 6, [Model]} \
+    "No two \[Model\] keywords of a file carry the same name, compared with case, because a \[Pin\] row reaches its model by name alone."
+osib::ibischeck::rule pin_unique {Section 5, [Pin]} \
+    "No pin name stands twice under the \[Pin\] of one component."
+osib::ibischeck::rule keyword_once {Sections 4 to 6} \
+    "The file header keywords stand once in a file except \[Comment Char\], the component keywords once per \[Component\] except \[Component\] and \[Model Selector\], and the model keywords once per \[Model\] except \[Rising Waveform\], \[Falling Waveform\] and \[Series MOSFET\]."
+osib::ibischeck::rule subparameter_once {Sections 5 and 6} \
+    "Each subparameter stands once under its keyword, which holds for the R_pkg, L_pkg and C_pkg rows of \[Package\], the subparameters of \[Model\], Vinl and Vinh of \[Model Spec\], the two rows and R_load of \[Ramp\], and the fixture subparameters of every waveform table."
 
 proc osib::ibischeck::rules {} {
     variable rules
@@ -131,17 +158,43 @@ proc osib::ibischeck::flag {name line message} {
 # Value of an IBIS number, NA for the reserved word, or "" when it does not parse
 proc osib::ibischeck::number {text} {
     variable scales
+    variable number_pattern
+    variable double_max
     if {$text eq "NA"} {
         return NA
     }
-    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([TGMkmunpf]?)([A-Za-z]*)$} $text -> mantissa scale]} {
+    if {![regexp $number_pattern $text -> mantissa scale]} {
         return ""
     }
-    set value [expr {double($mantissa)}]
+
+    # Tcl reads an overflowing mantissa as Inf and one that underflows as 0
+    # without an error, and expr reads 010 as 8. The mantissa is scanned, and
+    # a value out of range is refused, so that no caller takes it for a number.
+    scan $mantissa %g value
+    if {abs($value) > $double_max} {
+        return ""
+    }
     if {$scale ne ""} {
         set value [expr {$value * [dict get $scales $scale]}]
     }
+    if {abs($value) > $double_max} {
+        return ""
+    }
+    if {$value == 0 && [regexp {[1-9]} [regsub {[eE].*$} $mantissa ""]]} {
+        return ""
+    }
     return $value
+}
+
+# Flags a word that number refused, as out of range when it has the form of
+# an IBIS number
+proc osib::ibischeck::refuse_number {line subject word} {
+    variable number_pattern
+    if {[regexp $number_pattern $word]} {
+        flag number_range $line "$subject '$word' lies beyond the range of a double or reads as zero"
+    } else {
+        flag number_format $line "$subject '$word' is not an IBIS number"
+    }
 }
 
 # Values of typ, min and max, or "" after flagging the row
@@ -150,7 +203,7 @@ proc osib::ibischeck::triple {words line what} {
     foreach word $words column {typ min max} {
         set value [number $word]
         if {$value eq ""} {
-            flag number_format $line "$what $column '$word' is not an IBIS number"
+            refuse_number $line "$what $column" $word
             return ""
         }
         lappend values $value
@@ -180,7 +233,7 @@ proc osib::ibischeck::single {words line what} {
     }
     set value [number [lindex $words 0]]
     if {$value eq ""} {
-        flag number_format $line "$what '[lindex $words 0]' is not an IBIS number"
+        refuse_number $line $what [lindex $words 0]
     } elseif {$value eq "NA"} {
         flag na_placement $line "$what is NA"
         return ""
@@ -212,7 +265,14 @@ proc osib::ibischeck::tokens {lines} {
         } elseif {[regexp -indices {[^\x20-\x7e]} $raw where]} {
             flag characters $number "character code [scan [string index $raw [lindex $where 0]] %c] at column [expr {[lindex $where 0] + 1}] is not printable ASCII"
         }
-        set cut [string first $comment $raw]
+
+        # A [Comment Char] line names its character in the old one's place
+        # (|_char), so it is not cut there.
+        if {[regexp -nocase {^\s*\[comment[ _]+char\]\s*\S_char(\s|$)} $raw]} {
+            set cut [string first $comment $raw [string first _char $raw]]
+        } else {
+            set cut [string first $comment $raw]
+        }
         set body [string trim [expr {$cut >= 0 ? [string range $raw 0 $cut-1] : $raw}]]
         if {$body eq ""} {
             continue
@@ -305,8 +365,14 @@ proc osib::ibischeck::walk {records} {
     variable iv_keywords
     variable range_keywords
     variable text_keywords
+    variable repeated_header_keywords
+    variable repeated_component_keywords
+    variable repeated_model_keywords
 
-    set data [dict create seen {} values {} pins {} pin_line 0 models {}]
+    set data [dict create seen {} values {} pins {} pin_names {} pin_line 0 models {} package_values {}]
+    set component_keys {}
+    set model_keys {}
+    set package_rows {}
     set stage start
     set context ""
     set context_name ""
@@ -352,8 +418,12 @@ proc osib::ibischeck::walk {records} {
                     if {$name ni {R_pkg L_pkg C_pkg}} {
                         flag subparameter $line "'$name' is not a subparameter of \[Package\]"
                     } else {
+                        if {[dict exists $package_rows $name]} {
+                            flag subparameter_once $line "$name stands twice under \[Package\] (also on line [dict get $package_rows $name])"
+                        }
+                        dict set package_rows $name $line
                         dict set data package $name $line
-                        typ_triple [lrange $words 1 end] $line $name
+                        dict set data package_values $name [list $line [typ_triple [lrange $words 1 end] $line $name] [lrange $words 1 end]]
                     }
                 }
                 pin {
@@ -361,6 +431,9 @@ proc osib::ibischeck::walk {records} {
                 }
                 model {
                     model_line model $text $line
+                }
+                {model spec} {
+                    model_spec_line model $text $line
                 }
                 ramp {
                     ramp_line block $text $line
@@ -432,7 +505,7 @@ proc osib::ibischeck::walk {records} {
             if {$model ne ""} {
                 dict lappend data models $model
             }
-            set model [dict create name $value line $line subparameters {} keywords {} iv {} waves {} ramps {}]
+            set model [dict create name $value line $line subparameters {} keywords {} spec {} iv {} waves {} ramps {}]
             set stage model
         } elseif {$key eq "end"} {
             set stage end
@@ -441,6 +514,31 @@ proc osib::ibischeck::walk {records} {
             set context skip
             continue
         }
+
+        # REPEATS
+        if {$key in $header_keywords} {
+            if {$key ni $repeated_header_keywords && [dict exists $seen $key]} {
+                flag keyword_once $line "$name stands twice in the file (also on line [dict get $seen $key])"
+            }
+        } elseif {$key in $component_keywords} {
+            if {$key eq "component"} {
+                set component_keys {}
+                dict set data pin_names {}
+            } elseif {$key ni $repeated_component_keywords && [dict exists $component_keys $key]} {
+                flag keyword_once $line "$name stands twice in one \[Component\] (also on line [dict get $component_keys $key])"
+            } else {
+                dict set component_keys $key $line
+            }
+        } elseif {$key eq "model"} {
+            set model_keys {}
+        } elseif {$key in $model_keywords && $stage eq "model" && $key ni $repeated_model_keywords} {
+            if {[dict exists $model_keys $key]} {
+                flag keyword_once $line "$name stands twice in model [dict get $model name] (also on line [dict get $model_keys $key])"
+            } else {
+                dict set model_keys $key $line
+            }
+        }
+
         if {![dict exists $seen $key]} {
             dict set data seen $key $line
         }
@@ -457,6 +555,7 @@ proc osib::ibischeck::walk {records} {
                 if {$value ne ""} {
                     flag subparameter $line "\[Package\] takes no value on its keyword line"
                 }
+                set package_rows {}
                 set context package
             }
             pin {
@@ -495,6 +594,9 @@ proc osib::ibischeck::walk {records} {
                     dict set model keywords $key $line
                     set block [dict create list waves key $key name $name line $line rows {} fixtures {}]
                     set context waveform
+                } elseif {$key eq "model spec"} {
+                    dict set model keywords $key $line
+                    set context {model spec}
                 } elseif {$key eq "ramp"} {
                     dict set model keywords $key $line
                     set block [dict create list ramps line $line rows {}]
@@ -525,9 +627,15 @@ proc osib::ibischeck::pin_row {data_name words line} {
         flag column_count $line "\[Pin\] row has [llength $words] columns, not $wanted"
         return
     }
+    set pin_name [lindex $words 0]
+    if {[dict exists $data pin_names $pin_name]} {
+        flag pin_unique $line "pin $pin_name stands twice under \[Pin\] (also on line [dict get $data pin_names $pin_name])"
+    } else {
+        dict set data pin_names $pin_name $line
+    }
     foreach word [lrange $words 3 end] column [lrange {R_pin L_pin C_pin} 0 [llength $words]-4] {
         if {[number $word] eq ""} {
-            flag number_format $line "$column '$word' is not an IBIS number"
+            refuse_number $line $column $word
         }
     }
     dict lappend data pins [list $line {*}[lrange $words 0 2]]
@@ -541,6 +649,9 @@ proc osib::ibischeck::model_line {model_name text line} {
         flag subparameter $line "'$written' is not a subparameter of \[Model\]"
         return
     }
+    if {[dict exists $model subparameters $name]} {
+        flag subparameter_once $line "$written stands twice in model [dict get $model name] (also on line [lindex [dict get $model subparameters $name] 0])"
+    }
     switch -- $name {
         model_type - polarity - enable {
             if {[llength $values] != 1} {
@@ -551,13 +662,38 @@ proc osib::ibischeck::model_line {model_name text line} {
         }
         c_comp {
             dict set model subparameters $name [list $line]
-            typ_triple $values $line C_comp
+            set numbers [typ_triple $values $line C_comp]
+            if {$numbers eq ""} {
+                return
+            }
+            foreach value $numbers word $values column {typ min max} {
+                if {$value ne "NA" && $value <= 0} {
+                    flag c_comp_positive $line "C_comp $column '$word' is not above zero"
+                }
+            }
         }
         default {
-            dict set model subparameters $name [list $line]
-            single $values $line $written
+            dict set model subparameters $name [list $line [single $values $line $written] [lindex $values 0]]
         }
     }
+}
+
+# Vinl and Vinh rows of [Model Spec]. The other rows are left unread.
+proc osib::ibischeck::model_spec_line {model_name text line} {
+    upvar 1 $model_name model
+    lassign [split_line $text] name values written
+    if {$name ni {vinl vinh}} {
+        return
+    }
+    if {[dict exists $model spec $name]} {
+        flag subparameter_once $line "$written stands twice under \[Model Spec\] (also on line [lindex [dict get $model spec $name] 0])"
+    }
+    if {[llength $values] != 3} {
+        flag column_count $line "$written has [llength $values] values, not 3 (typ, min, max)"
+        dict set model spec $name [list $line {} {}]
+        return
+    }
+    dict set model spec $name [list $line [triple $values $line $written] $values]
 }
 
 # Axis value and typ, min, max of a 4-column table row, or "" after
@@ -569,7 +705,7 @@ proc osib::ibischeck::table_row {name words line axis quantity} {
     }
     set value [number [lindex $words 0]]
     if {$value eq ""} {
-        flag number_format $line "$axis '[lindex $words 0]' is not an IBIS number"
+        refuse_number $line $axis [lindex $words 0]
         return ""
     }
     if {$value eq "NA"} {
@@ -604,8 +740,14 @@ proc osib::ibischeck::waveform_line {block_name text line} {
         if {[llength [dict get $block rows]]} {
             flag subparameter $line "$written stands among the rows of [dict get $block name]"
         }
+        if {[dict exists $block fixtures $name]} {
+            flag subparameter_once $line "$written stands twice under [dict get $block name] (also on line [dict get $block fixtures $name])"
+        }
         dict set block fixtures $name $line
-        single $values $line $written
+        set value [single $values $line $written]
+        if {$name eq "r_fixture" && [string is double -strict $value] && $value <= 0} {
+            flag r_fixture_positive $line "R_fixture '[lindex $values 0]' is not above zero"
+        }
         return
     }
     set row [table_row [dict get $block name] $words $line time voltage]
@@ -621,7 +763,11 @@ proc osib::ibischeck::waveform_line {block_name text line} {
 
 proc osib::ibischeck::ramp_line {block_name text line} {
     upvar 1 $block_name block
+    variable number_pattern
     lassign [split_line $text] name values written
+    if {[dict exists $block rows $name]} {
+        flag subparameter_once $line "$written stands twice under \[Ramp\] (also on line [dict get $block rows $name])"
+    }
     switch -- $name {
         dv/dt_r - dv/dt_f {
             dict set block rows $name $line
@@ -642,16 +788,28 @@ proc osib::ibischeck::ramp_line {block_name text line} {
                     flag ramp_form $line "$written $column '$word' is not written as dV/dt"
                     return
                 }
+                set sizes {}
                 foreach part $parts {
                     set value [number $part]
+                    if {$value eq "" && [regexp $number_pattern $part]} {
+                        flag number_range $line "$written $column '$word' holds '$part', beyond the range of a double"
+                        return
+                    }
                     if {$value eq "" || $value eq "NA"} {
                         flag number_format $line "$written $column '$word' holds '$part', not an IBIS number"
                         return
+                    }
+                    lappend sizes $value
+                }
+                foreach size $sizes part $parts what {dV dt} {
+                    if {$size <= 0} {
+                        flag ramp_positive $line "$written $column $what '$part' is not above zero"
                     }
                 }
             }
         }
         r_load {
+            dict set block rows $name $line
             single $values $line R_load
         }
         default {
@@ -681,6 +839,33 @@ proc osib::ibischeck::semantics {data file limits limited} {
         foreach name {R_pkg L_pkg C_pkg} {
             if {![dict exists $data package $name]} {
                 flag keyword_missing [dict get $seen package] "\[Package\] has no $name row"
+            }
+        }
+    }
+
+    # PACKAGE VALUES
+    # A [Package] of zeros alone is the form written when no package was
+    # measured, so its zero C_pkg passes.
+    set package_values [dict get $data package_values]
+    set zeros 1
+    dict for {name row} $package_values {
+        foreach value [lindex $row 1] {
+            if {$value ne "NA" && $value != 0} {
+                set zeros 0
+            }
+        }
+        if {[lindex $row 1] eq ""} {
+            set zeros 0
+        }
+    }
+    if {[dict exists $package_values C_pkg] && !$zeros} {
+        lassign [dict get $package_values C_pkg] line numbers words
+        if {$numbers eq ""} {
+            set words {}
+        }
+        foreach value $numbers word $words column {typ min max} {
+            if {$value ne "NA" && $value <= 0} {
+                flag c_pkg_positive $line "C_pkg $column '$word' is not above zero"
             }
         }
     }
@@ -729,6 +914,7 @@ proc osib::ibischeck::semantics {data file limits limited} {
     }
 
     # MODELS
+    set model_lines {}
     foreach model [dict get $data models] {
         set line [dict get $model line]
         set name [dict get $model name]
@@ -738,6 +924,11 @@ proc osib::ibischeck::semantics {data file limits limited} {
             flag keyword_missing $line "\[Model\] has no name"
         } elseif {$limited && [string length $name] > [dict get $limits model_name]} {
             flag name_length $line "model name '$name' has [string length $name] characters, more than [dict get $limits model_name]"
+        }
+        if {$name ne "" && [dict exists $model_lines $name]} {
+            flag model_name_unique $line "model name '$name' stands twice in the file (also on line [dict get $model_lines $name])"
+        } elseif {$name ne ""} {
+            dict set model_lines $name $line
         }
 
         set type ""
@@ -769,6 +960,26 @@ proc osib::ibischeck::semantics {data file limits limited} {
                 }
             }
         }
+
+        # THRESHOLDS
+        if {[dict exists $subparameters vinl] && [dict exists $subparameters vinh]} {
+            lassign [dict get $subparameters vinl] vinl_line vinl vinl_word
+            lassign [dict get $subparameters vinh] vinh_line vinh vinh_word
+            if {[string is double -strict $vinl] && [string is double -strict $vinh] && $vinl >= $vinh} {
+                flag threshold_order $vinl_line "model $name Vinl '$vinl_word' is not below Vinh '$vinh_word'"
+            }
+        }
+        set spec [dict get $model spec]
+        if {[dict exists $spec vinl] && [dict exists $spec vinh]} {
+            lassign [dict get $spec vinl] vinl_line vinl_values vinl_words
+            lassign [dict get $spec vinh] vinh_line vinh_values vinh_words
+            foreach column {typ min max} vinl $vinl_values vinh $vinh_values vinl_word $vinl_words vinh_word $vinh_words {
+                if {[string is double -strict $vinl] && [string is double -strict $vinh] && $vinl >= $vinh} {
+                    flag threshold_order $vinl_line "model $name \[Model Spec\] Vinl $column '$vinl_word' is not below Vinh $column '$vinh_word'"
+                }
+            }
+        }
+
         if {![dict exists $keywords {voltage range}]} {
             set count 0
             foreach key [lrange $range_keywords 2 end] {

@@ -1,32 +1,121 @@
 namespace eval osib::kit {}
 
-proc osib::kit::load {name} {
-    set tables [interp create]
-    try {
-        $tables eval [list set PDK_ROOT [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]]
-        $tables eval [list source [osib::path kit corners.tcl]]
-        $tables eval [list source [osib::path kit substitutions.tcl]]
-        set kits [$tables eval {set kits}]
-        if {![dict exists $kits $name]} {
-            osib::fail "unknown kit '$name' (known: [join [dict keys $kits] {, }])"
-        }
-        set kit [dict create name $name]
-        dict for {key value} [dict get $kits $name] {
-            dict set kit $key [$tables eval [list subst $value]]
-        }
-        dict set kit corners [$tables eval {set corners}]
-        dict set kit aliases [$tables eval {set aliases}]
-        dict set kit columns [$tables eval {set columns}]
-        dict set kit column_vddio [$tables eval {set column_vddio}]
-        dict set kit substitutions [$tables eval {set substitutions}]
-        $tables eval [list source [osib::path kit layout.tcl]]
-        $tables eval [list source [osib::path kit extracted.tcl]]
-        dict set kit extracted_options [$tables eval {set extracted_options}]
-        dict set kit layout_changes [$tables eval {set layout_changes}]
-    } finally {
-        interp delete $tables
+proc osib::kit::load {name {corners ""}} {
+    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set shown kit/corners.tcl
+    if {$corners eq ""} {
+        set corners [osib::path $shown]
+    } else {
+        set shown [osib::shown_path $corners]
     }
+    set tables [osib::data::read $corners $shown]
+    foreach file {substitutions layout extracted} {
+        set tables [dict merge $tables [osib::data::read [osib::path kit $file.tcl] kit/$file.tcl]]
+    }
+    set kits [osib::data::dict_of [osib::data::get $tables $shown kits] $shown kits]
+    if {![dict exists $kits $name]} {
+        osib::fail "unknown kit '$name' (known: [join [dict keys $kits] {, }])"
+    }
+    set kit [dict create name $name]
+    dict for {key value} [osib::data::dict_of [dict get $kits $name] $shown "kits $name"] {
+        if {$key in {models netlist liberty bins layout}} {
+            set value [string map [list {$PDK_ROOT} $root] $value]
+            if {[regexp {[][$\\]} $value]} {
+                osib::fail "$shown: kits $name $key holds a substitution other than \$PDK_ROOT: '$value'"
+            }
+        }
+        dict set kit $key $value
+    }
+    foreach key {corners aliases columns column_vddio} {
+        dict set kit $key [osib::data::dict_of [osib::data::get $tables $shown $key] $shown $key]
+    }
+    dict set kit substitutions [osib::data::get $tables kit/substitutions.tcl substitutions]
+    dict set kit extracted_options [osib::data::get $tables kit/extracted.tcl extracted_options]
+    dict set kit layout_changes [osib::data::get $tables kit/layout.tcl layout_changes]
+    check $kit $shown
     return $kit
+}
+
+# KIT CHECKS
+# The rated range is the span of the kit's Liberty corners of the pads.
+# Every corner and column must lie in it, as the options must.
+proc osib::kit::check {kit shown} {
+    set name [dict get $kit name]
+    foreach key {models netlist liberty bins layout rated} {
+        if {![dict exists $kit $key]} {
+            osib::fail "$shown: kits $name gives no $key"
+        }
+    }
+    set rated [osib::data::dict_of [dict get $kit rated] $shown "kits $name rated"]
+    foreach key {vddio vccd temp} {
+        if {![dict exists $rated $key] || [llength [dict get $rated $key]] != 2} {
+            osib::fail "$shown: kits $name rated gives no $key range (low high)"
+        }
+        lassign [dict get $rated $key] low high
+        set low [osib::data::number_in $low $shown "kits $name rated $key low" -1e3 1e3 ""]
+        set high [osib::data::number_in $high $shown "kits $name rated $key high" $low 1e3 ""]
+    }
+
+    dict for {corner point} [dict get $kit corners] {
+        set point [osib::data::dict_of $point $shown "corners $corner"]
+        if {![dict exists $point process] || [dict get $point process] ni {tt ss ff}} {
+            osib::fail "$shown: corners $corner: process is not tt, ss or ff"
+        }
+        foreach key {vddio vccd temp} {
+            if {![dict exists $point $key]} {
+                osib::fail "$shown: corners $corner gives no $key"
+            }
+            rated $kit $key [dict get $point $key] "$shown: corners $corner $key"
+        }
+    }
+    dict for {alias corner} [dict get $kit aliases] {
+        if {![dict exists $kit corners $corner]} {
+            osib::fail "$shown: aliases: $alias names corner '$corner', which corners does not hold"
+        }
+    }
+    foreach column {min max} {
+        if {![dict exists $kit columns $column]} {
+            osib::fail "$shown: columns gives no $column"
+        }
+        set point [osib::data::dict_of [dict get $kit columns $column] $shown "columns $column"]
+        if {![dict exists $point process] || [dict get $point process] ni {tt ss ff}} {
+            osib::fail "$shown: columns $column: process is not tt, ss or ff"
+        }
+        foreach key {vccd temp} {
+            if {![dict exists $point $key]} {
+                osib::fail "$shown: columns $column gives no $key"
+            }
+            rated $kit $key [dict get $point $key] "$shown: columns $column $key"
+        }
+    }
+    dict for {nominal pair} [dict get $kit column_vddio] {
+        rated $kit vddio $nominal "$shown: column_vddio $nominal"
+        foreach column {min max} {
+            set pair [osib::data::dict_of $pair $shown "column_vddio $nominal"]
+            if {![dict exists $pair $column]} {
+                osib::fail "$shown: column_vddio $nominal gives no $column"
+            }
+            rated $kit vddio [dict get $pair $column] "$shown: column_vddio $nominal $column"
+        }
+    }
+}
+
+# A supply or temperature within the kit's rated range, else a message that
+# starts with what
+proc osib::kit::rated {kit key value what} {
+    set unit [dict get {vddio V vccd V temp C} $key]
+    lassign [dict get $kit rated $key] low high
+    if {[catch {osib::number $value $what} number]} {
+        osib::fail $number
+    }
+    if {$number < $low || $number > $high} {
+        osib::fail "$what is [osib::g $number] $unit, outside the [rated_words $key] of [osib::g $low] to [osib::g $high] $unit (RATED RANGE in kit/corners.tcl)"
+    }
+    return $number
+}
+
+proc osib::kit::rated_words {key} {
+    dict get {vddio "VDDIO range" vccd "VCCD range" temp "temperature range (a house limit)"} $key
 }
 
 proc osib::kit::corner {kit name} {

@@ -8,13 +8,7 @@ namespace eval osib::kitcompare {
 
 # ARCS
 proc osib::kitcompare::arcs {pad_name} {
-    set description [interp create -safe]
-    try {
-        $description eval [osib::read_file [osib::path kit arcs.tcl]]
-        set arcs [$description eval {set arcs}]
-    } finally {
-        interp delete $description
-    }
+    set arcs [osib::data::dict_of [osib::data::get [osib::data::read [osib::path kit arcs.tcl] kit/arcs.tcl] kit/arcs.tcl arcs] kit/arcs.tcl arcs]
     if {![dict exists $arcs $pad_name]} {
         osib::fail "kit/arcs.tcl has no arcs for pad $pad_name (known: [join [dict keys $arcs] {, }])"
     }
@@ -349,6 +343,9 @@ proc osib::kitcompare::options {} {
 proc osib::kitcompare::run {pad_name argv} {
     set started [clock milliseconds]
     set options [osib::options $argv [options]]
+    osib::bench::checked $pad_name $options
+    arcs $pad_name
+    osib::writable_folder [dict get $options out] -out
     set base [osib::bench::base $pad_name $options]
     set pad [dict get $base pad]
     set kit [dict get $base kit]
@@ -518,11 +515,11 @@ proc osib::kitcompare::report {summary} {
     set lines {}
     lappend lines "# Kit comparison of [dict get $pad subckt] at [dict get $corner name]" ""
     lappend lines "We simulate a few timing arcs of the pad on the [dict get $base netlist_name] netlist and compare them with the kit's shipped Liberty at the same corner (VDDIO [osib::g [dict get $base vddio]] V, VCCD [osib::g [dict get $base vccd]] V, [osib::g [dict get $base temp]] C). Every osib value comes from our own ngspice runs, and the kit's tables are read for the comparison only." ""
-    lappend lines "This report was written by `[dict get $summary command]`." ""
+    lappend lines "This report was written by `[osib::report::shown_text [dict get $summary command]]`." ""
     foreach line [osib::report::setup_lines $base] {
         lappend lines "- [string toupper $line 0 0]"
     }
-    lappend lines "- Kit Liberty: [dict get $summary liberty]"
+    lappend lines "- Kit Liberty: [osib::shown_path [dict get $summary liberty]]"
     lappend lines "- Runs: [dict get $summary sessions] ngspice sessions ([dict get $summary hits] from the cache), estimated cost [format %.0f [dict get $summary cost]] core-s, [format %.0f [dict get $summary seconds]] s of wall time"
 
     # METHOD

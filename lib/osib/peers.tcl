@@ -21,7 +21,7 @@ proc osib::peers::read {peer file args} {
     }
     set python [file join [dict get $options venv] bin python]
     if {![file executable $python]} {
-        osib::fail "no peer parser venv at [dict get $options venv]: run the INSTALL stage of .ci/run"
+        osib::fail "no peer parser venv at [osib::shown_path [dict get $options venv]] (osib::peers::setup makes it)"
     }
     set script [osib::path peers read_ibis.py]
 
@@ -54,7 +54,18 @@ proc osib::peers::read {peer file args} {
         osib::fail "$peer printed no JSON object reading $file (exit $code): [string trim $said]"
     }
     if {[dict exists $summary error]} {
-        osib::fail "$peer cannot read $file: [dict get $summary error]"
+        # A field left out is unknown, and an empty one stands for the file level
+        set place {}
+        foreach field {model keyword line} {
+            if {![dict exists $summary $field]} {
+                lappend place "$field unknown"
+            } elseif {[dict get $summary $field] eq ""} {
+                lappend place "no $field"
+            } else {
+                lappend place "$field [dict get $summary $field]"
+            }
+        }
+        osib::fail "$peer cannot read $file: [join $place {, }]: [dict get $summary error]"
     }
     if {$code != 0} {
         osib::fail "$peer exited with $code reading $file without an error message: [string trim $said]"
@@ -262,7 +273,7 @@ proc osib::peers::check {file written args} {
     variable peers
     set options [osib::options $args [dict create venv [osib::path build peers venv]]]
     if {![file executable [file join [dict get $options venv] bin python]]} {
-        osib::fail "no peer parser venv at [dict get $options venv]: run the INSTALL stage of .ci/run"
+        osib::fail "no peer parser venv at [osib::shown_path [dict get $options venv]] (osib::peers::setup makes it)"
     }
     set report [dict create]
     foreach peer $peers {
@@ -276,4 +287,105 @@ proc osib::peers::check {file written args} {
         }
     }
     return $report
+}
+
+# VENV
+# The peer parsers live in a venv of their own under build/, made from the
+# pins of peers/requirements.txt on first use and again whenever what it
+# holds differs from them. pip, setuptools and wheel come with a bare venv
+# at versions of the Python that made it, so they are not compared.
+proc osib::peers::pins {file} {
+    set pins [dict create]
+    foreach line [split [osib::read_file $file] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^([A-Za-z0-9_.-]+)==([A-Za-z0-9_.+-]+)$} $line -> name version]} {
+            osib::fail "[osib::shown_path $file]: '$line' is not a pin (NAME==VERSION)"
+        }
+        dict set pins [normal_name $name] $version
+    }
+    if {![dict size $pins]} {
+        osib::fail "[osib::shown_path $file] holds no pin"
+    }
+    return $pins
+}
+
+proc osib::peers::normal_name {name} {
+    string map {_ - . -} [string tolower $name]
+}
+
+# Packages that the venv holds, or an empty dict when it holds no working
+# Python
+proc osib::peers::held {venv} {
+    set python [file join $venv bin python]
+    if {![file executable $python] || [catch {exec $python -m pip list --format=freeze --disable-pip-version-check 2>@1} text]} {
+        return {}
+    }
+    set held [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^([A-Za-z0-9_.-]+)==(\S+)$} [string trim $line] -> name version]} {
+            set name [normal_name $name]
+            if {$name ni {pip setuptools wheel distribute}} {
+                dict set held $name $version
+            }
+        }
+    }
+    return $held
+}
+
+proc osib::peers::holds_pins {held pins} {
+    expr {[lsort -stride 2 $held] eq [lsort -stride 2 $pins]}
+}
+
+# Makes the venv where it is missing or differs from the pins, and returns
+# the versions that it holds
+proc osib::peers::setup {{venv ""} {requirements ""}} {
+    if {$venv eq ""} {
+        set venv [osib::path build peers venv]
+    }
+    if {$requirements eq ""} {
+        set requirements [osib::path peers requirements.txt]
+    }
+    set pins [pins $requirements]
+    if {[holds_pins [held $venv] $pins]} {
+        return $pins
+    }
+
+    set shown [osib::shown_path $venv]
+    set python [auto_execok python3]
+    if {$python eq ""} {
+        osib::fail "python3 is not on PATH, and the peer parsers need it (Debian's python3 and python3-venv)"
+    }
+    puts stderr "osib: making the peer parser venv $shown from [osib::shown_path $requirements] (python3 -m venv, then pip install from the package index)"
+    file mkdir [file dirname $venv]
+    if {[catch {exec {*}$python -m venv --clear $venv 2>@1} message]} {
+        osib::fail "python3 -m venv could not make $shown (Debian's python3-venv provides it): [last_lines $message]"
+    }
+    set python [file join $venv bin python]
+    if {[catch {exec $python -m pip install --disable-pip-version-check --quiet -r $requirements 2>@1} message]} {
+        osib::fail "pip could not install the pins of [osib::shown_path $requirements] into $shown, so the peer parsers are missing: [last_lines $message]"
+    }
+    set held [held $venv]
+    if {![holds_pins $held $pins]} {
+        set differ {}
+        dict for {name version} $pins {
+            set got [expr {[dict exists $held $name] ? [dict get $held $name] : "none"}]
+            if {$got ne $version} {
+                lappend differ "$name $got, pinned $version"
+            }
+        }
+        dict for {name version} $held {
+            if {![dict exists $pins $name]} {
+                lappend differ "$name $version, not pinned"
+            }
+        }
+        osib::fail "the venv $shown does not hold the pins of [osib::shown_path $requirements]: [join $differ {; }]"
+    }
+    puts stderr "osib: peer parser venv $shown holds [join [lmap {name version} $held {string cat $name " " $version}] {, }]"
+    return $held
+}
+
+proc osib::peers::last_lines {text} {
+    set lines [lsearch -all -inline -not -exact [split [string trim $text] \n] "child process exited abnormally"]
+    join [lrange $lines end-2 end] " | "
 }

@@ -11,17 +11,30 @@ proc osib::report::point_line {setup} {
         [osib::g [dict get $setup vddio]] [osib::g [dict get $setup vccd]] [osib::g [dict get $setup temp]] [dict get $setup netlist_name]
 }
 
+# Absolute paths within free text, such as a peer parser's message, in
+# their shown form
+proc osib::report::shown_text {text} {
+    set shown ""
+    set from 0
+    foreach {whole path} [regexp -all -inline -indices {(?:^|[\s'"`(=])(/[^\s'"`,;()]*[^\s'"`,;().:])} $text] {
+        lassign $path start end
+        append shown [string range $text $from $start-1] [osib::shown_path [string range $text $start $end]]
+        set from [expr {$end + 1}]
+    }
+    append shown [string range $text $from end]
+}
+
 proc osib::report::setup_lines {setup} {
     set corner [dict get $setup corner]
     set lines {}
     if {[dict get $setup temp] < -40 || [dict get $setup temp] > 125} {
         lappend lines "temperature outside -40 to 125 C: extrapolated"
     }
-    lappend lines "netlist: [dict get $setup netlist_name], [dict get $setup netlist] ([osib::kit::netlist_words [dict get $setup netlist_name]])"
+    lappend lines "netlist: [dict get $setup netlist_name], [osib::shown_path [dict get $setup netlist]] ([osib::kit::netlist_words [dict get $setup netlist_name]])"
     if {[dict get $setup header] ne ""} {
-        lappend lines "models: [dict get $setup header]"
+        lappend lines "models: [osib::shown_path [dict get $setup header]]"
     } else {
-        lappend lines "models: [dict get $setup models], section [dict get $corner process]"
+        lappend lines "models: [osib::shown_path [dict get $setup models]], section [dict get $corner process]"
     }
     foreach line [dict get $setup substitutions] {
         lappend lines "substituted: $line"
@@ -337,7 +350,7 @@ proc osib::report::ibis {base column_bases results models package file problems 
     dict for {peer outcome} $peers {
         set tag [string map {- _} $peer]
         if {[dict get $outcome status] ne "read"} {
-            lappend lines "- $peer could not read the file: [dict get $outcome message]"
+            lappend lines "- $peer could not read the file: [shown_text [dict get $outcome message]]"
             lappend all_figures peer_${tag}_failed 1
             continue
         }

@@ -29,11 +29,17 @@ proc osib::options {argv defaults} {
     return $result
 }
 
+# Decimal numbers only, and finite. expr reads 1e999 as Inf, 0x10 as 16 and
+# 010 as 8, so the value is scanned.
 proc osib::number {value what} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+    if {![regexp {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $value]} {
         osib::fail "$what is not a number: '$value'"
     }
-    return [expr {double($value)}]
+    scan $value %g number
+    if {abs($number) > 1.7976931348623157e308} {
+        osib::fail "$what overflows a double: '$value'"
+    }
+    return $number
 }
 
 proc osib::sha256 {text} {
@@ -80,4 +86,52 @@ proc osib::ngspice_version {} {
         }
     }
     return $ngspice_version
+}
+
+# File name as the reports show it. The deepest of the working folder, the
+# project and $PDK_ROOT that holds the file is taken, because signoff works
+# in copies of the project and the tests in scratch folders under it. The
+# path is tried as written and with its links resolved, so that a linked
+# PDK still reads as $PDK_ROOT.
+proc osib::shown_path {name} {
+    if {$name eq ""} {
+        return ""
+    }
+    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set parts_of {{path} {
+        set kept {}
+        foreach part [file split [file join [pwd] $path]] {
+            switch -- $part {
+                . {}
+                .. {if {[llength $kept] > 1} {set kept [lrange $kept 0 end-1]}}
+                default {lappend kept $part}
+            }
+        }
+        list $kept [file split [file normalize $path]]
+    }}
+
+    set shown ""
+    set depth 0
+    foreach {root lead} [list [pwd] "" [osib::path] "" $pdk_root {$PDK_ROOT}] {
+        foreach root_parts [apply $parts_of $root] {
+            set length [llength $root_parts]
+            if {$length < 2 || $length <= $depth} continue
+            foreach parts [apply $parts_of $name] {
+                if {[lrange $parts 0 $length-1] eq $root_parts} {
+                    set rest [lrange $parts $length end]
+                    if {$lead ne ""} {
+                        set shown [join [linsert $rest 0 $lead] /]
+                    } else {
+                        set shown [expr {[llength $rest] ? [join $rest /] : "."}]
+                    }
+                    set depth $length
+                    break
+                }
+            }
+        }
+    }
+    if {$shown eq ""} {
+        set shown "[file tail $name] (outside the project)"
+    }
+    return $shown
 }

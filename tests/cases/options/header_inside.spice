@@ -1,0 +1,2 @@
+* a header with one model card
+.model nch nmos level=1

@@ -1,0 +1,2 @@
+* a header that loads a file which is not there
+.lib nokit_models.spice tt

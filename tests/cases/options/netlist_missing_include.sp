@@ -1,0 +1,2 @@
+* a wrapper of a netlist which is not there
+.include "nokit_cells.sp"

@@ -14,7 +14,9 @@ The tests:
 
     tclsh8.6 tests/all.tcl
 
-`.ci/run` installs what these need, runs the tests, extracts both pads, then runs `signoff run` on signoff/gpiov2.toml and signoff/xres4v2.toml and prints signoff/pending. The signoff benches run `osib ibis` with signoff's own model header, so in CI they are the build and every deck is simulated once.
+The two commands need nothing run before them. Each checks its peer parser venv (build/peers/venv) against the pins of peers/requirements.txt at start, and where the venv is missing or holds other versions it makes it again with `python3 -m venv` and pip from PyPI, prints one line while it does and reports the versions it holds (design review R32). Where PyPI cannot serve a pin, the command stops with pip's words before any netlist is written or any simulation runs. The machine must have Debian's tcl8.6, tcllib, python3 and python3-venv, ngspice, signoff, and the kit in $PDK_ROOT.
+
+`.ci/run` installs the Debian packages where they are missing, makes the venv in the same way, runs the tests, extracts both pads, then runs `signoff run` on signoff/gpiov2.toml and signoff/xres4v2.toml and prints signoff/pending. The signoff benches run `osib ibis` with signoff's own model header, so in CI they are the build and every deck is simulated once.
 
 | command | does |
 |---|---|
@@ -23,7 +25,26 @@ The tests:
 | `osib kit PAD [-corner C] [-netlist N] [-out DIR]` | simulates the kit comparison arcs of kit/arcs.tcl at a corner for which the kit ships a Liberty and writes DIR/kit_compare_PAD_CORNER.md (default samples/) |
 | `osib netlist PAD [-netlist N]` | writes the netlist (by default the extracted one, which runs `signoff extract` where needed) and prints its path |
 
-`-modes` defaults to every configuration of the pad, `-columns` to all three, `-out` to gen/ibis and `-vddio` to the corner's VDDIO. The min and max columns take their VDDIO from kit/corners.tcl by the nominal VDDIO of typ (3.00 and 3.60 V at 3.3 V, 1.65 and 1.95 V at 1.8 V, 4.50 and 5.50 V at 5.0 V), and any other nominal is refused unless `-columns typ` is given. A min or max column that misses one of its checks is left out (NA) and the file says why. `-package NAME` reads packages/NAME.tcl (R_pkg, L_pkg and C_pkg with typ, min and max, and the source of the values). No package file is shipped, because none has been measured. Without one, [Package] holds zeros and the file and the report say so. `-netlist` is `extracted` (the default) or `schematic`. `-jobs N` sets the number of ngspice processes. By default it is one per core, or fewer where the available memory holds fewer ngspice processes of the netlist (up to 2.6 GB each on the extracted one, the largest ngspice process of the main job). `-header FILE -netlist FILE` replace the model section and the netlist, as signoff does, and the netlist is then named by the file it includes.
+`-modes` defaults to every configuration of the pad, `-columns` to all three, `-out` to gen/ibis and `-vddio` to the corner's VDDIO. The min and max columns take their VDDIO from kit/corners.tcl by the nominal VDDIO of typ (3.00 and 3.60 V at 3.3 V, 1.65 and 1.95 V at 1.8 V, 4.50 and 5.50 V at 5.0 V), and any other nominal is refused unless `-columns typ` is given. A min or max column that misses one of its checks is left out (NA) and the file says why. `-package NAME` reads packages/NAME.tcl (R_pkg, L_pkg and C_pkg with typ, min and max, each a number of at least 0, and the source of the values). No package file is shipped, because none has been measured. Without one, [Package] holds zeros and the file and the report say so. `-netlist` is `extracted` (the default) or `schematic`. `-jobs N` sets the number of ngspice processes. By default it is one per core, or fewer where the available memory holds fewer ngspice processes of the netlist (up to 2.6 GB each on the extracted one, the largest ngspice process of the main job). `-header FILE -netlist FILE` replace the model section and the netlist, as signoff does, and the netlist is then named by the file it includes.
+
+## Input checks
+
+Every option and input file is checked before a netlist is written or a simulator starts, and a refusal names the option or the file and key and says what was wrong.
+
+| input | refused |
+|---|---|
+| -vddio, and the VDDIO and VCCD of every corner and column | outside the rated range of kit/corners.tcl (VDDIO 1.65 to 5.50 V, VCCD 1.35 to 1.95 V, the span of the kit's Liberty corners of both pads) |
+| -temp, and the temperature of every corner and column | outside -55 to 150 C, a house limit, because the kit's model files state no range |
+| any number | not a plain decimal, or beyond the range of a double (1e999) |
+| -out | a file, or a folder that cannot be made or written |
+| -modes, -columns | a name given twice, or not known |
+| -header, -netlist FILE | empty, without a model section or the pad's subcircuit, or loading a file that does not exist |
+| the kit's models file | missing |
+| pads/, kit/ and package files | any command other than `set NAME VALUE`, a substitution, a key set twice or unknown, more than 500 commands or 1 MB |
+| pad files | a control level other than 0 or 1, a pin that is not a port, a model type or drive list that does not match |
+| package files | a negative or overflowing R_pkg, L_pkg or C_pkg, a missing column or source |
+
+The data files are read as data, so nothing in them is evaluated and a file can neither run a command nor loop. tests/options.test, tests/data.test and tests/setup.test hold a case for each refusal, with tests/cases/ holding the files.
 
 ## Tools
 
@@ -32,10 +53,10 @@ The tests:
 | tclsh 8.6 (Debian tcl8.6, tcllib) | osib and its tests |
 | ngspice 45 | every simulation, one thread a process |
 | sky130A in $PDK_ROOT | models (libs.tech/combined/sky130.lib.spice) and the pad netlist (libs.ref/sky130_fd_io/spice) |
-| pyibis-ami 10.1.0 and eda-ibis-parser 0.1.1 (PyPI) | the two peer IBIS parsers, pinned in peers/requirements.txt and installed by .ci/run into build/peers/venv |
+| pyibis-ami 10.1.0 and eda-ibis-parser 0.1.1 (PyPI) | the two peer IBIS parsers, pinned in peers/requirements.txt and installed by osib itself into build/peers/venv |
 | signoff | the project's sign-off, and `signoff extract`, which runs Magic 8.3 on the kit's layout and matches it against the prepared schematic |
 
-No golden ibischk is installed, so osib applies its own IBIS 3.2 syntax rules (lib/osib/ibischeck.tcl, each rule citing its section of the IBIS 3.2 specification) and reads every written file back with two peer parsers. The specification names pybis as the peer, but the PyPI package of that name is a client for another system, not an IBIS parser. We use the two nearest served IBIS parsers instead: pyibis-ami, the parser behind PyBERT, and eda-ibis-parser. pyibis-ami does not read the waveform tables, the rail pins or the [Ramp] pairs, so those are compared through eda-ibis-parser alone, and each report lists what each peer read.
+No golden ibischk is installed, so osib applies its own IBIS 3.2 syntax rules (lib/osib/ibischeck.tcl, each rule citing its section of the IBIS 3.2 specification or saying that it is a house rule) and reads every written file back with two peer parsers. The specification names pybis as the peer, but the PyPI package of that name is a client for another system, not an IBIS parser. We use the two nearest served IBIS parsers instead: pyibis-ami, the parser behind PyBERT, and eda-ibis-parser. pyibis-ami does not read the waveform tables, the rail pins or the [Ramp] pairs, so those are compared through eda-ibis-parser alone, and each report lists what each peer read.
 
 `signoff` is the project's sign-off, and osib needs it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending with its reason.
 

@@ -4,11 +4,11 @@ We simulate a few timing arcs of the pad on the extracted netlist and compare th
 
 This report was written by `bin/osib kit gpiov2 -corner ss_ss_100C_1v60_3v00 -jobs 3`.
 
-- Netlist: extracted, /work/main/build/netlist/sky130_fd_io__top_gpiov2.extracted.sp (the kit's layout extracted with capacitance and no wiring resistance, with stand-ins)
-- Models: /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice, section ss
+- Netlist: extracted, build/netlist/sky130_fd_io__top_gpiov2.extracted.sp (the kit's layout extracted with capacitance and no wiring resistance, with stand-ins)
+- Models: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section ss
 - Substituted: X520 W=5.57 L=0.6: sky130_fd_pr__esd_nfet_g5v0d10v5 -> sky130_fd_pr__nfet_g5v0d10v5 (no esd_nfet_g5v0d10v5 bin holds the gate-grounded device of W=5.57 um, because its bins start at W=17.495 um)
 - Substituted: X1663 W=5.57 L=0.6: sky130_fd_pr__esd_nfet_g5v0d10v5 -> sky130_fd_pr__nfet_g5v0d10v5 (no esd_nfet_g5v0d10v5 bin holds the gate-grounded device of W=5.57 um, because its bins start at W=17.495 um)
-- Kit Liberty: /opt/pdk/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_ss_ss_100C_1v60_3v00.lib
+- Kit Liberty: $PDK_ROOT/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_ss_ss_100C_1v60_3v00.lib
 - Runs: 6 ngspice sessions (6 from the cache), estimated cost 367 core-s, 4 s of wall time
 
 ## Method
