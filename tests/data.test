@@ -2,58 +2,105 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set pads [file join $tests_dir cases pads]
 set packages [file join $tests_dir cases packages]
-set kits [file join $tests_dir cases kit]
 
-# Loads a case in a scratch folder and tells whether it left the marker
-# file that its command would make
-proc refused_without_running {pattern body} {
-    in_scratch {
-        set verdict [uplevel 1 [list fails_with $pattern $body]]
-        set ran [file exists MARKER]
+# Writes a copy of file with each {old new} pair of edits replaced once,
+# as name in the working folder, and returns its path
+proc edited {file name edits} {
+    set text [osib::read_file $file]
+    foreach {old new} $edits {
+        set at [string first $old $text]
+        if {$at < 0} {
+            error "edited: '$old' is not in [file tail $file]"
+        }
+        set text [string replace $text $at [expr {$at + [string length $old] - 1}] $new]
     }
-    list $verdict $ran
+    osib::write_file [file join [pwd] $name] $text
+    file join [pwd] $name
+}
+
+# A broken copy of the tiny pad, loaded
+proc tiny {name edits} {
+    edited [file join $::pads tiny.tcl] $name.tcl $edits
+    osib::pad::load $name [pwd]
+}
+
+# A broken copy of the kit's corners, loaded
+proc corners {edits} {
+    osib::kit::load sky130 [edited [file join $::project_dir kit corners.tcl] corners.tcl $edits]
+}
+
+# Runs body and tells whether it left the marker file that the command in
+# its input would make
+proc refused_without_running {pattern body} {
+    set verdict [uplevel 1 [list fails_with $pattern $body]]
+    list $verdict [file exists MARKER]
 }
 
 # PAD FILES
-test data-1 {a pad file just inside every check loads as the shipped one} -body {
-    expr {[dict remove [osib::pad::load inside $pads] name] eq [dict remove [osib::pad::load xres4v2] name]}
-} -result 1
+test data-1 {the tiny pad, just inside every check, loads} -body {
+    set pad [osib::pad::load tiny $pads]
+    list [dict get $pad subckt] [dict keys [dict get $pad configs]] [dict get $pad model_notes]
+} -result {tiny_pad {strong input} {}}
 
 test data-2 {a control level other than 0 or 1 is refused with the file, key and pin} -body {
-    fails_with "pads/level_2.tcl: configs input pins: the level of DISABLE_PULLUP_H is '2', not 0 or 1" {osib::pad::load level_2 $pads}
+    in_scratch {
+        fails_with "pads/level_2.tcl: configs input pins: the level of OE_N is '2', not 0 or 1" {tiny level_2 [list "{OE_N 1}" "{OE_N 2}"]}
+    }
 } -result ok
 
 test data-3 {a pad pin that is not a port is refused} -body {
-    fails_with "pads/pad_pin_not_port.tcl: pad_pin names PADX, which is not a port of sky130_fd_io__top_xres4v2" {osib::pad::load pad_pin_not_port $pads}
+    in_scratch {
+        fails_with "pads/pad_pin.tcl: pad_pin names PADX, which is not a port of tiny_pad" {tiny pad_pin [list "pad_pin PAD" "pad_pin PADX"]}
+    }
 } -result ok
 
 test data-4 {a configuration pin that does not exist is refused} -body {
-    fails_with "pads/config_pin_missing.tcl: configs input pins names FILT_IN_X, which is not a port*" {osib::pad::load config_pin_missing $pads}
+    in_scratch {
+        fails_with "pads/config_pin.tcl: configs strong pins names OE_X, which is not a port of tiny_pad" {tiny config_pin [list "{OE_N 0}" "{OE_X 0}"]}
+    }
 } -result ok
 
 test data-5 {a pad file that runs a command is refused and runs nothing} -body {
-    refused_without_running "pads/runs_command.tcl line 3: the value of subckt holds a substitution*" {osib::pad::load runs_command $pads}
+    in_scratch {
+        refused_without_running "pads/runs_command.tcl line 3: the value of subckt holds a substitution*" {tiny runs_command [list "tiny_pad" {[exec touch MARKER]}]}
+    }
 } -result {ok 0}
 
 test data-6 {a pad file with a loop is refused at the loop} -body {
-    fails_with "pads/loops.tcl line 4: only 'set NAME VALUE' is read, not 'while 1 \{\}'" {osib::pad::load loops $pads}
+    in_scratch {
+        fails_with "pads/loops.tcl line 4: only 'set NAME VALUE' is read, not 'while 1 \{\}'" {tiny loops [list "set pad_pin" "while 1 {}\nset pad_pin"]}
+    }
 } -result ok
 
 test data-7 {an open brace is refused with the line where the command starts} -body {
-    fails_with "pads/open_brace.tcl line *: the command never ends*" {osib::pad::load open_brace $pads}
+    in_scratch {
+        fails_with "pads/open_brace.tcl line 16: the command never ends (an open brace or quote)" {tiny open_brace [list "input_pin IN" "input_pin \{IN"]}
+    }
 } -result ok
 
 test data-8 {an unknown model type, an unknown key and a short or overflowing seed are refused} -body {
-    list [fails_with "pads/model_type.tcl: configs input: model_type 'Output' is not one of 3-state, Open_drain, Input" {osib::pad::load model_type $pads}] \
-        [fails_with "pads/unknown_key.tcl: unknown key vt_seeds*" {osib::pad::load unknown_key $pads}] \
-        [fails_with "pads/seed_no_settle.tcl: vt_seed input gives no settle" {osib::pad::load seed_no_settle $pads}] \
-        [fails_with "pads/seed_overflow.tcl: vt_seed input settle is not a number: '1e999'" {osib::pad::load seed_overflow $pads}]
+    in_scratch {
+        list [fails_with "pads/model_type.tcl: configs input: model_type 'Output' is not one of 3-state, Open_drain, Input" {tiny model_type [list "model_type Input" "model_type Output"]}] \
+            [fails_with "pads/unknown_key.tcl: unknown key vt_seeds*" {tiny unknown_key [list "set input_pin" "set vt_seeds {}\nset input_pin"]}] \
+            [fails_with "pads/no_settle.tcl: vt_seed strong gives no settle" {tiny no_settle [list " settle 25e-9" ""]}] \
+            [fails_with "pads/overflow.tcl: vt_seed strong settle is not a number: '1e999'" {tiny overflow [list "settle 25e-9" "settle 1e999"]}]
+    }
 } -result {ok ok ok ok}
+
+test data-8b {drives that do not match the model type, an empty data pin and a level pin without a domain are refused} -body {
+    in_scratch {
+        list [fails_with "pads/drives.tcl: configs strong: a 3-state model drives 'low high', not 'low'" {tiny drives [list "drives {low high}" "drives {low}"]}] \
+            [fails_with "pads/data_pin.tcl: data_pin is empty, and a driver configuration needs it" {tiny data_pin [list "data_pin OUT" "data_pin {}"]}] \
+            [fails_with "pads/no_domain.tcl: configs strong pins: OE_N has no entry in domains, so it has no level in volts" {tiny no_domain [list "OE_N vccd " ""]}]
+    }
+} -result {ok ok ok}
 
 # PACKAGE FILES
 test data-9 {a package that runs a command is refused and runs nothing} -body {
-    list {*}[refused_without_running "*runs_command.tcl line 1: the value of source holds a substitution*" {osib::ibis::package_load runs_command $packages}] \
-        {*}[refused_without_running "*runs_bare_command.tcl line 1: only 'set NAME VALUE' is read, not 'exec touch MARKER'" {osib::ibis::package_load runs_bare_command $packages}]
+    in_scratch {
+        list {*}[refused_without_running "*runs_command.tcl line 1: the value of source holds a substitution*" {osib::ibis::package_load runs_command $packages}] \
+            {*}[refused_without_running "*runs_bare_command.tcl line 1: only 'set NAME VALUE' is read, not 'exec touch MARKER'" {osib::ibis::package_load runs_bare_command $packages}]
+    }
 } -result {ok 0 ok 0}
 
 test data-10 {a package that loops or recurses is refused at its first command} -body {
@@ -80,29 +127,41 @@ test data-13 {a garbled or missing value, a missing source and a key set twice a
 } -result {ok ok ok ok}
 
 # KIT FILES
+set ss_3v00 {ss_ss_100C_1v60_3v00 {process ss vccd 1.60 vddio 3.00 temp 100}}
+
 test data-14 {a corner just past the rated VDDIO is refused and one at it is taken} -body {
-    list [fails_with "*corner_vddio_high.tcl: corners ss_ss_100C_1v60_3v00 vddio is 5.51 V, outside the VDDIO range of 1.65 to 5.5 V*" {osib::kit::load sky130 [file join $kits corner_vddio_high.tcl]}] \
-        [dict get [osib::kit::load sky130 [file join $kits corner_vddio_at_limit.tcl]] corners ss_ss_100C_1v60_3v00 vddio]
+    in_scratch {
+        list [fails_with "corners.tcl: corners ss_ss_100C_1v60_3v00 vddio is 5.51 V, outside the VDDIO range of 1.65 to 5.5 V*" {corners [list $ss_3v00 [string map {3.00 5.51} $ss_3v00]]}] \
+            [dict get [corners [list $ss_3v00 [string map {3.00 5.50} $ss_3v00]]] corners ss_ss_100C_1v60_3v00 vddio]
+    }
 } -result {ok 5.50}
 
 test data-15 {a corner's VCCD or temperature outside its range, or garbled, is refused} -body {
-    list [fails_with "*corner_vccd_low.tcl: corners ss_ss_100C_1v60_1v65 vccd is 1.34 V, outside the VCCD range of 1.35 to 1.95 V*" {osib::kit::load sky130 [file join $kits corner_vccd_low.tcl]}] \
-        [fails_with "*corner_temp_low.tcl: corners ff_ff_n40C_1v95_5v50 temp is -56 C, outside the temperature range*" {osib::kit::load sky130 [file join $kits corner_temp_low.tcl]}] \
-        [fails_with "*corner_temp_garbled.tcl: corners ff_ff_n40C_1v95_5v50 temp is not a number: '-40x'" {osib::kit::load sky130 [file join $kits corner_temp_garbled.tcl]}]
+    in_scratch {
+        list [fails_with "corners.tcl: corners ss_ss_100C_1v60_3v00 vccd is 1.34 V, outside the VCCD range of 1.35 to 1.95 V*" {corners [list $ss_3v00 [string map {1.60 1.34} $ss_3v00]]}] \
+            [fails_with "corners.tcl: corners ss_ss_100C_1v60_3v00 temp is 150.5 C, outside the temperature range*" {corners [list $ss_3v00 [string map {"temp 100" "temp 150.5"} $ss_3v00]]}] \
+            [fails_with "corners.tcl: corners ss_ss_100C_1v60_3v00 temp is not a number: '100x'" {corners [list $ss_3v00 [string map {"temp 100" "temp 100x"} $ss_3v00]]}]
+    }
 } -result {ok ok ok}
 
 test data-16 {a column's VCCD or VDDIO outside the rated range is refused} -body {
-    list [fails_with "*column_vccd_high.tcl: columns max vccd is 1.96 V*" {osib::kit::load sky130 [file join $kits column_vccd_high.tcl]}] \
-        [fails_with "*column_vddio_high.tcl: column_vddio 3.30 max is 5.6 V*" {osib::kit::load sky130 [file join $kits column_vddio_high.tcl]}]
+    in_scratch {
+        list [fails_with "corners.tcl: columns max vccd is 1.96 V*" {corners {{max {process ff temp -40 vccd 1.95}} {max {process ff temp -40 vccd 1.96}}}}] \
+            [fails_with "corners.tcl: column_vddio 3.30 max is 5.6 V*" {corners {{3.30 {min 3.00 max 3.60}} {3.30 {min 3.00 max 5.60}}}}]
+    }
 } -result {ok ok}
 
 test data-17 {a kit path that holds a command is refused and runs nothing} -body {
-    refused_without_running "*models_command.tcl: kits sky130 models holds a substitution other than \$PDK_ROOT*" {osib::kit::load sky130 [file join $kits models_command.tcl]}
+    in_scratch {
+        refused_without_running "corners.tcl: kits sky130 models holds a substitution other than \$PDK_ROOT*" {corners {{models  $PDK_ROOT} {models  [exec touch MARKER]}}}
+    }
 } -result {ok 0}
 
 test data-18 {a models file that does not exist is refused before any run} -body {
-    fails_with {the kit's models file $PDK_ROOT/nokit/libs.tech/combined/sky130.lib.spice does not exist*} {
-        osib::bench::models_file [osib::kit::load sky130 [file join $kits models_missing.tcl]]
+    in_scratch {
+        fails_with {the kit's models file $PDK_ROOT/nokit/libs.tech/combined/sky130.lib.spice does not exist*} {
+            osib::bench::models_file [corners {{models  $PDK_ROOT/sky130A} {models  $PDK_ROOT/nokit}}]
+        }
     }
 } -result ok
 
