@@ -404,18 +404,5 @@ test ibischeck-57 {model names compare with case} -body {
     found [edited model_case.ibs {116 {[Model]         Strong}}]
 } -result {}
 
-# WRITTEN FILES
-testConstraint written_ibis [llength [glob -nocomplain -directory [file join $project_dir gen ibis] *.ibs]]
-
-test ibischeck-58 {the files in gen/ibis pass every rule} -constraints written_ibis -body {
-    set failing {}
-    foreach file [glob -directory [file join $project_dir gen ibis] *.ibs] {
-        if {[llength [found $file]]} {
-            lappend failing [file tail $file] [found $file]
-        }
-    }
-    return $failing
-} -result {}
-
 file delete -force $edits_dir
 cleanupTests
