@@ -28,13 +28,10 @@ proc tcltest::cleanupTestsHook {} {
     set ::failed $numTests(Failed)
     set ::skipped $numTests(Skipped)
 }
-runAllTests
-
-# A file that stops with an error (a syntax error, say) runs none of its
-# later tests, so it fails the run even when every test that ran passed.
-set broken [lsort -unique $tcltest::failFiles]
-puts "$passed passed, $failed failed, $skipped skipped, [llength $broken] test files with errors"
-if {[llength $broken]} {
-    puts "test files with errors: [join $broken {, }]"
-}
-exit [expr {$failed > 0 || $passed == 0 || [llength $broken] > 0}]
+# runAllTests returns true when a test failed or a file stopped with an
+# error (a syntax error, say), which runs none of that file's later tests.
+# tcltest prints such a file as "Test file error" and keeps no list of them.
+set troubled [runAllTests]
+set stopped [expr {$troubled && $failed == 0}]
+puts "$passed passed, $failed failed, $skipped skipped, [expr {$stopped ? "a test file stopped with an error" : "no test file stopped"}]"
+exit [expr {$failed > 0 || $passed == 0 || $troubled}]

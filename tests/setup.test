@@ -102,6 +102,19 @@ test setup-6 {the test command on a fresh copy stops when the registry cannot se
     file delete -force $copy
 } -result {1 1 0}
 
+test setup-8 {a test file that stops with an error fails the test command} -body {
+    set copy [fresh_copy]
+    file mkdir $copy/build/peers
+    file link -symbolic $copy/build/peers/venv [file join $project_dir build peers venv]
+    set channel [open $copy/tests/stops.test w]
+    puts $channel "source \[file join \[file dirname \[file normalize \[info script\]\]\] helpers.tcl\]\ntest stops-1 {runs} -body {expr 1} -result 1\nerror {a test file error}\ntest stops-2 {never runs} -body {expr 1} -result 1\ncleanupTests"
+    close $channel
+    lassign [run_in $copy tclsh8.6 tests/all.tcl] code output
+    list $code [regexp -line {^2 passed, 0 failed, 0 skipped, a test file stopped with an error$} $output]
+} -cleanup {
+    file delete -force $copy
+} -result {1 1}
+
 # This one installs the pins from the package index, some 30 s
 test setup-7 {the test command on a fresh copy makes the pinned venv and reports it} -body {
     set copy [fresh_copy]
