@@ -437,9 +437,10 @@ proc osib::kitcompare::run {pad_name argv} {
         set cost [expr {$cost + [osib::session::total_cost $retries]}]
         foreach index $retried entry [osib::session::run $retries [dict get $base jobs]] {
             set job [lindex $jobs $index]
+            incr hits [dict get $entry hit]
             set found [problems $job $entry 2]
             if {[llength $found]} {
-                osib::fail "[dict get $job name]: [lindex $found 0] within twice its window (deck [file join [dict get $entry folder] deck.sp])"
+                osib::fail "[dict get $job name]: [lindex $found 0] within twice its window (deck [osib::shown_path [file join [dict get $entry folder] deck.sp]])"
             }
             lset entries $index $entry
             lset scales $index 2

@@ -9,7 +9,7 @@ This report was written by `bin/osib kit gpiov2 -corner ss_ss_100C_1v60_3v00 -jo
 - Substituted: X520 W=5.57 L=0.6: sky130_fd_pr__esd_nfet_g5v0d10v5 -> sky130_fd_pr__nfet_g5v0d10v5 (no esd_nfet_g5v0d10v5 bin holds the gate-grounded device of W=5.57 um, because its bins start at W=17.495 um)
 - Substituted: X1663 W=5.57 L=0.6: sky130_fd_pr__esd_nfet_g5v0d10v5 -> sky130_fd_pr__nfet_g5v0d10v5 (no esd_nfet_g5v0d10v5 bin holds the gate-grounded device of W=5.57 um, because its bins start at W=17.495 um)
 - Kit Liberty: $PDK_ROOT/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_ss_ss_100C_1v60_3v00.lib
-- Runs: 6 ngspice sessions (6 from the cache), estimated cost 367 core-s, 4 s of wall time
+- Runs: 6 ngspice sessions (6 from the cache), estimated cost 367 core-s, 5 s of wall time
 
 ## Method
 

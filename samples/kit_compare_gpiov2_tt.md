@@ -2,14 +2,14 @@
 
 We simulate a few timing arcs of the pad on the extracted netlist and compare them with the kit's shipped Liberty at the same corner (VDDIO 3.3 V, VCCD 1.8 V, 25 C). Every osib value comes from our own ngspice runs, and the kit's tables are read for the comparison only.
 
-This report was written by `bin/osib kit gpiov2 -jobs 3`.
+This report was written by `bin/osib kit gpiov2 -jobs 2`.
 
 - Netlist: extracted, build/netlist/sky130_fd_io__top_gpiov2.extracted.sp (the kit's layout extracted with capacitance and no wiring resistance, with stand-ins)
 - Models: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section tt
 - Substituted: X520 W=5.57 L=0.6: sky130_fd_pr__esd_nfet_g5v0d10v5 -> sky130_fd_pr__nfet_g5v0d10v5 (no esd_nfet_g5v0d10v5 bin holds the gate-grounded device of W=5.57 um, because its bins start at W=17.495 um)
 - Substituted: X1663 W=5.57 L=0.6: sky130_fd_pr__esd_nfet_g5v0d10v5 -> sky130_fd_pr__nfet_g5v0d10v5 (no esd_nfet_g5v0d10v5 bin holds the gate-grounded device of W=5.57 um, because its bins start at W=17.495 um)
 - Kit Liberty: $PDK_ROOT/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib
-- Runs: 7 ngspice sessions (6 from the cache), estimated cost 426 core-s, 4 s of wall time
+- Runs: 7 ngspice sessions (7 from the cache), estimated cost 426 core-s, 4 s of wall time
 
 ## Method
 
