@@ -185,14 +185,19 @@ test data-19 {the stated VDDIO and VCCD ranges are those of the kit's Liberty fi
     list [lsort -unique $spans] [dict get $rated vddio] [dict get $rated vccd]
 } -result {{{1.35 1.95} {1.65 5.50}} {1.65 5.50} {1.35 1.95}}
 
-test data-20 {a data file larger than the limit is refused unread} -body {
+test data-20 {a data file of 1000000 bytes is read and one byte more is refused unread} -body {
     in_scratch {
         set channel [open big.tcl w]
-        puts $channel "set x {[string repeat a 1000001]}"
+        puts -nonewline $channel "set x {[string repeat a [expr {1000000 - 9}]]}\n"
         close $channel
-        fails_with "big.tcl: the file is larger than 1000000 bytes" {osib::data::read big.tcl big.tcl}
+        set size [file size big.tcl]
+        set read [string length [dict get [osib::data::read big.tcl big.tcl] x]]
+        set channel [open big.tcl a]
+        puts -nonewline $channel " "
+        close $channel
+        list $size $read [fails_with "big.tcl: the file is larger than 1000000 bytes" {osib::data::read big.tcl big.tcl}]
     }
-} -result ok
+} -result {1000000 999991 ok}
 
 test data-21 {500 commands are read and 501 refused} -body {
     in_scratch {
