@@ -95,6 +95,13 @@ test data-8b {drives that do not match the model type, an empty data pin and a l
     }
 } -result {ok ok ok}
 
+test data-8c {a port or open list that is not a list is refused} -body {
+    in_scratch {
+        list [fails_with "pads/open_list.tcl: open is not a list" {tiny open_list [list "set open {IN}" "set open {\"IN}"]}] \
+            [fails_with "pads/ports_list.tcl: ports is not a list" {tiny ports_list [list "set ports \{PAD" "set ports \{\{PAD\}x"]}]
+    }
+} -result {ok ok}
+
 # PACKAGE FILES
 test data-9 {a package that runs a command is refused and runs nothing} -body {
     in_scratch {
@@ -113,6 +120,13 @@ test data-11 {a negative R or C is refused and zero is taken} -body {
         [fails_with "*c_negative.tcl: C_pkg typ is negative (-1e-15)" {osib::ibis::package_load c_negative $packages}] \
         [dict get [osib::ibis::package_load r_zero $packages] R_pkg min]
 } -result {ok ok 0.0}
+
+test data-11b {a negative zero reads as zero} -body {
+    in_scratch {
+        osib::write_file minus_zero.tcl "set source test\nset R_pkg {typ -0 min 0 max 0}\nset L_pkg {typ 0 min 0 max 0}\nset C_pkg {typ 0 min 0 max 0}\n"
+        format %.4f [dict get [osib::ibis::package_load minus_zero [pwd]] R_pkg typ]
+    }
+} -result 0.0000
 
 test data-12 {an overflowing L is refused and the largest double is taken} -body {
     list [fails_with "*l_overflow.tcl: L_pkg typ overflows a double: '1e999'" {osib::ibis::package_load l_overflow $packages}] \

@@ -102,6 +102,13 @@ proc osib::data::dict_of {value shown key} {
     return $value
 }
 
+proc osib::data::list_of {value shown key} {
+    if {![string is list $value]} {
+        osib::fail "$shown: $key is not a list"
+    }
+    return $value
+}
+
 proc osib::data::number_in {value shown key low high unit} {
     if {[catch {osib::number $value $key} number]} {
         osib::fail "$shown: $key is not a number: '$value'"

@@ -70,7 +70,7 @@ proc osib::ibis::package_load {name {folder ""}} {
             if {$value < 0} {
                 osib::fail "$shown: $key $column is negative ([osib::g $value])"
             }
-            dict set result $key $column $value
+            dict set result $key $column [expr {$value + 0.0}]   ;# -0 reads as 0
         }
     }
     if {![dict exists $values source] || [string trim [dict get $values source]] eq ""} {

@@ -48,7 +48,7 @@ proc osib::kit::check {kit shown} {
     }
     set rated [osib::data::dict_of [dict get $kit rated] $shown "kits $name rated"]
     foreach key {vddio vccd temp} {
-        if {![dict exists $rated $key] || [llength [dict get $rated $key]] != 2} {
+        if {![dict exists $rated $key] || ![string is list [dict get $rated $key]] || [llength [dict get $rated $key]] != 2} {
             osib::fail "$shown: kits $name rated gives no $key range (low high)"
         }
         lassign [dict get $rated $key] low high

@@ -32,8 +32,8 @@ proc osib::pad::load {name {folder ""}} {
 # PAD CHECKS
 proc osib::pad::check {pad shown} {
     variable model_types
-    set ports [dict get $pad ports]
-    if {[catch {llength $ports}] || ![llength $ports] || [llength [lsort -unique $ports]] != [llength $ports]} {
+    set ports [osib::data::list_of [dict get $pad ports] $shown ports]
+    if {![llength $ports] || [llength [lsort -unique $ports]] != [llength $ports]} {
         osib::fail "$shown: ports must be a list of distinct names"
     }
     if {![regexp {^[A-Za-z0-9_]+$} [dict get $pad subckt]]} {
@@ -54,7 +54,7 @@ proc osib::pad::check {pad shown} {
         }
     }
     levels $pad $shown hold [dict get $pad hold]
-    foreach pin [dict get $pad open] {
+    foreach pin [osib::data::list_of [dict get $pad open] $shown open] {
         port_of $pad $shown open $pin
     }
 
