@@ -40,9 +40,9 @@ Every option and input file is checked before a netlist is written or a simulato
 | -modes, -columns | a name given twice, or not known |
 | -header, -netlist FILE | empty, without a model section or the pad's subcircuit, or loading a file that does not exist |
 | the kit's models file | missing |
-| pads/, kit/ and package files | any command other than `set NAME VALUE`, a substitution, a key set twice or unknown, more than 500 commands or 1 MB |
-| pad files | a control level other than 0 or 1, a pin that is not a port, a model type or drive list that does not match |
-| package files | a negative or overflowing R_pkg, L_pkg or C_pkg, a missing column or source |
+| pads/, kit/ and package files | any command other than `set NAME VALUE`, a substitution in an unbraced value, an open brace, a key set twice, more than 500 commands or 1 MB |
+| pad files | an unknown key, a control level other than 0 or 1, a pin that is not a port, a model type or drive list that does not match |
+| package files | an unknown key, a negative or overflowing R_pkg, L_pkg or C_pkg, a missing column or source |
 
 The data files are read as data, so nothing in them is evaluated and a file can neither run a command nor loop. tests/options.test, tests/data.test and tests/setup.test hold a case for each refusal, with tests/cases/ holding the files.
 
