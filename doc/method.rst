@@ -96,6 +96,13 @@ column:
   with breakpoints over the steep part alone), HOME empty, on two cores
   (``taskset -c 0,1``), with the probes of run R and a main job beside it
   for its last 20 minutes
+* run M5: the main job timed from a fresh clone of commit 6961209 with an
+  empty HOME and no build/, ``bin/osib ibis gpiov2 && bin/osib ibis
+  xres4v2``, one worker per core on six cores (``taskset -c 2-7``), with
+  ``.ci/run`` of run CI27 on the other two cores for 40 of its 70 minutes.
+  The command made the peer venv itself.
+* run CI27: ``.ci/run`` on a fresh clone of commit 6961209, HOME empty, on
+  two cores (``taskset -c 0,1``), beside run M5
 * run C: the cost probe, hand-written decks from the strong bench's cache
   entries run on both netlists and on variants of the extracted one
 * run P: the DC probe, osib's iv decks of gpiov2 strong at the three
@@ -556,8 +563,16 @@ The fine V-T runs came after run M2. In run M3 the V-T runs of gpiov2 (36
 located waves and 9 located again at twice the window, 9 fine chunks, 9 step checks
 and the history point) took 11,135 s of user CPU time in 33 min 5 s on 8
 cores, with every other chunk from the cache, against the 5,234 core-s of
-the V-T runs of M2. A main job from a fresh clone would now count some
-22,000 core-s, and it has not been timed.
+the V-T runs of M2.
+
+Run M5 timed the main job again from a fresh clone, with the fine V-T runs.
+It took 70 min 9 s of wall time on 6 cores, with 23,166 s of user and 248
+s of system CPU time, the making of the peer venv and both extractions
+included. gpiov2 ended after 68 minutes, with 63 first-pass chunks and 46
+V-T chunks (the locate retries at twice the window, the fine runs, the
+step checks and the history point), and xres4v2 took 2 minutes. Every
+model and column was kept. At 23,166 core-s a perfect split over 8 cores
+is 48 minutes.
 
 DC sweeps
 ~~~~~~~~~

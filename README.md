@@ -122,7 +122,7 @@ CI extracts both pads on every landing and then runs the signoff configurations,
 | signoff/gpiov2.toml | extracted | gpiov2 strong, opendrain and input, typ, and the planted faults | the published driver models, pad capacitance and trip points |
 | signoff/xres4v2.toml | extracted | xres4v2 input, typ, min and max | the second pad's published view, and the min and max columns |
 
-The cost count of tests/session.test puts this sample at 5937 core-seconds against the 6000 that 2 cores buy in 50 minutes, with the locate runs at twice the window that the main job took. strong_slow at typ on top would count 8710, so strong_slow and the min and max columns of the drivers are written by the main job and not judged in CI, and that stands on signoff/pending. The history point needs all three columns, so CI writes none. The main job (`bin/osib ibis gpiov2 && bin/osib ibis xres4v2`) writes every configuration of both pads at all three columns from the extracted netlist. Run M2 timed it at 39 minutes on 8 cores from a fresh clone before the fine V-T runs. The V-T runs of run M3 (locate, fine and step check) took 11,135 core-s against 5,234 in M2, so a fresh main job now counts some 22,000 core-s, and it has not been timed from a fresh clone since (Measurement method, Main job). The schematic netlist (`-netlist schematic`) is kept for development and is not judged in CI.
+The cost count of tests/session.test puts this sample at 5937 core-seconds against the 6000 that 2 cores buy in 50 minutes, with the locate runs at twice the window that the main job took. strong_slow at typ on top would count 8710, so strong_slow and the min and max columns of the drivers are written by the main job and not judged in CI, and that stands on signoff/pending. The history point needs all three columns, so CI writes none. The main job (`bin/osib ibis gpiov2 && bin/osib ibis xres4v2`) writes every configuration of both pads at all three columns from the extracted netlist. From a fresh clone with an empty HOME and no build/ it took 70 minutes on 6 cores (run M5, 23,166 core-s, with CI on the other two cores), the peer venv and both extractions included (Measurement method, Main job). The test command took 4 minutes from a fresh clone of commit 3ef7ffc on the same 6 cores. The schematic netlist (`-netlist schematic`) is kept for development and is not judged in CI.
 
 ## Layout
 
