@@ -31,7 +31,12 @@ proc tcltest::cleanupTestsHook {} {
 # runAllTests returns true when a test failed or a file stopped with an
 # error (a syntax error, say), which runs none of that file's later tests.
 # tcltest prints such a file as "Test file error" and keeps no list of them.
+# With failed tests the return value cannot tell whether a file stopped too,
+# so the line then names the failures alone.
 set troubled [runAllTests]
-set stopped [expr {$troubled && $failed == 0}]
-puts "$passed passed, $failed failed, $skipped skipped, [expr {$stopped ? "a test file stopped with an error" : "no test file stopped"}]"
+set summary "$passed passed, $failed failed, $skipped skipped"
+if {$troubled && $failed == 0} {
+    append summary ", a test file stopped with an error"
+}
+puts $summary
 exit [expr {$failed > 0 || $passed == 0 || $troubled}]

@@ -112,10 +112,13 @@ proc osib::bench::spice_file {file option holds} {
     }
 }
 
-# Everything that the configurations of one pad share
-proc osib::bench::base {pad_name options} {
+# Everything that the configurations of one pad share. A caller that has
+# checked the options already passes what checked returned.
+proc osib::bench::base {pad_name options {checked ""}} {
     variable iv_points
-    set checked [checked $pad_name $options]
+    if {$checked eq ""} {
+        set checked [checked $pad_name $options]
+    }
     dict with checked {}
 
     lassign [netlist $kit $pad [dict get $options netlist] [dict get $options header]] netlist netlist_name substitutions

@@ -521,7 +521,7 @@ proc osib::ibis::run {pad_name argv} {
     osib::peers::setup
 
     # the extracted netlist may run signoff extract, so it comes last
-    set base [osib::bench::base $pad_name $options]
+    set base [osib::bench::base $pad_name $options $checked]
     set column_bases [osib::bench::columns $base [split [dict get $options columns] ,]]
     set setups {}
     foreach mode $modes {

@@ -343,14 +343,13 @@ proc osib::kitcompare::options {} {
 proc osib::kitcompare::run {pad_name argv} {
     set started [clock milliseconds]
     set options [osib::options $argv [options]]
-    osib::bench::checked $pad_name $options
-    arcs $pad_name
+    set checked [osib::bench::checked $pad_name $options]
+    set arcs [arcs $pad_name]
     osib::writable_folder [dict get $options out] -out
-    set base [osib::bench::base $pad_name $options]
+    set base [osib::bench::base $pad_name $options $checked]
     set pad [dict get $base pad]
     set kit [dict get $base kit]
     set corner [dict get $base corner]
-    set arcs [arcs $pad_name]
 
     # KIT LIBERTY
     set liberty [osib::kitlib::path $kit $pad $corner]
