@@ -3,4 +3,7 @@
 Vin {input} 0 pwl({ramp})
 Cload {output} 0 {load}
 
+* INPUT BUFFER START STATE
+{input_state}
+
 {solver}

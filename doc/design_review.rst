@@ -20,8 +20,11 @@ the work on the IBIS min and max columns, each worked from the cost count,
 a run or the signoff configuration. Rows R26 to R33 come from a fourth
 review, of the extracted netlist's transients (the current tolerance, the
 start of every transient, the V-T step inside the edge, set-up by the
-README's commands), each checked against the plan and a probe run. This
-table names no people or meetings.
+README's commands), each checked against the plan and a probe run. Rows
+R34 to R38 come from a fifth review, of the reduced extracted netlist,
+KLU for the transients, the input buffer's start state, the charge runs'
+step and what the Liberty's readers do, each checked against the plan.
+This table names no people or meetings.
 
 What is built
 -------------
@@ -59,6 +62,14 @@ with the kit's shipped Liberty. Built so far:
 * the refusal of any run whose operating point fell back to a transient
   start, the status of every run read from its log on a cache hit too, and
   the pad's history effect reported at one point
+* the extracted netlist reduced by exact steps (parallel transistors merged
+  by m, metal resistors shorted, parallel capacitors summed), and KLU for
+  every transient and AC run of it
+* the start state of the input buffer in every transient, held on the
+  Schmitt trigger's own node through the operating point and read back
+  before the input edge, and the other state's move reported at one point
+* breakpoints on the PAD ramps of the charge and swing runs, and their
+  charges held against a run at a step ten times smaller
 * cost rates per netlist, the chunk cap by estimated core-seconds, and a
   worker count that respects memory
 * the kit comparison of OUT to PAD and PAD to IN against the shipped tt
@@ -514,3 +525,72 @@ Findings
      - Both texts corrected. "Measurement method" lists the grounded supply
        capacitors as tried and not adopted.
      - none needed
+   * - R34
+     - The Liberty's load index is the pad's own driver-off capacitance
+       plus the external load (R18), which OpenSTA reads correctly because
+       it adds the driving bidirect pin's capacitance into the load. If
+       signoff's arcs check places the index value outside the pad, its
+       first point simulates 2.04 pF outside instead of 0.01 pF, and the
+       kit's strong table says that moves cell_rise from 3.091 to 3.649 ns
+       (+18%), past the 5% arcs bound.
+     - high
+     - The convention is kept. One signoff run on a light-load entry shows
+       where signoff places the load. If outside the pad, those items stand
+       under a 'tool:' row saying what was seen, and an own direct run at an
+       external load equal to the index less the PAD capacitance stands in
+       at signoff's points.
+     - Not built yet. The Liberty view (osib sheet) carries it, on the
+       pending list.
+   * - R35
+     - OpenSTA 3.1.0 merges the slew of disabled ``when`` arcs into PAD
+       even under ``set_case_analysis`` (a toy cell gave 2.00:125.00 ns).
+       With strong_slow in the library, a strong path reads strong_slow's
+       slew, PAD to IN at the receiver comes out 4.13 against 1.64 ns, and
+       the whole path is 38 to 45% long, failing the 10% timed-path gate.
+     - high
+     - The whole-path check runs on a copy of the Liberty cut to the
+       configuration under test and reports the full-Liberty path beside
+       it. A test shows the merge, and the README tells integrators.
+     - Not built yet. The Liberty view (osib sheet) carries it, on the
+       pending list.
+   * - R36
+     - With the bench halved to 2,375 core-s, the Liberty on a 3 by 4 grid
+       (42 transients), scale (23 points), replay and the charge step
+       checks come to 2,440 to 2,580 core-s before signoff's own Liberty
+       checks, which run outside our cache and add an estimated 1,260 to
+       2,340 core-s, so CI would take 59 to 69 minutes on 2 cores.
+     - high
+     - Each command measures its CI part with signoff's runs and adds it to
+       the cost test as a stated rate. Scale in CI may run on the schematic
+       in a ``no_liberty`` configuration with no k-factors written, and the
+       Liberty's CI grid is cut until the count fits.
+     - The IBIS part: the rates of the reduced netlist under KLU and the
+       CI sample with its charge step checks, held by tests/session.test
+       (session-5). Replay, scale and the Liberty each add theirs when
+       they are built.
+   * - R37
+     - signoff's arcs check lists disable groups as not simulated, so
+       nothing checks strong's OE_N to PAD disable or the open-drain OUT to
+       PAD rise, and the flatness check compares a measure with itself, so
+       a doubled disable delay passes every gate.
+     - medium
+     - An own bench row re-times one disable point off the grid by an
+       independent measure (PAD voltage departure at a small load less
+       R·C·ln(1/0.9)) within a bound that a factor of 2 breaks.
+     - Not built yet. The Liberty view (osib sheet) carries it, on the
+       pending list.
+   * - R38
+     - ``.ic`` without ``uic`` holds a node through the operating point and
+       releases it at time zero, so a read-back at time zero always shows
+       the forced value (a toy latch read 1.800000 V at zero and 1.5e-5 V at
+       1 ns), and forcing IN or IN_H leaves the Schmitt trigger's state
+       untouched.
+     - medium
+     - The Schmitt trigger's own state node is held through the operating
+       point and let go over 10 ps after zero, and IN and IN_H (XRES_H_N
+       on xres4v2) are read at 0.9 of the time to the input edge and
+       checked against the state as the temperature is checked.
+     - Built (lib/osib/start.tcl). A log in which the state flips after
+       the release is refused (tests/start.test with
+       tests/fixtures/ngspice/vt_state_flips.log.txt), and the other
+       state's move is reported at one point of the main job.

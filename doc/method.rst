@@ -110,6 +110,44 @@ column:
   netlists with one change at a time, with ``rusage`` after each sweep and
   six to eight processes at once on this machine
 
+* run M6: the main job at commit c0edd00, before the reduced netlist, in a
+  fresh clone with the peer venv made and both pads extracted by the
+  command, ``bin/osib ibis gpiov2 -jobs 6`` and then ``bin/osib ibis xres4v2
+  -jobs 6`` on six cores (``taskset -c 2-7``), with probe runs on the other
+  two cores
+* run M7: the main job with the reduced netlist before its shunts were
+  given back, KLU for every transient and the start states, on six cores,
+  with every chunk run fresh but for two swing step checks that an
+  interrupted start had stored. Its thresholds ran under KLU, and that of
+  xres4v2 at ff stopped with "timestep too small"
+* run M8: the main job as built here, ``bin/osib ibis gpiov2 -jobs 8`` and
+  then ``bin/osib ibis xres4v2 -jobs 8`` on all eight cores with nothing
+  else running, in a copy of the work tree with both extractions and the
+  peer venv already made, every chunk run fresh. Its configuration ran the
+  charge step check at each column, where the bench now runs it at typ
+  alone
+* run MV: the moves probe, ``tclsh8.6 probes/moves.tcl decks TREE OUT
+  VARIANT LABEL...`` on the work trees of runs M6 and M8, each chosen deck
+  run once as it ran, with the netlist swapped, without ``noopiter`` or at a
+  largest step ten times smaller, and the netlists of single reduction
+  steps written by hand from lib/osib/reduce.tcl into build/probe, two to
+  four processes at once
+* run Q: the charge probe, ``tclsh8.6 probes/charge.tcl decks
+  build/probe/charge``, the charge and swing decks of strong at typ with two
+  settings of their breakpoints, each also at a step ten times smaller, two
+  at a time. Its decks carried ``.option noopiter``, which the bench has
+  since dropped, and one deck run both ways gave the same charge to six
+  digits
+* run SV: the solver probe, ``tclsh8.6 probes/solver.tcl decks
+  build/probe/solver`` in the tree of run M8 and ``run build/probe/solver
+  6``: one chunk of each kind at each column, the ff open-drain release into
+  50 Ω to VDDIO, the history and other-state points, an OUT to PAD arc and
+  xres4v2's charge and thresholds, each run under KLU and under Sparse 1.3
+  from the same deck and start with ``rusage`` after every analysis, six at
+  a time
+* runs K4 and K5: ``bin/osib kit gpiov2`` and ``bin/osib kit gpiov2 -corner
+  ss_ss_100C_1v60_3v00`` on the netlist of run M8, two jobs each
+
 Runs A, D and E predate the layout changes of the schematic netlist (see
 Netlists). Those changes touch metal shorts of at most 0.148 ohm.
 
@@ -238,6 +276,134 @@ because its C(V) dips at VDDIO (0.215 to 0.279 pF over the swing). It was
 netlist in CI. The 5.40% comes from ``signoff run signoff/xres4v2.toml``
 with the schematic netlist, in the work tree.
 
+Reduced netlist
+^^^^^^^^^^^^^^^
+
+The extraction carries every finger of a multi-finger transistor as an
+instance of its own, 1,799 transistors in gpiov2 against the schematic's
+1,009 with m, each with five internal nodes (drain and source behind their
+resistances, and the body, dbody and sbody nodes of BSIM4 with rbodymod=1).
+osib therefore writes the extracted netlist reduced by exact steps, after
+the stand-ins (lib/osib/reduce.tcl), and lists each step's count in the
+file's header:
+
+* The metal and local interconnect resistors of kit/extracted.tcl (at most
+  about 0.3 Ω) are shorted and their nets merged, except between two
+  ports. The merged net takes the port's name, else a schematic name before
+  one of Magic's ``net_`` names, then the least in string order.
+* Capacitors between the same two nets are summed, and one with both ends
+  on one net is dropped. Rail capacitors stay on their rails and no
+  coupling capacitor is grounded, because moving them moved the full-swing
+  charge by 0.44 to 0.67%.
+* Transistors of one model on the same four nets with equal parameters
+  become one instance with the sum of their m. An instance with drain and
+  source swapped joins the group with its ad, as, pd and ps swapped too.
+  This runs after the shorts, so that devices made parallel by a short
+  merge as well.
+* Each net gets back the shunts of the nodes that it lost, as one resistor
+  of rshunt over their count: one for each net merged into it, and for
+  each transistor merged away one on its drain, one on its source and
+  three on its body.
+
+============================  ==============  ==============
+count                         gpiov2          xres4v2
+============================  ==============  ==============
+transistors                   1,799 to 1,144  262 to 117
+of them drain and source      344             72
+swapped
+metal resistors shorted       209 of 224      254 of 272
+kept between two ports        3               0
+capacitors                    11,237 to       2,029 to 1,349
+                              9,845
+nets given shunts back        255 (3,484      70 (979 nodes)
+                              nodes)
+============================  ==============  ==============
+
+The last step is what makes the reduction exact, and run M7 showed the
+need for it. ngspice's rshunt of 1e12 Ω from every node to ground sets the
+level of a node that only leakage holds, such as the stack node between
+two off transistors, because the leakage there is below a picoampere.
+Merging fingers by m drops the shunts of their internal nodes. In the AC
+bench's operating point at ss and 100 °C the stack node between two pfet
+pairs of the output control (xctl_q0_xi210_net29) sat at 1.416 V on the
+unreduced netlist and at 1.810 V on the reduced one without the shunts,
+and the open-drain fall into 500 Ω to VDDIO moved by 0.29% of its 20 to
+80% time at 20% (typ) and by 0.33% at 80% (min). The old decks of run M6
+gave the same moves on that netlist alone (run MV), so neither KLU nor the
+start state made them. On those two pfet pairs alone at ss and 100 °C,
+net29 sits at 1.378 V as fingers, at 1.766 V merged and at 1.378 V merged
+with the shunts given back, and at 2.974 V in all three without rshunt
+(tests/reduce.test, reduce-shunt-2). With the shunts given back, the
+largest node move in that operating point is 0.4 mV, and the two
+open-drain figures move by less than 0.01% (run M8). The merge of
+instances by m is exact for currents, which tests/reduce.test (reduce-3)
+shows on two groups at three biases within 1e-8 of the larger terminal
+current.
+
+Solver
+^^^^^^
+
+Every transient and AC run of the extracted netlist is solved with KLU
+(``.option klu``). The DC sweeps stay on Sparse 1.3, because under KLU they
+slowed and moved the high-Z currents by up to 10 nA, and so does the
+thresholds ramp, which runs at 1 pA and under KLU stopped with "timestep
+too small" in the RC filter of xres4v2 at ff in run M7. ``noopiter`` is no
+longer set: on the reduced netlist plain Newton converges at most
+transient operating points under KLU, and where it fails ngspice goes on
+to gmin stepping as before. Run SV ran one chunk of each kind at each
+column under both solvers from the same deck and start. The counts are
+ngspice's own (``rusage``), the seconds its analysis time with six
+processes at once, and the move is the largest of any figure of the run
+(crossings as a share of the 20 to 80% time, levels of the swing,
+capacitances and trip points of themselves):
+
+===============================  ============  ============  ==========  ============
+run (column)                     iterations    time points   seconds     largest move
+                                 KLU / Sparse  KLU / Sparse  KLU / Sp.
+===============================  ============  ============  ==========  ============
+V-T locate, 4 waves (typ)        2,571/2,544   717/717       44/119      0.0001%
+V-T locate, 4 waves (min)        2,640/2,640   718/718       58/106      0.0001%
+V-T locate, 4 waves (max)        2,745/2,888   738/750       75/165      1.16% (1)
+V-T fine, strong fall_gnd (typ)  2,306/2,306   881/881       44/86       0.0000%
+V-T fine (min)                   2,459/2,459   879/879       43/87       0.0001%
+V-T fine (max)                   2,455/2,455   814/814       48/96       0.0000%
+V-T step check (typ)             7,511/7,511   2,785/2,785   129/290     0.0000%
+V-T step check (min)             6,959/6,960   2,539/2,539   118/272     0.0001%
+V-T step check (max)             6,589/6,589   2,466/2,466   116/268     0.0000%
+open-drain release into 50 Ω     2,854/2,854   933/933       49/126      0.0000%
+to VDDIO (max)
+history point (typ)              4,097/4,097   1,444/1,444   74/149      0.0001%
+other-state point (typ)          2,445/2,445   892/892       40/95       0.0000%
+charge (typ)                     1,944/1,944   957/957       30/88       0.0006%
+charge (min)                     1,986/1,986   957/957       27/80       0.0003%
+charge (max)                     1,930/1,929   957/957       35/94       0.0003%
+charge step check (typ)          18,785/18,785 9,376/9,376   341/685     0.0004%
+charge step check (min)          18,821/18,821 9,376/9,376   332/702     0.0004%
+charge step check (max)          18,772/18,771 9,376/9,376   348/702     0.0006%
+swing (typ)                      4,246/4,246   1,631/1,631   74/172      0.0000%
+swing (min)                      4,423/4,423   1,631/1,631   74/176      0.0000%
+swing (max)                      4,115/4,115   1,631/1,631   81/176      0.0000%
+swing step check (typ)           35,982/35,982 16,064/16,064 593/1,509   0.0000%
+swing step check (min)           36,126/36,126 16,064/16,064 600/1,549   0.0000%
+swing step check (max)           35,750/35,750 16,064/16,064 593/1,508   0.0000%
+OUT to PAD arc, 0.01 ns, 0.01 pF 1,808/1,808   540/540       24/75       0.0000%
+thresholds (typ)                 4,078/3,685   1,116/1,098   60/133      0.031%
+thresholds (min)                 3,235/3,457   1,051/1,076   51/131      0.056%
+thresholds (max)                 4,243/3,601   1,107/1,071   67/143      0.051%
+xres4v2 thresholds (max)         3,337/3,720   1,093/1,104   4/5         0.086%
+===============================  ============  ============  ==========  ============
+
+(1) the fall into 50 Ω to VDDIO in the coarse locate run, whose step is
+the window over 100 and which only places the fine region; its fine run
+agrees within 0.0001%.
+
+Where both take the same iterations and points, KLU is 2 to 3.3 times
+faster and every figure agrees within 0.0006%. The thresholds ramps take
+other steps under the two solvers, and their trip points move by up to
+2 mV (0.086% of VDDIO), within the 7 mV between their samples. The
+thresholds deck that run SV ran under KLU on xres4v2 at ff ended, where
+that of run M7, before the shunts were given back, had stopped.
+
 The extracted netlist costs several times the schematic one. We measured
 each analysis on both, and each candidate change on the extracted one
 against the unchanged file (run C, decks taken from the strong bench's
@@ -280,12 +446,14 @@ grounded and the parallel ones merged, as Sparse took 100 s on that file.
 * KLU with ``noopiter``: adopted in the AC and arc decks of the extracted
   netlist, not in the netlist file. The arcs agree with Sparse within
   0.0002% (runs K1 and K2) and C_comp within 0.17%. Under KLU plain Newton
-  fails at every operating point, the DC sweep slows down and moves by up to
-  10 nA, and the V-T fall into VDDIO never finished, so the V-T, DC and
-  charge decks stay on Sparse 1.3. On the schematic netlist the same two
-  options put the AC bench into another operating point (C_comp 0.6375
-  against 0.6061 pF, 7% off the charge), so the schematic decks stay on
-  Sparse throughout.
+  failed at every operating point, the DC sweep slowed down and moved by up
+  to 10 nA, and the V-T fall into VDDIO never finished, so at the time the
+  V-T, DC and charge decks stayed on Sparse 1.3. On the schematic netlist
+  the same two options put the AC bench into another operating point
+  (C_comp 0.6375 against 0.6061 pF, 7% off the charge), so the schematic
+  decks stay on Sparse throughout. Once the 100 pA abstol was in the
+  netlist and the netlist was reduced, every transient of the extracted
+  netlist moved to KLU and ``noopiter`` was dropped (see "Solver" below).
 * Supply capacitors grounded (3,168 moved, 62 between two supplies
   dropped) and parallel capacitors merged (11,175 to 8,740): not adopted.
   Grounding is exact only while every rail is an ideal source and no figure
@@ -494,18 +662,22 @@ IBIS report lists it for every run.
 
 The cost of a chunk list is counted before it runs, at the rates of the
 chunk's netlist, in core-seconds for ngspice 45 on one thread at tt, with
-factors per netlist at the other processes:
+factors per netlist at the other processes. Every transient point counts
+one operating point besides its steps:
 
 ==========================  =========  =========  ===============  ===============
 unit                        schematic  extracted  extracted at ss  extracted at ff
 ==========================  =========  =========  ===============  ===============
 model and netlist load      14         18         1                1
 reset after alterparam      25         none yet
-operating point             0.9        10         1.4              2.3
-DC sweep point              0.15       0.55       1.3              4.1
-AC frequency point (KLU)    0.11       0.29       1                2.2
-transient step              0.03       0.08       1.2              1.2
-V-T transient step          0.03       0.12       1                2.1
+operating point             0.9        6          1                3.4
+DC sweep point              0.15       0.4        1                4
+AC frequency point (KLU)    0.11       0.25       1                2.3
+thresholds ramp step        0.03       0.078      1                1
+charge step (KLU)           0.047      0.035      1                1
+swing step (KLU)            0.057      0.059      1                1
+step check's step (KLU)     0.046      0.05       1                1
+V-T transient step (KLU)    0.03       0.025      1                1
 arc transient step (KLU)    0.03       0.041      1                1
 ==========================  =========  =========  ===============  ===============
 
@@ -513,34 +685,41 @@ The schematic rates come from the chunk times that run D printed, with five
 ngspice processes at once on this 8-core machine, and its factors (8 on an
 operating point, 5 on an AC point, 4.7 on a DC point, 1.1 on a transient
 step and 1.3 on a V-T step at ff, 1.5 on a DC point at ss) from run S3's
-modes and AC chunks and run P's sweeps. The extracted rates and factors come
-from the chunk times of the main job with the 100 pA abstol in the netlist
-(run M1), with six to nine processes at once: at tt 8 operating points took
-98 s, three DC sweeps of 75 points 134 s, 17 AC sweeps 51 to 71 s, the
-charge and swing runs 189 to 211 s and four V-T runs 376 to 502 s, each
-with its load, and an OUT to PAD arc 58 to 60 s (run K2). At ff the V-T
-chunks took 1.2 to 3.6 times their tt time, the opendrain release into 50 Ω
-to VDDIO the most (1740 s for its four waves), so the ff factor of 2.1 fits
-the sum of the three configurations and not each chunk. xres4v2 has rates of
-its own (load 12 s, operating point 2 s, DC point 0.1 s, AC point 0.05 s,
-transient step 0.009 s, 1.4 on an AC point at ff), from its chunks in run
-M1. A V-T run counts two steps for each step of a largest step over its
-span, a locate run four (its edges hold ngspice's step under the largest,
-657 to 809 Newton iterations in run STEP against 1,835 at 500 steps), and
-each breakpoint of a fine region six (4.4 accepted points an interval,
-2.5 iterations each). The V-T step of 0.12 s is the highest that the V-T
-chunks of runs M1 and CL took a counted step, with the load taken off:
-0.09 to 0.121 s in M1, and 0.095 and 0.115 s for the locate chunks of
-strong and opendrain in CL. No extracted bench issues a ``reset`` yet, so that rate is not
-measured, and a chunk that would need it is refused. A chunk holds at most
-1800 estimated core-seconds, so that no chunk outlasts CI on one core, and a
-point over that alone is refused. The CI sample comes to an estimate of
-5937 core-s against a budget of 2 cores for 50 minutes (tests/session.test,
-session-5), with its fine regions placed on the edges that run M1 found
-and the locate runs at twice the window that the main job took, and
-strong_slow at typ on top would take it to 8710 (session-5b). The
-history point is written only where a file holds all three columns, so CI,
-which writes typ alone, has none.
+modes and AC chunks and run P's sweeps. Its charge and swing rates come
+from one run of each with their breakpoints. The extracted rates and
+factors come from the chunk times of the main job on the reduced netlist
+(runs M7 on six cores and M8 on eight), each the highest at tt with the
+load and the other units at these rates taken off (probes/rates.tcl). At ff
+the operating points took 3.4 times, the DC sweeps 4 times and the AC
+sweeps 2.3 times their tt rate, while a transient step cost no more than
+at tt once its operating point is counted. The full swing costs about
+three times a 0.2 V step per counted step, and a step check's run about
+twice either, so each has a rate. Over the chunks of gpiov2 in run M8 the
+estimate lies between 0.66 and 2.1 times the time taken (the ff locate
+runs the most), and 1.09 times in all. xres4v2 has rates of its own (load
+6 s, operating point 3 s, DC point 0.03 s, AC point 0.04 s, thresholds step
+0.005 s, charge step 0.0055 s, swing step 0.0066 s, step check's step
+0.0033 s), from its chunks in runs M7 and M8. A V-T run counts two steps
+for each step of a largest step over its span, a locate run four (its edges
+hold ngspice's step under the largest, 657 to 809 Newton iterations in run
+STEP against 1,835 at 500 steps), and each breakpoint of a fine region six
+(4.4 accepted points an interval, 2.5 iterations each). A charge or swing
+run counts two steps for each breakpoint and two for each largest step
+over its window. The arc rate is still that of the unreduced netlist. No
+extracted bench issues a ``reset`` yet, so that rate is not measured, and a
+chunk that would need it is refused. A chunk holds at most 1800 estimated
+core-seconds, so that no chunk outlasts CI on one core, and a point over
+that alone is refused.
+
+The CI sample comes to an estimate of 3,592 core-s in 50 chunks against a
+budget of 2 cores for 50 minutes (tests/session.test, session-5), with its
+fine regions placed on the edges that run M1 found and the locate runs at
+twice the window that the main job took. Before this netlist and solver it
+was 5,937. strong_slow at typ on top would take it to 4,538, which fits
+(session-5b). CI leaves it out, because the 2,408 core-s left are the room
+that replay and scale need (design review R36). The history and
+other-state points are written only where a file holds all three columns,
+so CI, which writes typ alone, has neither.
 
 Main job
 ~~~~~~~~
@@ -573,6 +752,105 @@ V-T chunks (the locate retries at twice the window, the fine runs, the
 step checks and the history point), and xres4v2 took 2 minutes. Every
 model and column was kept. At 23,166 core-s a perfect split over 8 cores
 is 48 minutes.
+
+Run M6 timed the same main job once more, as the start of the reduced
+netlist's work, and run M8 the main job on the reduced netlist with KLU,
+the start states and the charge step checks. The core-seconds are the
+chunks' own clocks:
+
+====================  ======  ======  ==========================================
+kind of chunk         M6      M8      what changed
+====================  ======  ======  ==========================================
+modes                 529     299     reduced netlist
+iv                    2,480   1,645   reduced netlist (Sparse 1.3 in both)
+ac                    1,212   921     reduced netlist (KLU in both)
+charge                2,673   574     reduced, KLU, breakpoints on the ramp
+swing                 3,375   1,045   reduced, KLU, breakpoints on the ramps
+charge step check     none    901     new, at each column in M8
+swing step check      none    1,837   new, at each column in M8
+thresholds            693     490     reduced netlist (Sparse 1.3 in both)
+V-T locate            2,308   517     reduced, KLU
+V-T locate again      789     206     reduced, KLU
+V-T fine              7,959   2,216   reduced, KLU
+V-T step check        3,992   1,075   reduced, KLU
+history point         214     79      reduced, KLU
+other-state point     none    57      new
+xres4v2, all          217     419     step checks at each column in M8
+all                   26,441  12,281
+====================  ======  ======  ==========================================
+
+Run M6 took 77 min 41 s of wall time on six cores, with 24,946 s of user
+and 261 s of system CPU time, the peer venv and both extractions included.
+Run M8 took 28 min 40 s on eight cores, with 11,994 s of user and 177 s of
+system CPU time, with the extractions and the venv already made. The bench
+now runs the charge step check at typ alone, which leaves out some 1,970
+of M8's core-s. The goal of both files in 20 minutes on 8 cores is not
+met. The rounds wait on each other: the V-T locate runs need the trip
+points and I-V tables of their column, the fine runs the located edges,
+and in run M8 the first round ended after the swing step checks of about
+600 s each, while the later rounds left cores idle at their ends.
+
+Figures before and after the reduced netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure of the main job (and so of the CI sample, whose models and
+columns it holds) was compared between runs M6 and M8, each read again
+from its own cache by ``tclsh8.6 probes/compare.tcl dump`` and
+``compare``: 2,502 figures of 15 models and columns. The bounds are 0.1%
+of the 20 to 80% time for a crossing, 0.1% of the swing for a level and
+0.5% for a capacitance:
+
+=======================  ==============================  ===========================================
+figure                   largest move                    reason where past the bound
+=======================  ==============================  ===========================================
+V-T crossings at 20,     -0.52% (t80) and +0.15% (t20)   start state: M6's operating point sat on
+50 and 80%               of the strong and strong_slow   the unstable equilibrium between the
+                         fall into 50 Ω to GND at max    trigger's states (its state node at
+                                                         2.93 V, IN low), which no history
+                                                         leaves, and M8 starts in the stable
+                                                         low state
+                         0.096% elsewhere
+V-T start and end        0.0007% of the swing
+levels
+I-V currents             2e-8 of each table's largest,
+                         15 pA on 1.08 nA in high-Z
+0.2 V step charge        0.030%
+full-swing charges       +1.81% (xres4v2 max, rising),   step: M6's decks on the reduced netlist
+                         -0.58% (gpiov2 min, rising)     give M6's values within 0.004%, and M8's
+                                                         lie within 0.058% of a run at a step ten
+                                                         times smaller
+C_comp                   +0.68% (gpiov2 strong and       the AC operating point exactly at VDDIO
+                         strong_slow at ss), -1.36%      (C_comp above): each step of the
+                         (xres4v2 at ss)                 reduction alone moves it, while the 15
+                                                         biases inside the rails move by less
+                                                         than 0.001%
+                         0.35% elsewhere
+trip points              0.22% of VDDIO (gpiov2 typ      step: the ramp samples PAD at most
+                         rising, 7.3 mV), 0.12%          7.3 mV apart, and the trip point moves
+                         (xres4v2 max falling)           within that as the time points move
+=======================  ==============================  ===========================================
+
+At max, 46 mV under the rising trip point, the DC sweep of the hold's level
+(run MV) shows three equilibria of the state node: a stable one about 2 mV
+under VDDIO, an unstable one at 2.93 V and the stable low one. M6's
+operating point had the node at 2.934 V. The unreduced netlist with the
+old deck lands there, the reduced one with the old deck lands in the high
+state, and M8 holds the low state. The same waves in M8's decks started in
+the high state read 0.52 ps later at 80%.
+
+The kit comparison samples were written again on the netlist of run M8
+(runs K4 and K5). Their figures moved by at most 14 ps (the ss OUT to PAD
+cell_fall at 15.63 pF, 0.41% of its transition) and 0.5 ps (the tt PAD to
+IN fall transition at 0.01 pF, 0.5%). The arcs run at a step of their
+window over 500 with no fine region, and both points, run again at a step
+ten times smaller on the old and on the reduced netlist, agree between the
+two netlists within 0.01 ps (run MV). At that step the ss cell_fall reads
+7.6283 ns, against 7.6546 ns before and 7.6689 ns after, and the tt fall
+transition 0.0992 ns, against 0.0956 and 0.0961 ns, so the arcs' own step
+error is 0.3 to 3.6% and is what moved them. The medians moved from 5.35 to
+5.31% (tt, main), from 10.14 to 10.40% (tt, light) and from 4.49 to 4.51%
+(ss, main), and stayed at 2.92% (ss, light). The arcs' time step stands on
+the pending list with these figures.
 
 DC sweeps
 ~~~~~~~~~
@@ -809,7 +1087,21 @@ Three transient charges with the driver off check C_comp at each column:
 
 Each capacitance is the integral of the pad current, less the DC current
 taken as linear in the pad voltage between the two levels, over the step.
-C_comp must agree with each within 5%. The mean of the small-signal C(V)
+C_comp must agree with each within 5%. Each run holds its step on the ramps
+of PAD as a V-T fine run holds it on the edge: a PWL source on a node of
+its own has a corner every 20 ps (the 1 ns ramp over 50) from the start of
+each ramp to 2 ns beyond its end, each corner a breakpoint, and outside
+those regions the largest step is the window over 300. Before, the largest
+step was the window over 1,500 (charge) and 1,200 (swing) throughout, and
+the swing's charges moved by 1.4% with trtol at 1. The first configuration
+at typ runs its charge and swing once more with the corners and the
+largest step ten times closer, and all three charges must lie within 0.5%
+of that run (the charge step rows of the signoff configurations). In run
+M8 they lay within 0.025% (0.2 V step), 0.020% (rising swing) and 0.043%
+(falling swing) at each column of gpiov2, and within 0.058% on xres4v2.
+Run Q chose the setting: with corners every 50 ps to 1 ns past each ramp
+and the window over 150 outside, the falling swing lay 0.75% from its
+finer run, and with the setting above within 0.04%. The mean of the small-signal C(V)
 over the swing is reported and not written. Worked by hand on a C(V) of
 1 pF (1 - 0.1 V) over a 3.3 V swing, the charge gives 0.835 pF each way
 (tests/measure.test, measure-38).
@@ -845,6 +1137,19 @@ So the written C_comp of strong is 2.0297 pF typ, 1.9785 pF least (the ff
 column) and 2.1020 pF greatest (the ss column), which IBIS writes under
 min and max as its least and greatest values. The driver-off state of
 input (OE_N high, DM 001) differs from strong's at ss by 0.7%.
+
+The AC value exactly at a rail is ill-conditioned. Between the unreduced
+and the reduced netlist, at ss, the value at each of the 15 biases between
+the rails moved by less than 0.001%, while the value at VDDIO moved by
++0.68% for strong (2.1020 to 2.1162 pF) and by -1.36% for xres4v2 (1.1287
+to 1.1133 pF), and the value at 0 V by -0.41% and -1.91% (run MV). Each
+step of the reduction alone moves it: on gpiov2 at ss the metal shorts
+alone gave 2.1137 pF, the merged transistors alone 2.1124 pF, and with
+their shunts 2.1085 pF. We have not found the device. Before, the four
+configurations of gpiov2 at ss gave two values 0.7% apart (2.1020 and
+2.1163 pF), and now they give 2.1162 to 2.1163 pF. The written C_comp is the
+value at VDDIO, so it carries this uncertainty of about 1.4%, inside its
+5% check against the charges.
 
 The min column of strong on the schematic netlist misses all three checks.
 Its AC capacitance is 0.608 pF at 2.81 V and 0.650 pF exactly at VDDIO
@@ -904,6 +1209,76 @@ gpiov2 the ramp gives the same rising trip within 1 mV at 82.5 and
 by about 12 mV at 82.5 mV/µs and about 1 mV at 8.25 mV/µs, which is why the
 ramp is this slow. The ramp also costs less than the sweeps (63 s against
 308 s for gpiov2).
+
+Start state
+~~~~~~~~~~~
+
+The input buffer of both pads is a Schmitt trigger, enabled in every
+configuration, and it holds a state. With PAD inside its hysteresis both
+states are stable, and the DC operating point of a transient can land in
+either, or on the unstable equilibrium between them, by the netlist's
+order and the solver. Every transient therefore starts in the state that
+the pad's history leaves (lib/osib/start.tcl). PAD came to its start
+level from the opposite state of the bench, and the trigger switched on
+the way only if PAD crossed the trip point on that side: the rising one
+coming from low, the falling one coming from high. Before a rising V-T
+edge the driver sat low, reached from high, and before a falling edge it
+sat high, reached from low. A level within 1% of VDDIO of a rail lies
+beyond both trip points and needs none. The trip points are those of the
+thresholds run of the Input configuration at the same column, which the
+first round of the bench runs for every configuration, and the start level
+of a V-T wave is the one that the I-V tables and the fixture give. The
+swing, thresholds and kit comparison runs start with PAD at 0 V (low), and
+the charge run at VDDIO less 0.1 V, above the rising trip point (high).
+
+The state is held on the trigger's own state node, the output of its first
+stage, which is low while the buffer reads PAD high
+(xipath_q0_xi106_xbuf_q0_in_b in the gpiov2 extraction, xipath_q0.xi106.xbuf_q0.in_b
+in its schematic, and xgpio_inbuf_q0_pad_inv in xres4v2). A current of
+1 S times the node's distance from its level holds it at that state's
+rail through the operating point and fades to nothing over 10 ps after
+zero. A ``.ic`` would hold it the same way, but a level in a ``.ic`` line
+cannot change between the points of one session. Holding IN or IN_H would
+leave the trigger's state untouched (design review R38). A node that the
+netlist lacks would become a new node of its own and hold nothing, so osib
+checks that the node sits on an element of the pad's subcircuit, and not on
+a port, before any deck is written. A forced node reads its forced value at
+zero whatever follows, so IN and IN_H (XRES_H_N on xres4v2) are read at 0.9
+of the time to the input edge (0.9 ns) and must lie within 10% of a rail of
+the level that the state gives, or the run is refused as a wrong
+temperature is. tests/fixtures/ngspice/vt_state_flips.log.txt is a run
+whose held state cannot hold (IN low with PAD at VDDIO), where IN reads
+1.797 V at 0.9 ns, and tests/start.test shows it refused.
+
+The starts of the main job (run M8), with the distance from the trip point
+that decided each state in parentheses:
+
+===============  ======================  ======================  ======================
+wave             typ                     min                     max
+===============  ======================  ======================  ======================
+rise_gnd         0 V, low                0 V, low                0 V, low
+rise_vdd         0.715 V, low (558 mV)   0.931 V, low (266 mV)   0.565 V, low (772 mV)
+fall_gnd         1.433 V, low (426 mV,   1.047 V, low (694 mV)   1.912 V, low (46 mV,
+                 inside)                                         inside)
+fall_vdd         VDDIO, high             VDDIO, high             VDDIO, high
+opendrain        0.070 V, low            0.091 V, low            0.055 V, low
+rise_vdd_500     (1,203 mV)              (1,106 mV)              (1,281 mV)
+===============  ======================  ======================  ======================
+
+The waves of strong and strong_slow are the same, and the open-drain
+rise_vdd starts as strong's does. The trip points at typ, min and max are
+1.859 and 1.273 V, 1.741 and 1.197 V, and 1.959 and 1.337 V. Only fall_gnd
+at typ and max starts inside the hysteresis. The hold sets the node to its
+rail, and where the operating point of the free circuit has the node off
+its rail the node relaxes after zero. At max, 46 mV under the rising trip
+point, the stable state of the node lies some 2 mV under VDDIO (a DC sweep
+of the hold's level from 3.6 V down, run MV), and the node moves by 0.9 mV
+before the edge.
+
+The other state, reported and not written: the strong fall into 50 Ω to
+GND at typ started with IN high moves its crossings by 0.00, 0.26 and 1.44
+ps at 20, 50 and 80%, or 0.001, 0.093 and 0.518% of its 20 to 80% time
+(run M8). At max the same run moves the 80% crossing by 0.52 ps (0.22%).
 
 V-T waveforms
 ~~~~~~~~~~~~~

@@ -56,6 +56,20 @@ set data_pin OUT
 set enable_pin OE_N
 set input_pin IN
 
+# INPUT BUFFER STATE
+# The Schmitt trigger's own state node is the output of its first stage,
+# low while the buffer reads PAD high. Each transient holds it at the
+# level that the pad's history gives during the operating point and lets
+# it go at zero, because with PAD inside the hysteresis the operating
+# point can land in either state. IN and IN_H are read back before the
+# input edge.
+set input_state {
+    node {extracted xipath_q0_xi106_xbuf_q0_in_b schematic xipath_q0.xi106.xbuf_q0.in_b}
+    domain vddio
+    high 0
+    pins {IN 1 IN_H 1}
+}
+
 # Window seeds for the 50 ohm V-T runs. They size the transient only and
 # never reach a figure. Into 50 ohm the strong driver ends its fast edge
 # with a tail of 20 to 30 ns, hence the settle constant. With SLOW at 1

@@ -53,6 +53,17 @@ set configs {
 # output of the input buffer seen by a threshold sweep
 set input_pin XRES_H_N
 
+# INPUT BUFFER STATE
+# The input stage's Schmitt trigger holds its state on the output of its
+# first stage, low while the buffer reads PAD high. XRES_H_N follows PAD
+# through the filter and a second hysteretic inverter.
+set input_state {
+    node {extracted xgpio_inbuf_q0_pad_inv schematic xgpio_inbuf_q0.pad_inv}
+    domain vddio
+    high 0
+    pins {XRES_H_N 1}
+}
+
 # no driver
 set data_pin ""
 set enable_pin ""

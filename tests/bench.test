@@ -80,10 +80,10 @@ test bench-8 {the open-drain window holds its slow pulldown tail} -body {
 test bench-9 {each configuration has the benches of its Model_type} -body {
     in_scratch {
         lmap mode {strong strong_slow opendrain input} {
-            list $mode [dict keys [osib::bench::chunks [osib::bench::setup gpiov2 [list -jobs 1 -mode $mode -netlist schematic]]]]
+            list $mode [dict keys [osib::bench::chunks [with_test_starts [osib::bench::setup gpiov2 [list -jobs 1 -mode $mode -netlist schematic]]]]]
         }
     }
-} -result {{strong {modes iv ac charge swing vt}} {strong_slow {modes iv ac charge swing vt}} {opendrain {modes iv ac charge swing vt}} {input {modes iv ac charge swing thresholds}}}
+} -result {{strong {modes iv ac swing swing_step trips charge charge_step vt}} {strong_slow {modes iv ac swing swing_step trips charge charge_step vt}} {opendrain {modes iv ac swing swing_step trips charge charge_step vt}} {input {modes iv ac swing swing_step thresholds charge charge_step}}}
 
 # IBIS COLUMNS
 proc column_bases {argv names} {
@@ -134,7 +134,7 @@ test bench-9f {each column sweeps from its VDDIO less 7.2 V to 7.2 V} -body {
 
 test bench-9g {only the iv deck leaves the HSPICE mode, after the netlist is read and before its first sweep} -body {
     in_scratch {
-        set setup [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]
+        set setup [with_test_starts [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]]
         set lines [split [dict get [osib::bench::iv_chunk $setup] deck] \n]
         set switch [lsearch $lines "set ngbehavior=a"]
         set source [lsearch $lines "source compat.ng"]
@@ -147,7 +147,7 @@ test bench-9g {only the iv deck leaves the HSPICE mode, after the netlist is rea
 # NEWTON CURRENT TOLERANCE
 proc tolerant_setup {abstol} {
     osib::write_file header.sp "* header\n.model nch nmos level=1\n"
-    osib::write_file sky130_fd_io__top_gpiov2.extracted.sp "* pad\n.subckt sky130_fd_io__top_gpiov2 PAD\n.ends\n.option rshunt=1e12 abstol=$abstol\n"
+    osib::write_file sky130_fd_io__top_gpiov2.extracted.sp "* pad\n.subckt sky130_fd_io__top_gpiov2 PAD\nRstate xipath_q0_xi106_xbuf_q0_in_b 0 1k\n.ends\n.option rshunt=1e12 abstol=$abstol\n"
     osib::bench::setup gpiov2 [list -jobs 1 -header [file join [pwd] header.sp] -netlist [file join [pwd] sky130_fd_io__top_gpiov2.extracted.sp]]
 }
 
@@ -160,25 +160,25 @@ proc expected_abstols {chunks} {
 
 test bench-abstol-1 {on a netlist at 100 pA the iv and thresholds points set 1 pA after option temp, and only they} -body {
     in_scratch {
-        set setup [tolerant_setup 1e-10]
+        set setup [with_test_starts [tolerant_setup 1e-10]]
         set chunks [dict merge [osib::bench::chunks $setup] [osib::bench::chunks [osib::bench::configure $setup input]]]
         set after_temp {}
-        foreach role {iv thresholds} {
+        foreach role {iv trips thresholds} {
             set lines [split [dict get $chunks $role deck] \n]
             lappend after_temp {*}[lmap index [lsearch -all $lines "option temp=*"] {lindex $lines $index+1}]
         }
-        set others [lmap {role chunk} $chunks {expr {$role ni {iv thresholds} && [string match *abstol* [dict get $chunk deck]] ? $role : [continue]}}]
+        set others [lmap {role chunk} $chunks {expr {$role ni {iv trips thresholds} && [string match *abstol* [dict get $chunk deck]] ? $role : [continue]}}]
         list [expected_abstols $chunks] [lsort -unique $after_temp] [llength $after_temp] $others
     }
-} -result {{{modes 1e-10} {iv 1e-12} {ac 1e-10} {charge 1e-10} {swing 1e-10} {vt 1e-10} {thresholds 1e-12}} {{option abstol=1e-12}} 2 {}}
+} -result {{{modes 1e-10} {iv 1e-12} {ac 1e-10} {swing 1e-10} {swing_step 1e-10} {trips 1e-12} {charge 1e-10} {charge_step 1e-10} {vt 1e-10} {thresholds 1e-12}} {{option abstol=1e-12}} 3 {}}
 
 test bench-abstol-2 {the schematic netlist sets no abstol, so every point runs at ngspice's own 1 pA} -body {
     in_scratch {
-        set setup [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]
+        set setup [with_test_starts [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]]
         set chunks [osib::bench::chunks $setup]
         list [dict get $setup abstol] [string match *abstol* [osib::read_file [dict get $setup netlist]]] [expected_abstols $chunks]
     }
-} -result {1e-12 0 {{modes 1e-12} {iv 1e-12} {ac 1e-12} {charge 1e-12} {swing 1e-12} {vt 1e-12}}}
+} -result {1e-12 0 {{modes 1e-12} {iv 1e-12} {ac 1e-12} {swing 1e-12} {swing_step 1e-12} {trips 1e-12} {charge 1e-12} {charge_step 1e-12} {vt 1e-12}}}
 
 test bench-abstol-3 {the min and max columns take the netlist's abstol without signoff's header} -body {
     in_scratch {
@@ -329,17 +329,15 @@ test bench-13 {a garbled thresholds file fails} -body {
 
 cleanupTests
 
-test bench-solver {KLU in the AC deck of the extracted netlist only, and never in the V-T deck} -body {
+test bench-solver {KLU in the AC and transient decks of the extracted netlist, but not in the thresholds ramp, a DC deck or on the schematic} -body {
     in_scratch {
-        set setup [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]
+        set setup [with_test_starts [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]]
         set extracted [dict replace $setup netlist_name extracted]
         set chunks [osib::bench::chunks $extracted]
-        list [string match "*.option klu*" [dict get [osib::bench::chunks $setup] ac deck]] \
-            [string match "*.option klu*" [dict get $chunks ac deck]] \
-            [string match "*.option klu*" [dict get $chunks vt deck]] \
-            [string match "*.option klu*" [dict get $chunks iv deck]]
+        list [lmap {role chunk} [osib::bench::chunks $setup] {string match "*.option klu*" [dict get $chunk deck]}] \
+            [lmap {role chunk} $chunks {expr {[string match "*.option klu*" [dict get $chunk deck]] ? $role : [continue]}}]
     }
-} -result {0 1 0 0}
+} -result {{0 0 0 0 0 0 0 0 0} {ac swing swing_step charge charge_step vt}}
 
 # FINE REGION RETRIES
 # Found waves of strong: linear through their 20% and 80% crossings, flat
@@ -397,10 +395,10 @@ test bench-region-2 {edges inside their regions take no retry} -body {
         set setup [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]
         set found [strong_found $setup $strong_edges]
         set plan [osib::bench::fine_plan $setup $found [all_scale 1]]
-        set moved [osib::bench::region_retries $setup $plan [dict create fine [dict values $found] reference {} history {}]]
-        lmap kind {fine reference history} {llength [dict get $moved $kind]}
+        set moved [osib::bench::region_retries $setup $plan [dict create fine [dict values $found] reference {} history {} other {}]]
+        lmap kind {fine reference history other} {llength [dict get $moved $kind]}
     }
-} -result {0 0 0}
+} -result {0 0 0 0}
 
 test bench-region-3 {an edge past its region takes the counted retry, its region moved onto the edge found, and the step check follows the fastest edge} -body {
     in_scratch {
@@ -408,7 +406,7 @@ test bench-region-3 {an edge past its region takes the counted retry, its region
         set plan [osib::bench::fine_plan $setup [strong_found $setup $strong_edges] [all_scale 1]]
         set late [dict replace $strong_edges rise_vdd {0.71 3.3 9.4e-9 9.7e-9} fall_gnd {1.43 0.0 9.3e-9 9.6e-9}]
         set data [strong_found $setup $late]
-        set moved [osib::bench::region_retries $setup $plan [dict create fine [dict values $data] reference {} history {}]]
+        set moved [osib::bench::region_retries $setup $plan [dict create fine [dict values $data] reference {} history {} other {}]]
         set fine [dict get $moved fine]
         list [lmap run $fine {dict get $run wave name}] \
             [lmap run $fine {format %.3g [expr {1e9 * [dict get $run region stop]}]}] \
@@ -423,13 +421,13 @@ test bench-region-4 {an edge outside its moved region on the retry stops, and on
         set found [strong_found $setup $strong_edges]
         set plan [osib::bench::fine_plan $setup $found [all_scale 1]]
         set late [strong_found $setup [dict replace $strong_edges rise_vdd {0.71 3.3 9.4e-9 9.7e-9}]]
-        set data [dict create fine [dict values $late] reference {} history {}]
+        set data [dict create fine [dict values $late] reference {} history {} other {}]
         set moved [osib::bench::region_retries $setup $plan $data]
         set later [strong_found $setup [dict replace $strong_edges rise_vdd {0.71 3.3 19.4e-9 19.7e-9}]]
         set stops [fails_with "V-T rise_vdd (fine run) of strong at tt_tt_025C_1v80_3v30 fell outside its fine region twice" {
-            osib::bench::merge_retries $setup $plan $data $moved [dict create fine [list [dict get $later rise_vdd]] reference {} history {}]
+            osib::bench::merge_retries $setup $plan $data $moved [dict create fine [list [dict get $later rise_vdd]] reference {} history {} other {}]
         }]
-        lassign [osib::bench::merge_retries $setup $plan $data $moved [dict create fine [list [dict get $late rise_vdd]] reference {} history {}]] merged merged_data
+        lassign [osib::bench::merge_retries $setup $plan $data $moved [dict create fine [list [dict get $late rise_vdd]] reference {} history {} other {}]] merged merged_data
         list $stops [format %.3g [expr {1e9 * [dict get [lindex [dict get $merged fine] 1] region stop]}]] \
             [expr {[lindex [dict get $merged_data fine] 1] eq [dict get $late rise_vdd]}]
     }
@@ -437,7 +435,7 @@ test bench-region-4 {an edge outside its moved region on the retry stops, and on
 
 test bench-region-5 {the history run's second edge past its region, one window later, takes the retry} -body {
     in_scratch {
-        set setup [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]
+        set setup [with_test_starts [osib::bench::setup gpiov2 {-jobs 1 -netlist schematic}]]
         dict set setup history 1
         set found [strong_found $setup $strong_edges]
         set plan [osib::bench::fine_plan $setup $found [all_scale 1]]
@@ -446,7 +444,7 @@ test bench-region-5 {the history run's second edge past its region, one window l
         lassign [found_edge $setup 0.71 3.3 2.4e-9 2.7e-9] ts vs
         set late [found_edge $setup 3.3 0.71 35e-9 45e-9]
         set wave [list [concat $ts [lmap t [lrange [lindex $late 0] 1 end] {expr {$t + $window}}]] [concat $vs [lrange [lindex $late 1] 1 end]] {}]
-        set moved [osib::bench::region_retries $setup $plan [dict create fine [dict values $found] reference {} history [list $wave]]]
+        set moved [osib::bench::region_retries $setup $plan [dict create fine [dict values $found] reference {} history [list $wave] other [list [dict get $found fall_gnd]]]]
         list [format %.4g [expr {1e9 * ([dict get $history region start] - $window)}]] [llength [dict get $moved history]] \
             [format %.4g [expr {1e9 * ([dict get [lindex [dict get $moved history] 0] region stop] - $window)}]]
     }

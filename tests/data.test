@@ -228,4 +228,75 @@ test data-21 {500 commands are read and 501 refused} -body {
     }
 } -result {500 ok}
 
+# INPUT BUFFER STATE
+test data-state-1 {an input_state without one of its keys is refused} -body {
+    in_scratch {
+        fails_with "pads/state_no_domain.tcl: input_state gives no domain" {tiny state_no_domain [list "domain vccd high 0" "high 0"]}
+    }
+} -result ok
+
+test data-state-2 {an input_state with a key of its own is refused} -body {
+    in_scratch {
+        fails_with "pads/state_key.tcl: input_state: unknown key hold (known: node, domain, high, pins)" {tiny state_key [list "pins {IN 1}" "pins {IN 1} hold 1"]}
+    }
+} -result ok
+
+test data-state-3 {an input_state node without the schematic name is refused} -body {
+    in_scratch {
+        fails_with "pads/state_no_schematic.tcl: input_state node gives no schematic name" {
+            tiny state_no_schematic [list "node {extracted stage_out schematic xbuf.stage_out}" "node {extracted stage_out}"]
+        }
+    }
+} -result ok
+
+test data-state-4 {an input_state domain other than vddio or vccd is refused} -body {
+    in_scratch {
+        fails_with "pads/state_domain.tcl: input_state domain is 'ground', not vddio or vccd" {tiny state_domain [list "domain vccd" "domain ground"]}
+    }
+} -result ok
+
+test data-state-5 {an input_state high other than 0 or 1 is refused} -body {
+    in_scratch {
+        fails_with "pads/state_high.tcl: input_state high is '2', not 0 or 1" {tiny state_high [list "high 0" "high 2"]}
+    }
+} -result ok
+
+test data-state-6 {an input_state pin that is not a port is refused} -body {
+    in_scratch {
+        fails_with "pads/state_pin.tcl: input_state pins names IN_H, which is not a port of tiny_pad" {tiny state_pin [list "pins {IN 1}" "pins {IN_H 1}"]}
+    }
+} -result ok
+
+test data-state-7 {an input_state pin level other than 0 or 1 is refused} -body {
+    in_scratch {
+        fails_with "pads/state_level.tcl: input_state pins: the level of IN is '2', not 0 or 1" {tiny state_level [list "pins {IN 1}" "pins {IN 2}"]}
+    }
+} -result ok
+
+test data-state-8 {an input_state without a pin to read back is refused} -body {
+    in_scratch {
+        fails_with "pads/state_no_pins.tcl: input_state pins names no output to read back" {tiny state_no_pins [list "pins {IN 1}" "pins {}"]}
+    }
+} -result ok
+
+test data-state-9 {an input_state pin without a domain is refused} -body {
+    in_scratch {
+        fails_with "pads/state_pad_pin.tcl: input_state pins: PAD has no entry in domains, so it has no level in volts" {
+            tiny state_pad_pin [list "pins {IN 1}" "pins {PAD 1}"]
+        }
+    }
+} -result ok
+
+test data-mode-1 {the trip points come from the tiny pad's input configuration} -body {
+    osib::pad::input_mode [osib::pad::load tiny $pads]
+} -result input
+
+test data-mode-2 {a pad with no Input configuration has no trip points and is refused} -body {
+    in_scratch {
+        fails_with "no_input has no Input configuration to take its trip points from" {
+            osib::pad::input_mode [tiny no_input [list "    input  {pins {OE_N 1} model_type Input drives {}}\n" ""]]
+        }
+    }
+} -result ok
+
 cleanupTests

@@ -35,3 +35,12 @@ proc fails_with {pattern body} {
 proc near {value want tolerance} {
     expr {abs($value - $want) <= $tolerance * abs($want)}
 }
+
+# A setup with start states for building its decks without running the
+# first round: trip points near the extracted netlist's at typ, and each
+# wave's level from levels or from the strong driver into 50 ohm at typ
+proc with_test_starts {setup {levels {}}} {
+    set vddio [dict get $setup vddio]
+    set defaults [dict create rise_gnd 0.0 rise_vdd 0.713 fall_gnd 1.434 fall_vdd $vddio rise_vdd_500 0.0675 fall_vdd_500 $vddio]
+    osib::bench::starts_from $setup {rising 1.86 falling 1.33} [dict merge $defaults $levels]
+}

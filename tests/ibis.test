@@ -261,6 +261,13 @@ test ibis-step-1 {the step check's bound of 0.5%, just inside and just past, ram
     }
 } -result {{} vt_step_ramp_pct vt_step_run_pct}
 
+test ibis-step-1b {the charge step check's bound of 0.5%, just inside and just past, and absent where the check did not run} -body {
+    set result [column_result min 3.0 100 2.0e-12 1.8 1.4]
+    list [lmap worst {0.0049 0.0051} {
+            lmap miss [osib::ibis::column_misses [dict merge $result [dict create charge_step [dict create worst $worst]]]] {lindex $miss 0}
+        }] [osib::ibis::column_misses $result]
+} -result {{{} charge_step_worst_pct} {}}
+
 test ibis-step-2 {a coarse-step column is left out of the file with its step figures named} -body {
     set typ [column_result typ 3.3 25 2.0e-12 1.8 1.4]
     set coarse [dict merge [column_result max 3.6 -40 1.9e-12 1.9 1.5] [dict create step [dict create ramp 0.031 run 0.04]]]

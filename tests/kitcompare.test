@@ -134,7 +134,7 @@ test kitcompare-20 {the deck places the external load on PAD and both OUT edges,
 test kitcompare-21 {the other points carry no .meas, and the light point holds 1.12721 less 1.117215 pF} -body {
     in_scratch {
         set deck [dict get [osib::kitcompare::chunk [strong_job {0.01 1.12721}] 1] deck]
-        list [lsearch -inline [split $deck \n] Cload*] [llength [lsearch -all [split $deck \n] {meas tran*}]]
+        list [lsearch -inline [split $deck \n] Cload*] [llength [lsearch -all [split $deck \n] {meas tran osib_meas*}]]
     }
 } -result {{Cload PAD 0 9.995e-15} 0}
 

@@ -716,3 +716,122 @@ test measure-region-5 {breakpoints run through the 80% crossing of a slow part a
     list {*}[lmap key {start grid_stop stop spacing} {format %.4g [expr {1e9 * [dict get $region $key]}]}] \
         [format %.4g [expr {1e9 * [dict get $fast grid_stop]}]]
 } -result {1 26.1 73.72 0.1083 3.6}
+
+# CHARGE STEP
+# Capacitances in farads of the written run and of the run at a step ten
+# times smaller, each error given in percent of the finer value
+proc charge_pair {charge rise fall} {
+    set finer [dict create charge 1e-12 rise 1.5e-12 fall 1.4e-12]
+    set written [dict create]
+    foreach name {charge rise fall} error [list $charge $rise $fall] {
+        dict set written $name [expr {[dict get $finer $name] * (1 + $error / 100.0)}]
+    }
+    list $written $finer
+}
+
+proc worst_pct {errors} {
+    format %.4g [expr {100 * [dict get $errors worst]}]
+}
+
+test measure-charge-step-1 {the worst of three charge errors just inside 0.5% and just past it} -body {
+    set inside [osib::measure::charge_step_errors {*}[charge_pair 0.49 0.1 -0.2]]
+    set past [osib::measure::charge_step_errors {*}[charge_pair -0.1 0.2 0.51]]
+    list [worst_pct $inside] [expr {100 * [dict get $inside worst] <= 0.5}] [worst_pct $past] [expr {100 * [dict get $past worst] <= 0.5}]
+} -result {0.49 1 0.51 0}
+
+test measure-charge-step-2 {the worst is picked from each of the three places, with the others in both orders} -body {
+    set picked {}
+    foreach {place errors} {
+        charge {0.3 0.1 -0.2}  charge {-0.3 -0.2 0.1}
+        rise   {0.1 0.3 -0.2}  rise   {-0.2 -0.3 0.1}
+        fall   {0.1 -0.2 0.3}  fall   {-0.2 0.1 -0.3}
+    } {
+        set result [osib::measure::charge_step_errors {*}[charge_pair {*}$errors]]
+        lappend picked [list [worst_pct $result] [expr {[dict get $result $place] == [dict get $result worst]}]]
+    }
+    return $picked
+} -result {{0.3 1} {0.3 1} {0.3 1} {0.3 1} {0.3 1} {0.3 1}}
+
+test measure-charge-step-3 {a finer capacitance at or below zero is refused, and a small positive one taken} -body {
+    set written {charge 1e-12 rise 1.5e-12 fall 1.4e-12}
+    list [fails_with "the finer run's charge capacitance is 0 F" {
+            osib::measure::charge_step_errors $written {charge 0 rise 1.5e-12 fall 1.4e-12}
+        }] \
+        [fails_with "the finer run's rise capacitance is -1.5e-12 F" {
+            osib::measure::charge_step_errors $written {charge 1e-12 rise -1.5e-12 fall 1.4e-12}
+        }] \
+        [format %.4g [dict get [osib::measure::charge_step_errors $written {charge 1e-12 rise 1.5e-12 fall 1e-15}] fall]]
+} -result {ok ok 1399}
+
+test measure-charge-step-4 {a missing capacitance is refused} -body {
+    list [fails_with "the written charges give no fall capacitance" {
+            osib::measure::charge_step_errors {charge 1e-12 rise 1.5e-12} {charge 1e-12 rise 1.5e-12 fall 1.4e-12}
+        }] \
+        [fails_with "the finer charges give no rise capacitance" {
+            osib::measure::charge_step_errors {charge 1e-12 rise 1.5e-12 fall 1.4e-12} {charge 1e-12 fall 1.4e-12}
+        }] \
+        [fails_with "the finer charges give no charge capacitance" {
+            osib::measure::charge_step_errors {charge 1e-12 rise 1.5e-12 fall 1.4e-12} {}
+        }]
+} -result {ok ok ok}
+
+test measure-charge-step-5 {a garbled capacitance is refused} -body {
+    list [fails_with "the written charge capacitance is not a number: '1.0e-12x'" {
+            osib::measure::charge_step_errors {charge 1.0e-12x rise 1.5e-12 fall 1.4e-12} {charge 1e-12 rise 1.5e-12 fall 1.4e-12}
+        }] \
+        [fails_with "the finer rise capacitance is not a number: ''" {
+            osib::measure::charge_step_errors {charge 1e-12 rise 1.5e-12 fall 1.4e-12} {charge 1e-12 rise {} fall 1.4e-12}
+        }] \
+        [fails_with "the written fall capacitance overflows a double: '1e999'" {
+            osib::measure::charge_step_errors {charge 1e-12 rise 1.5e-12 fall 1e999} {charge 1e-12 rise 1.5e-12 fall 1.4e-12}
+        }]
+} -result {ok ok ok}
+
+# RAMP BREAKPOINTS
+# Corners of a PWL grid as a flat list of time and level
+proc grid_corners {grid} {
+    string map {pwl( "" ) "" "\n+" ""} $grid
+}
+
+test measure-ramp-1 {the swing run's grid starts at 0 and puts every corner of both regions on the spacing, in strictly increasing time} -body {
+    set regions [osib::bench::ramp_regions [list 1e-9 2e-9 30e-9 31e-9]]
+    set results [list $regions]
+    foreach refine {1 10} {
+        set spacing [osib::bench::ramp_spacing 1e-9 $refine]
+        set corners [grid_corners [osib::bench::ramp_grid $regions $spacing]]
+        set first [lrange $corners 0 1]
+        set counts {0 0}
+        set off 0
+        set increasing 1
+        set last -1.0
+        foreach {time level} [lrange $corners 2 end] {
+            if {$time <= $last} {
+                set increasing 0
+            }
+            set last $time
+            set found 0
+            foreach {start stop} $regions index {0 1} {
+                if {$time >= $start - 1e-18 && $time <= $stop + 1e-18} {
+                    set found 1
+                    lset counts $index [expr {[lindex $counts $index] + 1}]
+                    set k [expr {round(($time - $start) / $spacing)}]
+                    if {abs($time - $start - $k * $spacing) > 1e-18} {
+                        incr off
+                    }
+                }
+            }
+            if {!$found} {
+                incr off
+            }
+        }
+        lappend results [list $first $counts $off $increasing]
+    }
+    return $results
+} -result {{1e-9 4e-9 30e-9 3.3e-8} {{0 0} {151 151} 0 1} {{0 0} {1501 1501} 0 1}}
+
+test measure-ramp-2 {the swing run's step count, by hand} -body {
+    # Each region runs 3 ns at 20 ps, so 151 corners, and the largest step
+    # is 60 ns over 300 = 0.2 ns. That gives 2 x 302 + 2 x 60 / 0.2 = 1204.
+    set regions [osib::bench::ramp_regions [list 1e-9 2e-9 30e-9 31e-9]]
+    osib::bench::ramp_steps $regions [osib::bench::ramp_spacing 1e-9 1] 60e-9 [expr {60e-9 / 300}]
+} -result 1204

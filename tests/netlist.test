@@ -251,7 +251,8 @@ test netlist-14 {every listed path is a metal short of under 0.2 ohm before and 
 set excerpt [osib::read_file [file join $tests_dir fixtures extracted gpiov2_excerpt.spice]]
 
 proc excerpt_kit {} {
-    dict merge [test_kit] [dict create layout /opt/kit/mag extracted_options {{.option rshunt=1e12}}]
+    dict merge [test_kit] [dict create layout /opt/kit/mag extracted_options {{.option rshunt=1e12}} \
+        shorted_resistors [dict get [osib::kit::load sky130] shorted_resistors] internal_nodes {drain 1 source 1 body 3}]
 }
 
 test netlist-15 {the extracted stand-ins replace both out-of-bin devices by name and leave an in-range one} -body {
@@ -313,7 +314,7 @@ test netlist-19 {a missing layout is refused before signoff runs} -body {
 # NEWTON CURRENT TOLERANCE
 test netlist-22 {the written extracted netlist ends with rshunt and the 100 pA abstol of the kit file} -body {
     set pad [osib::pad::load gpiov2]
-    set kit [dict merge [test_kit] [dict create layout /opt/kit/mag extracted_options [dict get [osib::kit::load sky130] extracted_options]]]
+    set kit [dict merge [excerpt_kit] [dict create extracted_options [dict get [osib::kit::load sky130] extracted_options]]]
     lassign [osib::kit::finish_extracted $kit $pad $excerpt {2}] written
     lrange [lsearch -all -inline -glob [split $written \n] .option*] 0 end
 } -result {{.option rshunt=1e12} {.option abstol=1e-10}}

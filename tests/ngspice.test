@@ -117,7 +117,7 @@ test ngspice-14 {the status counts the stepping notes and keeps each point's abs
         "Note: Starting source stepping" \
         "Note: Source stepping completed" \
         $analysis_25 "abstol      (current) = 1e-10"] $points] 1
-} -result {gmin 2 source 1 abstols {1e-12 1e-10}}
+} -result {gmin 2 source 1 abstols {1e-12 1e-10} states {{} {}}}
 
 # Log of the fall into 50 ohm to VDDIO on the extracted netlist at tt with
 # ngspice's own 1 pA, taken from a real run of probes/abstol.tcl

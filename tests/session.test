@@ -90,11 +90,12 @@ test session-3g {process factors scale each unit at ss and ff, and an unknown pr
 } -result {1 1 1 ok}
 
 test session-3h {each netlist has process factors of its own, and a netlist without them fails} -body {
-    set points [list [dict create temp 25 abstol 1e-10 params {} cost {vt_step 1000}]]
-    set rate [dict get $osib::session::rates extracted vt_step]
-    set load [dict get $osib::session::rates extracted load]
-    list [expr {abs([osib::session::cost [dict create netlist extracted process ff points $points]] - ($load + 1000 * 2.1 * $rate)) < 1e-9}] \
-        [expr {abs([osib::session::cost [dict create netlist extracted process ss points $points]] - ($load + 1000 * $rate)) < 1e-9}] \
+    set points [list [dict create temp 25 abstol 1e-10 params {} cost {op_point 10 vt_step 1000}]]
+    set rates [dict get $osib::session::rates extracted]
+    set load [dict get $rates load]
+    set steps [expr {1000 * [dict get $rates vt_step]}]
+    list [expr {abs([osib::session::cost [dict create netlist extracted process ff points $points]] - ($load + 10 * 3.4 * [dict get $rates op_point] + $steps)) < 1e-9}] \
+        [expr {abs([osib::session::cost [dict create netlist extracted process ss points $points]] - ($load + 10 * [dict get $rates op_point] + $steps)) < 1e-9}] \
         [fails_with "no cost factors for the nonetlist netlist*" {osib::session::process_factors nonetlist tt}]
 } -result {1 1 ok}
 
@@ -128,11 +129,14 @@ test session-4b {params given again in another order cost no reset, as the deck 
 # Every chunk that CI simulates, where signoff's benches are the build, as
 # the configurations in signoff/ name them: gpiov2 strong, opendrain and
 # input at typ and xres4v2 at typ, min and max, all on the extracted
-# netlist. Each V-T wave is located, the waves that the main job found
-# short are located again at twice their window, every wave runs with its
-# fine region, and the fastest edge of each configuration once more at a
-# step ten times smaller. The history point needs all three
-# columns, so CI has none. The fine regions are placed on the edges that the
+# netlist. The thresholds of the Input configuration give every start
+# state its trip points, and the first configuration at typ runs its
+# charge and swing again at a step ten times smaller. Each V-T wave is
+# located, the waves that the main job found short are located again at
+# twice their window, every wave runs with its fine region, and the
+# fastest edge of each configuration once more at a step ten times
+# smaller. The history and other-state points need all three columns, so
+# CI has none. The fine regions are placed on the edges that the
 # V-T runs of the extracted netlist found at typ (run M1 of the method
 # notes, strong_slow's slow pair and opendrain's fall_vdd from their runs
 # at twice the window), each given as start and end level and its 20% and
@@ -203,7 +207,12 @@ proc ci_chunks {sample} {
                 lappend setups [osib::bench::configure $column_base $mode]
             }
         }
-        foreach setup [osib::ibis::with_history $setups] {
+        foreach setup [osib::ibis::with_charge_check [osib::ibis::with_history $setups]] {
+            if {[osib::bench::model_type $setup] in {3-state Open_drain}} {
+                set setup [with_test_starts $setup [dict map {name edge} [dict get $::found_edges [dict get $setup mode]] {lindex $edge 0}]]
+            } else {
+                set setup [with_test_starts $setup]
+            }
             dict for {role chunk} [osib::bench::chunks $setup] {
                 dict set decks "$netlist [dict get $chunk deck]" $chunk
             }
@@ -239,16 +248,18 @@ test session-5 {the CI sample fits 2 cores for 50 minutes} -body {
         puts "CI sample: [llength $chunks] chunks, [format %.0f $total] core-s estimated, [format %.0f $extracted] of them on the extracted netlist"
         list [llength $chunks] [expr {$total <= 2 * 50 * 60}]
     }
-} -result {46 1}
+} -result {50 1}
 
-test session-5b {strong_slow at typ on top takes the CI sample past 2 cores for 50 minutes} -body {
+# strong_slow at typ would fit as well, and CI leaves it out to keep the
+# room that replay and scale need (design review R36)
+test session-5b {strong_slow at typ on top of the CI sample would still fit 2 cores for 50 minutes} -body {
     in_scratch {
         set sample [string map {"{strong opendrain input}" "{strong strong_slow opendrain input}"} $ci_sample]
         set total [osib::session::total_cost [ci_chunks $sample]]
         puts "CI sample with strong_slow: [format %.0f $total] core-s estimated"
         expr {$total <= 2 * 50 * 60}
     }
-} -result 0
+} -result 1
 
 # CACHE
 proc probe_chunk {label deck temp params} {
@@ -420,6 +431,6 @@ test cache-8 {a hit reports the status that its run stored: stepping and abstol}
         list [dict get $second hit] [dict get $second status] [expr {[dict get $second status] eq [dict get $first status]}] \
             [osib::session::status_words [dict get $second status]]
     }
-} -result {1 {gmin 1 source 0 abstols 1e-12} 1 {abstol 1e-12, gmin stepping started 1, source stepping started 0}}
+} -result {1 {gmin 1 source 0 abstols 1e-12 states {{}}} 1 {abstol 1e-12, gmin stepping started 1, source stepping started 0}}
 
 cleanupTests

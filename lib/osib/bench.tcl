@@ -8,7 +8,9 @@ namespace eval osib::bench {
     variable vac 1.0
     variable charge_ramp {1e-9 1e-9 30e-9}
     variable charge_step 0.2
-    variable swing_steps 1200          ;# largest step of the full-swing run, as a share of its window
+    variable charge_intervals 50       ;# breakpoints per ramp of the charge and swing runs
+    variable charge_after 2e-9         ;# fine region beyond the end of each ramp
+    variable charge_steps 300          ;# largest step of a charge or swing run outside its regions, as a share of its window
     variable rfixture 50.0
     variable opendrain_rfixture 500.0   ;# second Open_drain fixture and the reference pull-up
     variable steps_per_window 500      ;# largest step of a V-T run outside its fine region, as a share of its window
@@ -122,6 +124,7 @@ proc osib::bench::base {pad_name options {checked ""}} {
     dict with checked {}
 
     lassign [netlist $kit $pad [dict get $options netlist] [dict get $options header]] netlist netlist_name substitutions
+    osib::start::check_node $pad $netlist $netlist_name
     if {$jobs eq ""} {
         set jobs [osib::session::default_jobs $netlist_name]
     }
@@ -216,7 +219,7 @@ proc osib::bench::configure {base mode} {
 
 proc osib::bench::setup {pad_name argv} {
     set options [osib::options $argv [dict merge [common_options] {mode strong}]]
-    configure [base $pad_name $options] [dict get $options mode]
+    dict merge [configure [base $pad_name $options] [dict get $options mode]] [dict create charge_check 1]
 }
 
 proc osib::bench::model_type {setup} {
@@ -269,26 +272,34 @@ proc osib::bench::point {setup levels analysis post cost} {
     return $point
 }
 
-# KLU cuts the AC and arc runs of the extracted netlist 2 to 4 times with
-# the same figures. Plain Newton fails at every operating point under KLU,
-# so noopiter goes to gmin stepping at once. The V-T, DC and charge benches
-# stay on Sparse 1.3, because under KLU the V-T fall into 50 ohm to VDDIO
-# did not finish and the DC currents moved by up to 10 nA. On the schematic
-# netlist KLU with noopiter put the AC bench into another operating point
-# (C_comp 7% off the charge), so the schematic stays on Sparse throughout.
+# Every transient and AC run of the extracted netlist is solved with KLU,
+# which takes the same time points and iterations as Sparse 1.3 at about
+# half the CPU time now that the netlist carries the 100 pA abstol. The DC
+# sweeps stay on Sparse 1.3, because under KLU they slowed and their high-Z
+# currents moved by up to 10 nA, and so does the thresholds ramp, which runs
+# at 1 pA and under KLU stopped with "timestep too small" in the RC filter
+# of xres4v2 at ff. On the schematic netlist KLU put the AC bench into
+# another operating point (C_comp 7% off the charge), so the schematic stays
+# on Sparse throughout.
 proc osib::bench::solver {setup} {
     if {[dict get $setup netlist_name] ne "extracted"} {
         return ""
     }
-    return "* SOLVER\n.option klu\n.option noopiter"
+    return "* SOLVER\n.option klu"
 }
 
 proc osib::bench::chunk {setup bench body fields points own {prelude {}}} {
     set pad [dict get $setup pad]
     set label "[dict get $pad name].[dict get $setup corner name].[dict get $setup mode].$bench"
     set text [osib::deck::header $pad [dict get $setup corner] $bench $setup $own]
-    append text [osib::deck::fill $body [dict merge [dict create pad [osib::deck::node [dict get $pad pad_pin]] solver [solver $setup]] $fields]]
+    append text [osib::deck::fill $body [dict merge [dict create pad [osib::deck::node [dict get $pad pad_pin]] solver [solver $setup] \
+        input_state [osib::start::deck_text [osib::start::node_name $pad [dict get $setup netlist_name]]]] $fields]]
     append text \n [osib::deck::control $points $prelude] \n
+    foreach point $points {
+        if {[string match "tran *" [dict get $point analysis]] && ![dict exists $point start]} {
+            osib::fail "$label: a transient point without a start state"
+        }
+    }
     set chunks [osib::session::chunks $label $points [osib::session::rate_key [dict get $pad name] [dict get $setup netlist_name]] [dict get $setup corner process]]
     if {[llength $chunks] != 1} {
         osib::fail "$label holds [llength $points] points, more than one chunk on the [dict get $setup netlist_name] netlist"
@@ -390,9 +401,10 @@ proc osib::bench::thresholds_chunk {setup} {
     dict for {name value} $times {
         dict set fields $name [osib::g $value]
     }
-    set points [list [fine_tolerance [point $setup [levels $setup keep] [format "tran %.6g %.6g 0 %.6g" $tmax $stop $tmax] \
-        [list "wrdata thresholds@.txt v([osib::deck::node [dict get $pad pad_pin]]) v($node)"] [list tran_step [expr {2 * $threshold_steps}]]]]]
-    chunk $setup thresholds thresholds.sp $fields $points {}
+    set point [fine_tolerance [point $setup [levels $setup keep] [format "tran %.6g %.6g 0 %.6g" $tmax $stop $tmax] \
+        [list "wrdata thresholds@.txt v([osib::deck::node [dict get $pad pad_pin]]) v($node)"] [list tran_step [expr {2 * $threshold_steps}] op_point 1]]]
+    set point [osib::start::apply $point $pad [osib::start::state 0.0 low [dict get $setup vddio]] [dict get $times rise_start]]
+    chunk $setup thresholds thresholds.sp $fields [list $point] {}
 }
 
 # The pad capacitance moves by some 20% from 0 V to VDDIO and spreads by
@@ -419,17 +431,134 @@ proc osib::bench::ac_chunk {setup} {
     chunk $setup ac ac.sp [dict create bias 0 vac [osib::g $vac]] $points {}
 }
 
-proc osib::bench::charge_chunk {setup} {
+# CHARGE RUNS
+# The charge and swing runs hold their step on the ramps of PAD as the V-T
+# fine runs hold it on the edge: a PWL source on a node of its own has a
+# corner every ramp over charge_intervals, from the start of each ramp to
+# charge_after beyond its end, and each corner is a breakpoint. Outside the
+# regions PAD is still. The step check's run (refine 10) has the corners
+# and the largest step ten times closer.
+proc osib::bench::ramp_grid {regions spacing} {
+    set points {0 0}
+    set level 0.0
+    foreach {start stop} $regions {
+        set count [expr {int(round(($stop - $start) / $spacing))}]
+        for {set k 0} {$k <= $count} {incr k} {
+            set level [expr {$level > 0 ? 0.0 : 0.001}]
+            lappend points [format %.12g [expr {$start + $k * $spacing}]] [osib::g $level]
+        }
+    }
+    set lines {}
+    for {set k 0} {$k < [llength $points]} {incr k 16} {
+        lappend lines [join [lrange $points $k [expr {$k + 15}]]]
+    }
+    return "pwl([join $lines "\n+ "])"
+}
+
+proc osib::bench::ramp_regions {ramps} {
+    variable charge_after
+    concat {*}[lmap {start stop} $ramps {list $start [expr {$stop + $charge_after}]}]
+}
+
+# Counted steps of a charge or swing run: two a breakpoint, as a V-T
+# region takes, and two a largest step outside
+proc osib::bench::ramp_steps {regions spacing window tmax} {
+    set corners 0
+    foreach {start stop} $regions {
+        incr corners [expr {int(round(($stop - $start) / $spacing)) + 1}]
+    }
+    expr {2 * $corners + int(ceil(2 * $window / $tmax))}
+}
+
+# A full swing costs some three times a 0.2 V step for each counted step,
+# and a step check's run about twice either, so each has a rate of its own
+proc osib::bench::ramp_unit {kind refine} {
+    expr {$refine == 1 ? "${kind}_tran" : "ramp_check"}
+}
+
+proc osib::bench::ramp_spacing {rise refine} {
+    variable charge_intervals
+    expr {$rise / ($charge_intervals * $refine)}
+}
+
+proc osib::bench::charge_chunk {setup {refine 1}} {
     variable charge_ramp
     variable charge_step
+    variable charge_steps
     lassign $charge_ramp start rise window
     set vddio [dict get $setup vddio]
     set node [osib::deck::node [dict get $setup pad pad_pin]]
+    set regions [ramp_regions [list $start [expr {$start + $rise}]]]
+    set spacing [ramp_spacing $rise $refine]
     set fields [dict create bias [osib::g [expr {$vddio - $charge_step / 2}]] top [osib::g [expr {$vddio + $charge_step / 2}]] \
-        start [osib::g $start] stop [osib::g [expr {$start + $rise}]]]
-    set tmax [expr {$window / 1500}]
-    set points [list [point $setup [levels $setup highz] [format "tran %.6g %.6g 0 %.6g" $tmax $window $tmax] [list "wrdata charge@.txt v($node) i(Vsweep)"] {tran_step 3000}]]
-    chunk $setup charge charge.sp $fields $points {}
+        start [osib::g $start] stop [osib::g [expr {$start + $rise}]] grid [ramp_grid $regions $spacing]]
+    set tmax [expr {$window / ($charge_steps * $refine)}]
+    set point [point $setup [levels $setup highz] [format "tran %.6g %.6g 0 %.6g" $tmax $window $tmax] [list "wrdata charge@.txt v($node) i(Vsweep)"] \
+        [list [ramp_unit charge $refine] [ramp_steps $regions $spacing $window $tmax] op_point 1]]
+    set level [expr {$vddio - $charge_step / 2}]
+    set point [osib::start::apply $point [dict get $setup pad] [osib::start::state $level low $vddio [setup_trips $setup]] $start]
+    set chunk [chunk $setup charge charge.sp $fields [list $point] {}]
+    if {$refine != 1} {
+        dict set chunk label "[dict get $chunk label].step"
+    }
+    return $chunk
+}
+
+# START STATES
+# The trip points of a column come from the thresholds run of the pad's
+# Input configuration at that column, which the session runs once for
+# every configuration that asks for it.
+proc osib::bench::trip_setup {setup} {
+    configure $setup [osib::pad::input_mode [dict get $setup pad]]
+}
+
+proc osib::bench::setup_trips {setup} {
+    if {![dict exists $setup trips]} {
+        osib::fail "[dict get $setup mode] at [dict get $setup corner name] has no trip points for its start states yet"
+    }
+    dict get $setup trips
+}
+
+proc osib::bench::wave_start {setup name} {
+    if {![dict exists $setup starts $name]} {
+        osib::fail "[dict get $setup mode] at [dict get $setup corner name] has no start state for the V-T wave $name"
+    }
+    dict get $setup starts $name
+}
+
+# The setup with its trip points and the start of each V-T wave. Before a
+# rising edge the driver sat low, which it reached from high, and before a
+# falling edge it sat high, reached from low. The start level is the one
+# that the I-V tables and the fixture give.
+proc osib::bench::with_starts {setup entries} {
+    set role [expr {[dict exists $entries thresholds] ? "thresholds" : "trips"}]
+    set result [thresholds_result [trip_setup $setup] [dict get $entries $role]]
+    set levels [dict create]
+    if {[model_type $setup] in {3-state Open_drain}} {
+        lassign [iv_result $setup [dict get $entries iv]] axis sweeps
+        set tables [osib::measure::ibis_tables [dict get $setup shared] [sweep $setup] $axis $sweeps [dict get $setup vddio]]
+        foreach wave [vt_waves $setup] {
+            dict set levels [dict get $wave name] [lindex [steady_levels $setup $tables $wave] 0]
+        }
+    }
+    starts_from $setup [dict create rising [dict get $result rising] falling [dict get $result falling]] $levels
+}
+
+# The setup with trip points and the start of each V-T wave from its level
+proc osib::bench::starts_from {setup trips levels} {
+    set vddio [dict get $setup vddio]
+    set starts [dict create]
+    if {[model_type $setup] in {3-state Open_drain}} {
+        foreach wave [vt_waves $setup] {
+            set level [dict get $levels [dict get $wave name]]
+            set approach [expr {[dict get $wave sense] eq "rise" ? "high" : "low"}]
+            dict set starts [dict get $wave name] [dict create level $level approach $approach \
+                state [osib::start::state $level $approach $vddio $trips] \
+                margin [osib::start::margin $level $approach $vddio $trips] \
+                inside [expr {$level > [dict get $trips falling] && $level < [dict get $trips rising]}]]
+        }
+    }
+    dict merge $setup [dict create trips $trips starts $starts]
 }
 
 # V-T WAVEFORMS
@@ -512,11 +641,12 @@ proc osib::bench::grid_spacing {spacing} {
     expr {$edge * floor($spacing / $edge + 1e-9)}
 }
 
-# A run of one edge: kind (locate, fine, reference or history), the wave,
-# the window scale, the fine region (empty for locate) and, for a
-# reference, the time it stops at.
-proc osib::bench::edge_run {kind wave scale {region {}} {stop ""}} {
-    dict create kind $kind wave $wave scale $scale region $region stop $stop
+# A run of one edge: kind (locate, fine, reference, history, or other for
+# a fine run in the other start state), the wave, the window scale, the
+# fine region (empty for locate), for a reference the time it stops at, and
+# whether it starts in the other state.
+proc osib::bench::edge_run {kind wave scale {region {}} {stop ""} {flip 0}} {
+    dict create kind $kind wave $wave scale $scale region $region stop $stop flip $flip
 }
 
 # A locate run costs about four counted steps per step of its window,
@@ -540,7 +670,7 @@ proc osib::bench::edge_run_point {setup run} {
             set tmax [expr {$window / $locate_steps}]
             set steps [expr {4 * $locate_steps}]
         }
-        fine {
+        fine - other {
             set tmax [expr {$window / $steps_per_window}]
             set steps [expr {2 * $steps_per_window}]
         }
@@ -561,7 +691,7 @@ proc osib::bench::edge_run_point {setup run} {
         }
     }
     # the written run carries the .meas check of its ramp
-    if {[dict get $run kind] ne "fine"} {
+    if {[dict get $run kind] ni {fine other}} {
         set post [list "wrdata vt@.txt v($node)"]
     } else {
         set meas [expr {$sense eq "rise" ? "rise=1" : "fall=1"}]
@@ -576,7 +706,7 @@ proc osib::bench::edge_run_point {setup run} {
     }
 
     set steps [expr {$steps + 6 * 4 * [grid_count $region]}]
-    set point [edge_point $setup $wave $shape [format "tran %.6g %.6g 0 %.6g" $tmax $stop $tmax] $post [list vt_step $steps]]
+    set point [edge_point $setup $wave $shape [format "tran %.6g %.6g 0 %.6g" $tmax $stop $tmax] $post [list vt_step $steps op_point 1] [dict get $run flip]]
     dict lappend point alters [grid_alter $region]
     return $point
 }
@@ -627,14 +757,21 @@ proc osib::bench::second_edge {setup ts vs scale} {
 
 # A point of the V-T deck: the pulse on OUT and the fixture of the wave.
 # shape holds the pulse's two levels as shares of VCCD, then its width and
-# period in seconds.
-proc osib::bench::edge_point {setup wave shape analysis post cost} {
+# period in seconds. The point starts as the wave of its first edge into
+# the same fixture starts, or in the other state where flip is set.
+proc osib::bench::edge_point {setup wave shape analysis post cost {flip 0}} {
     variable edge
     variable edge_delay
     set pad [dict get $setup pad]
     set vccd [dict get $setup vccd]
     lassign $shape first second width period
     set point [point $setup [dict remove [levels $setup keep] [dict get $pad data_pin]] $analysis $post $cost]
+    set start [wave_start $setup [expr {$first ? "fall" : "rise"}][string range [dict get $wave name] [string first _ [dict get $wave name]] end]]
+    set state [dict get $start state]
+    if {$flip} {
+        set state [expr {$state eq "high" ? "low" : "high"}]
+    }
+    set point [osib::start::apply $point $pad $state $edge_delay]
     set vfixture [expr {[dict get $wave fixture] eq "gnd" ? 0.0 : [dict get $setup vddio]}]
     dict lappend point alters "Vfixture dc=[osib::g $vfixture]" "Rfixture resistance=[osib::g [dict get $wave rfixture]]" \
         "@Vedge\[pulse\] = \[ [osib::g [expr {$first * $vccd}]] [osib::g [expr {$second * $vccd}]] [osib::g $edge_delay] [osib::g $edge] [osib::g $edge] [osib::g $width] [osib::g $period] \]"
@@ -648,13 +785,18 @@ proc osib::bench::edge_chunk {setup role points} {
     chunk $setup $role vt.sp [dict create rfixture [osib::g $rfixture] data [osib::deck::node $data] vccd [osib::g [dict get $setup vccd]]] $points [list $data]
 }
 
-# Chunks of one configuration that run before any edge is found, by role
-proc osib::bench::chunks {setup} {
-    set chunks [dict create modes [modes_chunk $setup] iv [iv_chunk $setup] ac [ac_chunk $setup] \
-        charge [charge_chunk $setup] swing [swing_chunk $setup]]
+# Chunks of one configuration by role. The first round finds the trip
+# points and the I-V tables that the start states need, and runs the
+# benches that start at a rail. The second round (charge and the V-T
+# locate runs) needs the setup's start states.
+proc osib::bench::first_chunks {setup} {
+    set chunks [dict create modes [modes_chunk $setup] iv [iv_chunk $setup] ac [ac_chunk $setup] swing [swing_chunk $setup]]
+    if {[charge_check $setup]} {
+        dict set chunks swing_step [swing_chunk $setup 10]
+    }
     switch [model_type $setup] {
         3-state - Open_drain {
-            dict set chunks vt [locate_chunk $setup [vt_waves $setup] 1]
+            dict set chunks trips [thresholds_chunk [trip_setup $setup]]
         }
         Input {
             dict set chunks thresholds [thresholds_chunk $setup]
@@ -664,6 +806,28 @@ proc osib::bench::chunks {setup} {
         }
     }
     return $chunks
+}
+
+proc osib::bench::second_chunks {setup} {
+    set chunks [dict create charge [charge_chunk $setup]]
+    if {[charge_check $setup]} {
+        dict set chunks charge_step [charge_chunk $setup 10]
+    }
+    if {[model_type $setup] in {3-state Open_drain}} {
+        dict set chunks vt [locate_chunk $setup [vt_waves $setup] 1]
+    }
+    return $chunks
+}
+
+# The charges of one model and column are held against a run at a step
+# ten times smaller. osib ibis marks the first configuration at typ, and
+# osib bench its one.
+proc osib::bench::charge_check {setup} {
+    expr {[dict exists $setup charge_check] && [dict get $setup charge_check]}
+}
+
+proc osib::bench::chunks {setup} {
+    dict merge [first_chunks $setup] [second_chunks $setup]
 }
 
 # RESULTS
@@ -786,19 +950,28 @@ proc osib::bench::swing_times {} {
         fall_start $window fall_stop [expr {$window + $rise}] stop [expr {2 * $window}]
 }
 
-proc osib::bench::swing_chunk {setup} {
-    variable swing_steps
+proc osib::bench::swing_chunk {setup {refine 1}} {
+    variable charge_ramp
+    variable charge_steps
     set node [osib::deck::node [dict get $setup pad pad_pin]]
     set times [swing_times]
-    set fields [dict create top [osib::g [dict get $setup vddio]]]
+    set rise [lindex $charge_ramp 1]
+    set regions [ramp_regions [list [dict get $times rise_start] [dict get $times rise_stop] [dict get $times fall_start] [dict get $times fall_stop]]]
+    set spacing [ramp_spacing $rise $refine]
+    set fields [dict create top [osib::g [dict get $setup vddio]] grid [ramp_grid $regions $spacing]]
     dict for {name value} $times {
         dict set fields $name [osib::g $value]
     }
     set stop [dict get $times stop]
-    set tmax [expr {$stop / $swing_steps}]
-    set points [list [point $setup [levels $setup highz] [format "tran %.6g %.6g 0 %.6g" $tmax $stop $tmax] \
-        [list "wrdata swing@.txt v($node) i(Vsweep)"] [list tran_step [expr {2 * $swing_steps}]]]]
-    chunk $setup swing swing.sp $fields $points {}
+    set tmax [expr {$stop / ($charge_steps * $refine)}]
+    set point [point $setup [levels $setup highz] [format "tran %.6g %.6g 0 %.6g" $tmax $stop $tmax] \
+        [list "wrdata swing@.txt v($node) i(Vsweep)"] [list [ramp_unit swing $refine] [ramp_steps $regions $spacing $stop $tmax] op_point 1]]
+    set point [osib::start::apply $point [dict get $setup pad] [osib::start::state 0.0 low [dict get $setup vddio]] [dict get $times rise_start]]
+    set chunk [chunk $setup swing swing.sp $fields [list $point] {}]
+    if {$refine != 1} {
+        dict set chunk label "[dict get $chunk label].step"
+    }
+    return $chunk
 }
 
 # Charge capacitance of the rising and the falling edge of the swing
@@ -924,34 +1097,23 @@ proc osib::bench::run {setup} {
 }
 
 # Runs the chunks of several configurations together, so that the workers
-# stay busy across them, then measures each configuration. The V-T waves
-# take three rounds: locate, locate again at twice the window where a wave
-# is short, and the fine runs with the step check.
+# stay busy across them, then measures each configuration. The first round
+# gives the trip points and I-V tables that the start states need. The V-T
+# waves then take three rounds: locate, locate again at twice the window
+# where a wave is short, and the fine runs with the step check.
 proc osib::bench::run_all {setups jobs} {
     variable steps_per_window
     set started [clock milliseconds]
-    set all {}
-    set roles {}
-    foreach setup $setups {
-        set chunks [chunks $setup]
-        lappend roles [dict keys $chunks]
-        lappend all {*}[dict values $chunks]
-    }
-    set cost [osib::session::total_cost $all]
-    set entries [osib::session::run $all $jobs]
-    set sessions $entries
 
-    # ENTRIES BY ROLE
-    set by_setup {}
-    set offset 0
-    foreach setup $setups names $roles {
-        set mine [dict create]
-        foreach name $names {
-            dict set mine $name [lindex $entries $offset]
-            incr offset
-        }
-        lappend by_setup $mine
-    }
+    # TRIP POINTS AND I-V
+    lassign [run_round $setups [lmap setup $setups {first_chunks $setup}] $jobs] by_setup cost sessions
+
+    # START STATES, CHARGE AND V-T LOCATE
+    set setups [lmap setup $setups mine $by_setup {with_starts $setup $mine}]
+    lassign [run_round $setups [lmap setup $setups {second_chunks $setup}] $jobs] second second_cost second_sessions
+    set cost [expr {$cost + $second_cost}]
+    lappend sessions {*}$second_sessions
+    set by_setup [lmap mine $by_setup more $second {dict merge $mine $more}]
 
     # V-T WINDOWS
     # A wave short in its first window is located once more at twice the
@@ -1016,8 +1178,9 @@ proc osib::bench::run_all {setups jobs} {
     # FINE RUNS
     # Each wave runs again with a fine region on the edge that its locate
     # run found. The fastest edge of each configuration runs once more at a
-    # step ten times smaller, for the step check, and the history point
-    # takes the fine region of its wave one window later.
+    # step ten times smaller, for the step check, the history point takes
+    # the fine region of its wave one window later, and the other-state
+    # point the region of its wave.
     set plans [lmap setup $setups found $located scale $scales {
         expr {[dict size $found] ? [fine_plan $setup $found $scale] : {}}
     }]
@@ -1028,7 +1191,8 @@ proc osib::bench::run_all {setups jobs} {
     # FINE REGIONS
     set moved_plans [lmap setup $setups plan $plans data $plan_data {region_retries $setup $plan $data}]
     set region_retries [lmap moved $moved_plans {
-        concat [lmap run [dict get $moved fine] {dict get $run wave name}] [expr {[llength [dict get $moved history]] ? "history" : ""}]
+        concat [lmap run [dict get $moved fine] {dict get $run wave name}] [expr {[llength [dict get $moved history]] ? "history" : ""}] \
+            [expr {[llength [dict get $moved other]] ? "other" : ""}]
     }]
     if {[llength [concat {*}$region_retries]]} {
         lassign [run_plans $setups $moved_plans $jobs] moved_data moved_entries moved_cost
@@ -1064,6 +1228,10 @@ proc osib::bench::run_all {setups jobs} {
                 set run [lindex [dict get $plan history] 0]
                 dict set edges history [dict create scale [dict get $run scale] wave [lrange [lindex [dict get $data history] 0] 0 1]]
             }
+            if {[llength [dict get $plan other]]} {
+                set run [lindex [dict get $plan other] 0]
+                dict set edges other [dict create name [dict get $run wave name] wave [lrange [lindex [dict get $data other] 0] 0 1]]
+            }
         }
         lappend results [measure $setup $mine $edges]
     }
@@ -1079,10 +1247,34 @@ proc osib::bench::run_all {setups jobs} {
     }
 }
 
-# Fine, reference and history runs of one configuration from the waves
-# that its locate runs found, and the window scale of each wave
+# Runs the chunks of several configurations, one dict of chunks by role
+# for each, and returns the entries by role for each, the cost and the
+# entries in order
+proc osib::bench::run_round {setups chunk_dicts jobs} {
+    set all {}
+    foreach chunks $chunk_dicts {
+        lappend all {*}[dict values $chunks]
+    }
+    set entries [osib::session::run $all $jobs]
+    set by_setup {}
+    set offset 0
+    foreach chunks $chunk_dicts {
+        set mine [dict create]
+        foreach name [dict keys $chunks] {
+            dict set mine $name [lindex $entries $offset]
+            incr offset
+        }
+        lappend by_setup $mine
+    }
+    list $by_setup [osib::session::total_cost $all] $entries
+}
+
+# Fine, reference, history and other-state runs of one configuration from
+# the waves that its locate runs found, and the window scale of each wave.
+# The history and other-state points come together, at one configuration
+# of a file with all three columns.
 proc osib::bench::fine_plan {setup found scale} {
-    set plan [dict create fine {} reference {} history {}]
+    set plan [dict create fine {} reference {} history {} other {}]
     foreach wave [vt_waves $setup] {
         set name [dict get $wave name]
         dict lappend plan fine [edge_run fine $wave [dict get $scale $name] [edge_region [dict get $found $name] [fine_step $setup [dict get $scale $name]]]]
@@ -1098,8 +1290,46 @@ proc osib::bench::fine_plan {setup found scale} {
         dict set plan history [list [edge_run history $wave [dict get $scale $name] [dict create \
             start [expr {[dict get $region start] + $window}] stop [expr {min(2 * $window, [dict get $region stop] + $window)}] \
             grid_stop [expr {min(2 * $window, [dict get $region grid_stop] + $window)}] spacing [dict get $region spacing]]]]
+        set inside [other_wave $setup]
+        if {$inside ne ""} {
+            set run [lindex [dict get $plan fine] [lsearch -exact [lmap wave [vt_waves $setup] {dict get $wave name}] $inside]]
+            dict set plan other [list [dict merge $run [dict create kind other flip 1]]]
+        }
     }
     return $plan
+}
+
+# OTHER START STATE
+# Inside the hysteresis the operating point holds either state, and the
+# history decides. One point shows how far the other state moves the
+# wave: the first wave whose start level lies inside, run in the other
+# state. It is reported and never written.
+proc osib::bench::other_wave {setup} {
+    foreach wave [vt_waves $setup] {
+        if {[dict get [wave_start $setup [dict get $wave name]] inside]} {
+            return [dict get $wave name]
+        }
+    }
+    return ""
+}
+
+# Shift of the 20, 50 and 80% crossings of the other-state run against the
+# written wave, each between its own first and last level
+proc osib::bench::other_result {setup other waves} {
+    set name [dict get $other name]
+    lassign [dict get $waves $name] ts vs
+    lassign [dict get $other wave] other_ts other_vs
+    set dt [osib::measure::edge_dt $ts $vs]
+    set shifts [dict create]
+    foreach share {0.2 0.5 0.8} {
+        set sense [expr {[lindex $vs end] > [lindex $vs 0] ? "rise" : "fall"}]
+        set written [osib::measure::crossing $ts $vs [expr {[lindex $vs 0] + $share * ([lindex $vs end] - [lindex $vs 0])}] $sense]
+        set moved [osib::measure::crossing $other_ts $other_vs [expr {[lindex $other_vs 0] + $share * ([lindex $other_vs end] - [lindex $other_vs 0])}] $sense]
+        dict set shifts [expr {round(100 * $share)}] [expr {$moved - $written}]
+    }
+    set start [wave_start $setup $name]
+    dict create wave $name state [expr {[dict get $start state] eq "high" ? "low" : "high"}] level [dict get $start level] \
+        shifts $shifts dt $dt start_change [expr {[lindex $other_vs 0] - [lindex $vs 0]}]
 }
 
 # FINE REGION RETRIES
@@ -1107,7 +1337,7 @@ proc osib::bench::fine_plan {setup found scale} {
 # more with the region on the edge found, as a counted retry, and the step
 # check's run follows its wave. Returns those runs by kind.
 proc osib::bench::region_retries {setup plan data} {
-    set moved [dict create fine {} reference {} history {}]
+    set moved [dict create fine {} reference {} history {} other {}]
     if {![dict size $plan]} {
         return $moved
     }
@@ -1135,13 +1365,18 @@ proc osib::bench::region_retries {setup plan data} {
             dict lappend moved history [dict set run region [edge_region $edge [fine_step $setup [dict get $run scale]] $window]]
         }
     }
+    foreach run [dict get $plan other] wave [dict get $data other] {
+        if {![osib::measure::in_region {*}[lrange $wave 0 1] [dict get $run region]]} {
+            dict lappend moved other [dict set run region [edge_region $wave [fine_step $setup [dict get $run scale]]]]
+        }
+    }
     return $moved
 }
 
 # The retried runs in place of the first ones, as {plan data}. A second
 # miss stops.
 proc osib::bench::merge_retries {setup plan data moved again} {
-    foreach kind {fine reference history} {
+    foreach kind {fine reference history other} {
         foreach run [dict get $moved $kind] wave [dict get $again $kind] {
             if {$kind ne "reference"} {
                 set edge [lrange $wave 0 1]
@@ -1214,7 +1449,7 @@ proc osib::bench::reference_run {setup run found} {
 # side by side and a long one stays under the chunk cap, as {kind chunk}
 proc osib::bench::plan_chunks {setup plan} {
     set chunks {}
-    foreach {kind role} {fine vt reference step history history} {
+    foreach {kind role} {fine vt reference step history history other other} {
         foreach run [dict get $plan $kind] {
             set chunk [runs_chunk $setup $role [list $run]]
             dict set chunk label "[dict get $chunk label].[dict get $run wave name]"
@@ -1243,8 +1478,8 @@ proc osib::bench::run_plans {setups plans jobs} {
     set data {}
     set index 0
     foreach plan $plans mine $kinds {
-        set waves [dict create fine {} reference {} history {}]
-        set taken [dict create fine 0 reference 0 history 0]
+        set waves [dict create fine {} reference {} history {} other {}]
+        set taken [dict create fine 0 reference 0 history 0 other 0]
         foreach kind $mine {
             set run [lindex [dict get $plan $kind] [dict get $taken $kind]]
             dict incr taken $kind
@@ -1291,6 +1526,12 @@ proc osib::bench::measure {setup entries edges} {
     dict set result ccomp_error [expr {100.0 * abs($written - $charge) / $charge}]
     dict set result ccomp_rise_error [expr {100.0 * abs($written - $rise) / $rise}]
     dict set result ccomp_fall_error [expr {100.0 * abs($written - $fall) / $fall}]
+    if {[dict exists $entries charge_step]} {
+        set finer_charge [charge_result [dict get $entries charge_step]]
+        lassign [swing_result [dict get $entries swing_step]] finer_rise finer_fall
+        dict set result charge_step [osib::measure::charge_step_errors \
+            [dict create charge $charge rise $rise fall $fall] [dict create charge $finer_charge rise $finer_rise fall $finer_fall]]
+    }
 
     # INPUT THRESHOLDS
     if {[dict exists $entries thresholds]} {
@@ -1321,6 +1562,9 @@ proc osib::bench::measure {setup entries edges} {
     dict set result level_worst [osib::measure::worst $level_shares]
 
     # HISTORY
+    if {[dict exists $edges other]} {
+        dict set result other [other_result $setup [dict get $edges other] $waves]
+    }
     if {[dict exists $edges history]} {
         dict set result history [history_result $setup [dict get $edges history wave] $waves [dict get $edges history scale]]
     }

@@ -16,6 +16,7 @@ namespace eval osib::ibis {
         ramp_meas_worst_pct 1
         vt_step_ramp_pct 0.5
         vt_step_run_pct 0.5
+        charge_step_worst_pct 0.5
     }
 }
 
@@ -192,6 +193,9 @@ proc osib::ibis::column_misses {result} {
     if {[dict exists $result step]} {
         dict set values vt_step_ramp_pct [expr {100 * [dict get $result step ramp]}]
         dict set values vt_step_run_pct [expr {100 * [dict get $result step run]}]
+    }
+    if {[dict exists $result charge_step]} {
+        dict set values charge_step_worst_pct [expr {100 * [dict get $result charge_step worst]}]
     }
     set misses {}
     dict for {figure value} $values {
@@ -530,7 +534,7 @@ proc osib::ibis::run {pad_name argv} {
         }
     }
 
-    set setups [with_history $setups]
+    set setups [with_charge_check [with_history $setups]]
     set results [osib::bench::run_all $setups [dict get $base jobs]]
     set by_mode [dict create]
     foreach result $results {
@@ -554,6 +558,17 @@ proc osib::ibis::run {pad_name argv} {
     }
     dict set report netlist_name [dict get $base netlist_name]
     return $report
+}
+
+# The charge step check at one model and column: the first configuration
+# at typ. The charge and swing runs of every configuration and column share
+# the same breakpoints on the same ramps.
+proc osib::ibis::with_charge_check {setups} {
+    set index [lsearch -exact [lmap setup $setups {dict get $setup column}] typ]
+    if {$index >= 0} {
+        lset setups $index [dict merge [lindex $setups $index] [dict create charge_check 1]]
+    }
+    return $setups
 }
 
 # One history point, for the first 3-state model at typ, where the file

@@ -31,6 +31,15 @@ proc osib::kit::load {name {corners ""}} {
     }
     dict set kit substitutions [osib::data::get $tables kit/substitutions.tcl substitutions]
     dict set kit extracted_options [osib::data::get $tables kit/extracted.tcl extracted_options]
+    dict set kit shorted_resistors [osib::data::list_of [osib::data::get $tables kit/extracted.tcl shorted_resistors] kit/extracted.tcl shorted_resistors]
+    set internal [osib::data::dict_of [osib::data::get $tables kit/extracted.tcl internal_nodes] kit/extracted.tcl internal_nodes]
+    dict for {terminal count} $internal {
+        if {$terminal ni {drain source body}} {
+            osib::fail "kit/extracted.tcl: internal_nodes: '$terminal' is not drain, source or body"
+        }
+        dict set internal $terminal [expr {int([osib::data::number_in $count kit/extracted.tcl "internal_nodes $terminal" 0 10 ""])}]
+    }
+    dict set kit internal_nodes $internal
     dict set kit layout_changes [osib::data::get $tables kit/layout.tcl layout_changes]
     check $kit $shown
     return $kit
@@ -321,7 +330,9 @@ proc osib::kit::extract_outcome {subckt status output source} {
 }
 
 # Checks the port order, applies the stand-ins by model and size, and
-# names each device replaced by its extracted name
+# names each device replaced by its extracted name. The reduction runs
+# after the stand-ins, so that their count is taken on the extracted
+# devices.
 proc osib::kit::finish_extracted {kit pad text placed} {
     set subckt [dict get $pad subckt]
     set lines [osib::netlist::logical_lines $text]
@@ -348,11 +359,25 @@ proc osib::kit::finish_extracted {kit pad text placed} {
             lappend applied "$device W=$w L=$l: [dict get $rule from] -> [dict get $rule to] ([dict get $rule reason])"
         }
     }
+    lassign [osib::reduce::netlist $lines $subckt [dict get $kit shorted_resistors] [dict get $kit internal_nodes]] lines reduced lost
+    set rshunt ""
+    foreach option [dict get $kit extracted_options] {
+        regexp -nocase {^\.option\s.*\mrshunt\s*=\s*(\S+)} $option -> rshunt
+    }
+    if {$rshunt ne ""} {
+        set shunts [osib::reduce::shunt_lines $lost [osib::number $rshunt "the rshunt of kit/extracted.tcl"]]
+        set end [lsearch -regexp $lines {^\.ends}]
+        set lines [linsert $lines $end {*}$shunts]
+        lappend reduced "[llength $shunts] nets given back the shunts of the nodes that they lost, [tcl::mathop::+ 0 {*}[dict values $lost]] in all, as one resistor of rshunt over the count"
+    }
 
     set header "* extracted by signoff extract from [dict get $kit layout]/$subckt.mag, capacitance only\n"
     append header "* matched against build/netlist/$subckt.prepared.sp\n"
     foreach line $applied {
         append header "* substituted: $line\n"
+    }
+    foreach line $reduced {
+        append header "* reduced: $line\n"
     }
     set options [join [dict get $kit extracted_options] \n]
     list "$header[join $lines \n]\n$options\n" $applied

@@ -160,7 +160,9 @@ proc osib::kitcompare::chunk {job scale} {
             end
     }
     set levels [dict remove [osib::bench::levels $setup keep] $input]
-    set point [osib::bench::point $setup $levels [format "tran %.6g %.6g 0 %.6g" $tmax $stop $tmax] $post [list klu_step [expr {2 * $steps_per_window}]]]
+    set point [osib::bench::point $setup $levels [format "tran %.6g %.6g 0 %.6g" $tmax $stop $tmax] $post [list klu_step [expr {2 * $steps_per_window}] op_point 1]]
+    # every arc starts from 0 V on PAD, driven or driving
+    set point [osib::start::apply $point $pad [osib::start::state 0.0 low [dict get $setup vddio]] [dict get $times rise_start]]
     set own [expr {[dict exists $pad domains $input] ? [list $input] : {}}]
     set fields [dict create input $in_node output $out_node ramp $ramp load [format %.10g [expr {1e-12 * [dict get $job external]}]]]
     set chunk [osib::bench::chunk $setup arc arc.sp $fields [list $point] $own]

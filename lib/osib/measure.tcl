@@ -380,6 +380,27 @@ proc osib::measure::step_errors {ts vs table_ts table_vs fine_ts fine_vs} {
     dict create ramp $ramp_error wave [expr {[table_distance $fine_ts $fine_vs $table_ts $table_vs] / abs($end - $start)}]
 }
 
+# Charges of the written runs against those of a run at a ten times
+# smaller step: each as a share of the finer value, and the worst
+proc osib::measure::charge_step_errors {written finer} {
+    set errors [dict create]
+    foreach name {charge rise fall} {
+        foreach {what values} [list written $written finer $finer] {
+            if {[catch {dict exists $values $name} known] || !$known} {
+                osib::fail "the $what charges give no $name capacitance"
+            }
+        }
+        set value [osib::number [dict get $written $name] "the written $name capacitance"]
+        set reference [osib::number [dict get $finer $name] "the finer $name capacitance"]
+        if {$reference <= 0} {
+            osib::fail "the finer run's $name capacitance is [osib::g $reference] F"
+        }
+        dict set errors $name [expr {abs($value - $reference) / $reference}]
+    }
+    dict set errors worst [tcl::mathfunc::max {*}[dict values $errors]]
+    return $errors
+}
+
 # 20 to 80% time of an edge, for placing runs on it
 proc osib::measure::edge_dt {ts vs} {
     set times [share_times $ts $vs 0.2 0.8]

@@ -18,10 +18,11 @@ variable osib::ngspice::fatal {
 }
 
 # Checks a session log against its points and returns its osib_ figures
-# and the run's status: the abstol that each point's analysis ran with and
-# how often an operating point needed gmin or source stepping. Every point
+# and the run's status: the abstol that each point's analysis ran with, how
+# often an operating point needed gmin or source stepping, and the input
+# buffer's outputs read before each transient's input edge. Every point
 # must have run one analysis at its own temperature and tolerance, from a
-# converged operating point. When gmin and source stepping both fail,
+# converged operating point, and a transient in its own start state. When gmin and source stepping both fail,
 # ngspice starts the analysis from the end of a transient run instead,
 # which need not be a DC solution, so such a run is void. The notes of the
 # operating point go to stderr and the analysis lines to stdout, so their
@@ -79,7 +80,13 @@ proc osib::ngspice::check_log {text points} {
         }
         incr index
     }
-    list $figures [dict merge $stepping [dict create abstols $abstols]]
+    set states {}
+    set index 0
+    foreach point $points {
+        lappend states [expr {[dict exists $point start] ? [osib::start::check_point $figures $index [dict get $point start]] : {}}]
+        incr index
+    }
+    list $figures [dict merge $stepping [dict create abstols $abstols states $states]]
 }
 
 # Columns of a wrdata file, a scale column before each vector (two for a complex one)

@@ -5,6 +5,6 @@ namespace eval osib {
     variable home [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-foreach part {util data netlist kit pad deck ngspice cache session measure ibischeck peers bench ibis report kitlib kitcompare main} {
+foreach part {util data netlist reduce kit pad deck start ngspice cache session measure ibischeck peers bench ibis report kitlib kitcompare main} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }

@@ -1,5 +1,5 @@
 namespace eval osib::pad {
-    variable keys {subckt pad_pin ports rails domains hold open configs data_pin enable_pin input_pin vt_seed}
+    variable keys {subckt pad_pin ports rails domains hold open configs data_pin enable_pin input_pin input_state vt_seed}
     variable model_types {3-state Open_drain Input}
 }
 
@@ -102,6 +102,8 @@ proc osib::pad::check {pad shown} {
         }
     }
 
+    input_state $pad $shown
+
     dict for {mode seed} [osib::data::dict_of [dict get $pad vt_seed] $shown vt_seed] {
         if {![dict exists $configs $mode]} {
             osib::fail "$shown: vt_seed names mode '$mode', which configs does not hold"
@@ -117,6 +119,56 @@ proc osib::pad::check {pad shown} {
     foreach mode [dict keys [osib::data::dict_of [dict get $pad model_notes] $shown model_notes]] {
         if {![dict exists $configs $mode]} {
             osib::fail "$shown: model_notes names mode '$mode', which configs does not hold"
+        }
+    }
+}
+
+# The Schmitt trigger's state node by netlist, its domain, its logic level
+# while the buffer reads PAD high, and the outputs read back with the
+# level each takes while the buffer reads PAD high
+proc osib::pad::input_state {pad shown} {
+    set spec [osib::data::dict_of [dict get $pad input_state] $shown input_state]
+    foreach key {node domain high pins} {
+        if {![dict exists $spec $key]} {
+            osib::fail "$shown: input_state gives no $key"
+        }
+    }
+    foreach key [dict keys $spec] {
+        if {$key ni {node domain high pins}} {
+            osib::fail "$shown: input_state: unknown key $key (known: node, domain, high, pins)"
+        }
+    }
+    set nodes [osib::data::dict_of [dict get $spec node] $shown "input_state node"]
+    foreach netlist {extracted schematic} {
+        if {![dict exists $nodes $netlist]} {
+            osib::fail "$shown: input_state node gives no $netlist name"
+        }
+    }
+    dict for {netlist name} $nodes {
+        if {$netlist ni {extracted schematic}} {
+            osib::fail "$shown: input_state node: '$netlist' is not extracted or schematic"
+        }
+        if {![regexp {^[A-Za-z0-9_]+(\.[A-Za-z0-9_]+)*$} $name]} {
+            osib::fail "$shown: input_state node $netlist: '$name' is not a node name or a path of them"
+        }
+    }
+    if {[dict get $spec domain] ni {vddio vccd}} {
+        osib::fail "$shown: input_state domain is '[dict get $spec domain]', not vddio or vccd"
+    }
+    if {[dict get $spec high] ni {0 1}} {
+        osib::fail "$shown: input_state high is '[dict get $spec high]', not 0 or 1"
+    }
+    set pins [osib::data::dict_of [dict get $spec pins] $shown "input_state pins"]
+    if {![dict size $pins]} {
+        osib::fail "$shown: input_state pins names no output to read back"
+    }
+    dict for {pin follows} $pins {
+        port_of $pad $shown "input_state pins" $pin
+        if {$follows ni {0 1}} {
+            osib::fail "$shown: input_state pins: the level of $pin is '$follows', not 0 or 1"
+        }
+        if {![dict exists $pad domains $pin]} {
+            osib::fail "$shown: input_state pins: $pin has no entry in domains, so it has no level in volts"
         }
     }
 }
@@ -146,6 +198,17 @@ proc osib::pad::config {pad mode} {
         osib::fail "unknown mode '$mode' for [dict get $pad name] (known: [join [dict keys $configs] {, }])"
     }
     dict get $configs $mode
+}
+
+# The configuration that reads PAD with the driver off, whose thresholds
+# give the trip points of every configuration's start state
+proc osib::pad::input_mode {pad} {
+    dict for {mode config} [dict get $pad configs] {
+        if {[dict get $config model_type] eq "Input"} {
+            return $mode
+        }
+    }
+    osib::fail "[dict get $pad name] has no Input configuration to take its trip points from"
 }
 
 # Level in volts of a signal pin at logic value bit

@@ -72,12 +72,31 @@ proc osib::report::body {result} {
     lappend lines "  charge of a 0.2 V step about VDDIO in a transient run, less the DC current: [pf [dict get $result charge]] pF, C_comp [format %.2f [dict get $result ccomp_error]]% off (bound 5%)"
     lappend lines "  charge of a full swing from 0 to VDDIO: [pf [dict get $result swing rise]] pF, C_comp [format %.2f [dict get $result ccomp_rise_error]]% off (bound 5%)"
     lappend lines "  charge of a full swing from VDDIO to 0: [pf [dict get $result swing fall]] pF, C_comp [format %.2f [dict get $result ccomp_fall_error]]% off (bound 5%)"
+    lappend lines "  each ramp with breakpoints [format %.0f [expr {1e12 * [osib::bench::ramp_spacing [lindex $osib::bench::charge_ramp 1] 1]}]] ps apart from its start to [osib::g [expr {1e9 * $osib::bench::charge_after}]] ns beyond its end"
+    if {[dict exists $result charge_step]} {
+        set step [dict get $result charge_step]
+        lappend lines [format "  against a run at a step ten times smaller: 0.2 V step %.3f%%, rising swing %.3f%%, falling swing %.3f%% (bound 0.5%% each)" \
+            [expr {100 * [dict get $step charge]}] [expr {100 * [dict get $step rise]}] [expr {100 * [dict get $step fall]}]]
+    }
 
     if {[dict exists $result thresholds]} {
         set trips [dict get $result thresholds]
         lappend lines "" "Input thresholds (PAD ramped from 0 to VDDIO and back at [format %.2f [expr {1e-3 * [dict get $setup vddio] / $osib::bench::threshold_ramp}]] mV/us, samples at most [format %.1f [expr {1e3 * [dict get $trips step]}]] mV apart, [dict get $trips pin] crossing [osib::g [dict get $trips level]] V)"
         lappend lines [format "  rising trip %.4f V, falling trip %.4f V, hysteresis %.1f mV" \
             [dict get $trips rising] [dict get $trips falling] [expr {1e3 * ([dict get $trips rising] - [dict get $trips falling])}]]
+    }
+
+    if {[dict exists $setup trips]} {
+        set trips [dict get $setup trips]
+        lappend lines "" [format "Start states, from the trip points of the Input configuration at this column (rising %.4f V, falling %.4f V): the Schmitt trigger's state node is held during the operating point and let go at zero" \
+            [dict get $trips rising] [dict get $trips falling]]
+        lappend lines "  charge and swing runs: PAD parked by the source, at 0 V for the swing (low) and at VDDIO less half the step for the charge"
+        dict for {name start} [dict get $setup starts] {
+            set margin [dict get $start margin]
+            lappend lines [format "  %-13s PAD at %7.4f V, reached from %-4s -> %-4s %s" $name [dict get $start level] [dict get $start approach] [dict get $start state] \
+                [expr {$margin eq "" ? "(at a rail)" : [format "(%.0f mV %s the %s trip point%s)" [expr {1e3 * abs($margin)}] [expr {$margin < 0 ? "short of" : "past"}] \
+                    [expr {[dict get $start approach] eq "low" ? "rising" : "falling"}] [expr {[dict get $start inside] ? ", inside the hysteresis" : ""}]]}]]
+        }
     }
 
     if {[dict exists $result level_rows]} {
@@ -108,6 +127,13 @@ proc osib::report::body {result} {
             lappend lines [format "  level before the edge %.4f V (converged start %.4f V); crossings moved by %s ps at 20, 50 and 80%%, dt by %.1f ps" \
                 [dict get $history start_before_edge] [dict get $history start] \
                 [join [lmap {share shift} [dict get $history shifts] {format %.1f [expr {1e12 * $shift}]}] {, }] [expr {1e12 * [dict get $history dt_change]}]]
+        }
+        if {[dict exists $result other]} {
+            set other [dict get $result other]
+            lappend lines "" "Other start state, reported and not written: [dict get $other wave] started [dict get $other state] at [format %.4f [dict get $other level]] V, inside the hysteresis, against the written wave"
+            lappend lines [format "  start level moved by %.3f mV; crossings moved by %s ps at 20, 50 and 80%%, or %s%% of the 20 to 80%% time" \
+                [expr {1e3 * [dict get $other start_change]}] [join [lmap {share shift} [dict get $other shifts] {format %.2f [expr {1e12 * $shift}]}] {, }] \
+                [join [lmap {share shift} [dict get $other shifts] {format %.3f [expr {100 * $shift / [dict get $other dt]}]}] {, }]]
         }
         set ramp_waves [dict get $result ramp_waves]
         lappend lines "" "Ramp, 20 to 80% of the waveform's own swing (IBIS \[Ramp\] takes [dict get $ramp_waves r] and [dict get $ramp_waves f])"
@@ -140,6 +166,11 @@ proc osib::report::figures {result} {
         swing_fall_pf [pf [dict get $result swing fall]] \
         ccomp_rise_error_pct [dict get $result ccomp_rise_error] \
         ccomp_fall_error_pct [dict get $result ccomp_fall_error]]
+    if {[dict exists $result charge_step]} {
+        set step [dict get $result charge_step]
+        lappend figures charge_step_charge_pct [expr {100 * [dict get $step charge]}] charge_step_rise_pct [expr {100 * [dict get $step rise]}] \
+            charge_step_fall_pct [expr {100 * [dict get $step fall]}] charge_step_worst_pct [expr {100 * [dict get $step worst]}]
+    }
     if {[dict exists $result thresholds]} {
         set trips [dict get $result thresholds]
         lappend figures rising_trip_v [dict get $trips rising] falling_trip_v [dict get $trips falling] \
@@ -164,6 +195,11 @@ proc osib::report::figures {result} {
         if {[dict exists $result history]} {
             dict for {share shift} [dict get $result history shifts] {
                 lappend figures history_t${share}_shift_ps [expr {1e12 * $shift}]
+            }
+        }
+        if {[dict exists $result other]} {
+            dict for {share shift} [dict get $result other shifts] {
+                lappend figures other_state_t${share}_shift_pct [expr {100 * $shift / [dict get $result other dt]}]
             }
         }
         dict for {name tau} [dict get $result tails] {

@@ -4,35 +4,36 @@ namespace eval osib::session {
 
     # Core-seconds per unit for each netlist, from ngspice 45 on one thread
     # at tt in the kit's HSPICE mode, with six to nine processes at once on
-    # this 8-core machine. Schematic: a load took 12 to 14 s, 17 AC sweeps of
+    # this 8-core machine. Every transient point counts one operating point
+    # besides its steps. Schematic: a load took 12 to 14 s, 17 AC sweeps of
     # 11 points 33 to 36 s with the load, four V-T runs of 1000 counted
     # steps 123 to 127 s. A DC point is the 75-point sweep that starts each
-    # point from the one before (run P), 30 s a sweep. Extracted, from the
-    # chunk times of the main job with the 100 pA abstol in the netlist (run
-    # M1): 8 operating points 98 s, three DC sweeps of 75 points 134 s, 17 AC
-    # sweeps under KLU 51 to 71 s, the charge and swing runs 189 to 211 s,
-    # four V-T runs 376 to 502 s, all with the load, and an OUT to PAD arc
-    # of 1000 counted steps 58 to 60 s under KLU (run K2). A V-T step is
-    # counted at the highest that runs M1 and CL took, 0.121 s and 0.115 s
-    # with the load taken off. The xres4v2
-    # layout is much smaller: its chunks took 11 to 33 s each with the load
-    # (run M1), so it has rates of its own.
+    # point from the one before (run P), 30 s a sweep. Its charge and swing
+    # runs with breakpoints on the ramps took 57 and 84 s. Extracted, the
+    # reduced netlist, from the chunk times of the main job on six and on
+    # eight cores (runs M7 and M8), the highest rate at tt with the load
+    # and the other units taken off: operating points 6 s, DC sweeps 0.4 s
+    # a point, AC 0.25 s a point, the thresholds ramp on Sparse 0.078 s a
+    # step, and under KLU the charge runs 0.035 s and the swing runs
+    # 0.059 s a counted step, their step checks 0.05 s and the V-T runs
+    # 0.025 s. An OUT to PAD arc of 1000 counted steps took 58 to 60 s under
+    # KLU on the unreduced netlist (run K2). The xres4v2 layout is much
+    # smaller: its chunks took 6 to 47 s each with a load of some 6 s (runs
+    # M7 and M8), so it has rates of its own.
     variable rates {
-        schematic {load 14.0 reset 25.0 op_point 0.9 dc_point 0.15 ac_point 0.11 tran_step 0.03 vt_step 0.03 klu_step 0.03}
-        extracted {load 18.0 op_point 10.0 dc_point 0.55 ac_point 0.29 tran_step 0.08 vt_step 0.12 klu_step 0.041}
-        xres4v2/extracted {load 12.0 op_point 2.0 dc_point 0.1 ac_point 0.05 tran_step 0.009}
+        schematic {load 14.0 reset 25.0 op_point 0.9 dc_point 0.15 ac_point 0.11 tran_step 0.03 charge_tran 0.047 swing_tran 0.057 ramp_check 0.046 vt_step 0.03 klu_step 0.03}
+        extracted {load 18.0 op_point 6.0 dc_point 0.4 ac_point 0.25 tran_step 0.078 charge_tran 0.035 swing_tran 0.059 ramp_check 0.05 vt_step 0.025 klu_step 0.041}
+        xres4v2/extracted {load 6.0 op_point 3.0 dc_point 0.03 ac_point 0.04 tran_step 0.005 charge_tran 0.0055 swing_tran 0.0066 ramp_check 0.0033}
     }
 
     # Factors on the tt rates at the other processes, per netlist. At ff
     # and -40 C every operating point steps its gmin. Schematic: the modes
     # and AC chunks of run S3 took 73 and 115 s against 22 and 35 s at ss,
-    # and a DC sweep 3.7 times its tt time in run P. Extracted, from run M1:
-    # at ff the operating points 2.3 times, the DC sweeps 3.4 to 4.1 times,
-    # the AC sweeps 2.2 times and the V-T chunks 1.2 to 3.6 times their tt
-    # time (the opendrain release into 50 ohm to VDDIO the most), and at ss
-    # the DC sweeps up to 1.3 times. At ss the thresholds run took 1.5 times
-    # its tt time and the charge and swing runs about as long, so 1.2 on a
-    # transient step holds the three together.
+    # and a DC sweep 3.7 times its tt time in run P. Extracted, from runs M7
+    # and M8: at ff the operating points 3.4 times, the DC sweeps 4 times
+    # and the AC sweeps 2.3 times their tt rate, while a V-T, charge or
+    # swing step costs no more than at tt once its operating point is
+    # counted, and at ss no unit costs more than at tt.
     variable process_factors {
         schematic {
             tt {}
@@ -41,13 +42,13 @@ namespace eval osib::session {
         }
         extracted {
             tt {}
-            ss {op_point 1.4 dc_point 1.3 tran_step 1.2}
-            ff {op_point 2.3 ac_point 2.2 dc_point 4.1 tran_step 1.2 vt_step 2.1}
+            ss {}
+            ff {op_point 3.4 ac_point 2.3 dc_point 4.0}
         }
         xres4v2/extracted {
             tt {}
             ss {}
-            ff {ac_point 1.4}
+            ff {}
         }
     }
 

@@ -14,4 +14,5 @@ set configs {
 set data_pin OUT
 set enable_pin OE_N
 set input_pin IN
+set input_state {node {extracted stage_out schematic xbuf.stage_out} domain vccd high 0 pins {IN 1}}
 set vt_seed {strong {delay 4e-9 settle 25e-9}}

@@ -41,7 +41,8 @@ Every option and input file is checked before a netlist is written or a simulato
 | -header, -netlist FILE | empty, without a model section or the pad's subcircuit, or loading a file that does not exist |
 | the kit's models file | missing |
 | pads/, kit/ and package files | any command other than `set NAME VALUE`, a substitution in an unbraced value, an open brace, a key set twice, more than 500 commands or 1 MB |
-| pad files | an unknown key, a control level other than 0 or 1, a pin that is not a port, a model type or drive list that does not match |
+| pad files | an unknown key, a control level other than 0 or 1, a pin that is not a port, a model type or drive list that does not match, an input_state without its node for each netlist, domain, level or read-back pins |
+| the netlist of a run | an input buffer state node that is on no element of the pad's subcircuit, or is a port of it |
 | package files | an unknown key, a negative or overflowing R_pkg, L_pkg or C_pkg, a missing column or source |
 
 The data files are read as data, so nothing in them is evaluated and a file can neither run a command nor loop. tests/options.test, tests/data.test and tests/setup.test hold a case for each refusal, with tests/cases/ holding the files.
@@ -69,10 +70,12 @@ Each configuration becomes one [Model], and the PAD pin carries the first one. T
 | modes | operating point per configuration, pad through 10 kohm to VDDIO/2 | yes | yes | yes |
 | iv | DC sweep of PAD from VDDIO - 2 VDDIO(max) to 2 VDDIO(max) on the step of the shared axis (0.15 V at 3.3 V) | high-Z, low, high | high-Z, low | high-Z |
 | ac | AC at 17 biases from 0 to VDDIO, 1 to 100 MHz, driver off | yes | yes | yes |
-| charge | transient 0.2 V step about VDDIO, driver off | yes | yes | yes |
-| swing | transient full swing from 0 to VDDIO and back, driver off | yes | yes | yes |
+| charge | transient 0.2 V step about VDDIO in 1 ns, driver off, with breakpoints on the ramp | yes | yes | yes |
+| swing | transient full swing from 0 to VDDIO and back, driver off, with breakpoints on the ramps | yes | yes | yes |
 | vt | transient fast OUT edge, both edges: a locate run, a fine run with a region on the edge found, and the fastest edge again at a step ten times smaller | 50 ohm to GND and to VDDIO | 50 and 500 ohm to VDDIO | no |
-| thresholds | slow triangle ramp on PAD, up and down, input buffer output observed | no | no | yes |
+| thresholds | slow triangle ramp on PAD, up and down, input buffer output observed, which also gives the trip points of the start states | of the Input configuration | of the Input configuration | yes |
+
+The first configuration at typ also runs its charge and swing again at a step ten times smaller, for the charge step check. The benches run in two rounds. The first (modes, iv, ac, swing and thresholds) gives the trip points and the I-V tables that the start states need, and the second (charge and the V-T locate runs) and the V-T rounds after it start from them.
 
 Each bench runs at each column. The checks and their bounds are the rows of the signoff configurations, one set per model and column:
 
@@ -84,6 +87,7 @@ Each bench runs at each column. The checks and their bounds are the rows of the 
 | dV and dt of each 20 to 80% edge against ngspice .meas | 1% |
 | written V-T table (at most 100 rows) against the simulated edge | 1% of the swing |
 | the fastest edge's [Ramp] dt and written V-T table against a run at a step ten times smaller | 0.5% of dt and of the swing |
+| the charges of the 0.2 V step and of the full swing each way against a run at a step ten times smaller, at the first configuration at typ | 0.5% each |
 | rows per I-V and V-T table | 100 |
 | own syntax rules broken, peer reads failed, peer mismatches | 0 |
 | drive-mode codes confirmed by the DC bench | all |
@@ -91,6 +95,8 @@ Each bench runs at each column. The checks and their bounds are the rows of the 
 Each planted fault in tests/faults/ is applied by signoff to a copy and must fail its row. The Measurement method notes give the definitions, and the Design review the review of the plan (both in doc/).
 
 Each V-T wave is first located at a step of its window over 100. It is then run again and written with a fine region placed on the edge found, from the input edge to the 80% crossing plus two 20 to 80% times, with breakpoints through the 80% crossing and over the steep part, a steepest 20 to 80% time over 8 apart and never further apart than the window's step. Each fine run is a chunk of its own. An edge whose 20% or 80% crossing falls outside its region runs once more with the region on the edge found, as a counted retry, and a second miss stops. Before the region, the largest step of the window over 500 read the 0.3 ns edges into 50 ohm 3% long, and now the fastest edge of each model and column is within 0.5% of a run at a step ten times smaller (Measurement method, Time step).
+
+The input buffer of both pads holds a state, and with PAD inside its hysteresis both states are stable, so an operating point can land in either. Every transient therefore starts in the state that the pad's history leaves: PAD came to its start level from the bench's opposite state, and the Schmitt trigger switched on the way only if PAD crossed the trip point on that side (the rising one coming from low, the falling one coming from high). The trip points are those of the Input configuration at the same column, and the start level of a V-T wave is the one that the I-V tables and the fixture give. The trigger's own state node (named in the pad description for each netlist) is held at that state's level through the operating point by a 1 S conductance that fades over 10 ps after zero, and the buffer's outputs (IN and IN_H, XRES_H_N on xres4v2) are read back at 0.9 of the time to the input edge. A run whose outputs read another state, or a level between, is refused with its deck named, as a wrong temperature is. The report lists each wave's start level, state and distance from the deciding trip point. Where a file holds all three columns, one wave that starts inside the hysteresis is also run in the other state and its move reported, beside the history point (Measurement method, Start state).
 
 The strong driver ends its rising edge into 50 ohm to GND in a slow tail of its own predriver: a self-timed assist lets go of the largest pull-up gate group (pu_h_n[3]) before it is fully on, and weak fingers finish it with a time constant of about 31 ns at typ and 18 ns at max. The max column's rising [Ramp] therefore reads slower than typ's. [Ramp] stays as the IBIS 3.2 specification defines it, and the file's notes say so (Measurement method, Slow drive tail).
 
@@ -100,7 +106,7 @@ Each pad has two netlists, and every report, figure line and IBIS [Source] names
 
 | netlist | file | holds |
 |---|---|---|
-| extracted | build/netlist/CELL.extracted.sp | the kit's layout (libs.ref/sky130_fd_io/mag), extracted flat with capacitance by `signoff extract`, with the stand-ins and the options of kit/extracted.tcl |
+| extracted | build/netlist/CELL.extracted.sp | the kit's layout (libs.ref/sky130_fd_io/mag), extracted flat with capacitance by `signoff extract`, with the stand-ins, reduced, and with the options of kit/extracted.tcl |
 | schematic | build/netlist/CELL.sp | the kit's schematic netlist with the layout changes and the stand-ins, which has no capacitors and no junction areas |
 
 `signoff extract` writes build/extracted/CELL.spice only when the layout matches the schematic that it is given. The kit's schematic does not match its own layout. In gpiov2 two RI8 stubs that the schematic ties to VDDIO_Q run to floating metal1 in the layout, 72 metal2 option straps and 115 metal1 shorts are drawn at other widths, and the gate-grounded esd_nfet_g5v0d10v5 is drawn 5.57 um wide where the schematic says 5.4. xres4v2 has four such stubs at VCC_IO, 78 metal2 straps and 148 metal1 shorts and stubs of other sizes, and the same esd_nfet. osib therefore writes a prepared schematic, build/netlist/CELL.prepared.sp, with every change of kit/layout.tcl and its reason, and the layout is matched against it. Each changed resistor is a metal short of at most 0.148 ohm. The extraction is capacitance only, because Magic 8.3's resistance extraction stops with signal 11 in extresist on this layout, so the extracted netlist has no wiring resistance.
@@ -108,6 +114,15 @@ Each pad has two netlists, and every report, figure line and IBIS [Source] names
 The extracted netlist ends with two options of kit/extracted.tcl, so that signoff's own runs of the file get them too. `rshunt=1e12` lets the operating point converge without stepping. `abstol=1e-10` sets Newton's current test to 100 pA, because at ngspice's own 1 pA the weak nodes of the layout stall the transients that hold the pad high (the strong fall into 50 ohm to VDDIO took 1005 s and fell back to a transient start, where it now takes 103 s). The iv bench, which reads currents of some 100 pA in high-Z, and the thresholds bench, whose trip points moved by up to 8 mV at 100 pA, set 1 pA again in their control script. Every point lists the options that its analysis ran with, and osib checks the abstol as it checks the temperature. Against a run at 1 pA from the same start, every compared figure of the typ and min columns moved by less than the 0.1% that the Measurement method notes state, and three 20 to 80% times of the max column moved by 0.10 to 0.40% at the V-T step before the fine region, which stands on signoff/pending (run AB of those notes).
 
 The stand-ins of kit/substitutions.tcl are applied to both netlists. The esd_nfet_g5v0d10v5 of W=5.57 um has no model bin (the kit's bins start at W=17.495 um), so it is simulated as an nfet_g5v0d10v5 of the same size. The rule matches by model and out-of-bin size, because the extracted netlist is flat. The count replaced in the extracted netlist must equal the count that the schematic's hierarchy places (2 in gpiov2, 4 in xres4v2), or the run stops, and each replaced device is listed by its extracted name in the file's header. The extracted subcircuit's port order is checked against the pad description.
+
+The extraction carries every finger of a multi-finger transistor as an instance of its own (1,799 transistors in gpiov2 against the schematic's 1,009 with m), so a transient on it cost about 3.5 times the schematic's. osib therefore reduces the extracted netlist after the stand-ins, so that the stand-in count is taken on the extracted devices, and lists the count of each step in the header as `* reduced:` lines. The steps run in this order:
+
+- The metal and local interconnect resistors named in kit/extracted.tcl (under about 0.3 ohm in both pads) are shorted and their two nets merged. A resistor between two ports is kept. The merged net takes the port's name, and two inner nets take a schematic name before one of Magic's `net_` names by coordinates, then the least in string order.
+- Capacitors between the same two nets are summed, and one with both ends on one net is removed. Rail capacitors stay on their rails and coupling capacitors are not grounded, because moving them moved the full-swing charge by 0.44 to 0.67%.
+- Transistors of one model on the same four nets with equal w, l, ad, as, pd, ps and other parameters become one instance with the sum of their m. An instance with drain and source swapped, together with ad and as and pd and ps, joins the group. This runs after the shorts, so that devices made parallel by a short merge too.
+- Each net gets back the shunts of the nodes that it lost, as one resistor of rshunt over their count: one for each net merged into it, and for each transistor merged away one on its drain, one on its source and three on its body (its internal nodes, kit/extracted.tcl). rshunt sets the level of a node that only leakage holds, and without this step a stack node of the output control moved from 1.416 V to 1.810 V at ss.
+
+In gpiov2 the reduction leaves 1,144 of the 1,799 transistors and 9,845 of the 11,237 capacitors, shorts 209 of the 224 metal resistors and gives 255 nets their shunts back (lib/osib/reduce.tcl, tests/reduce.test). Every transient and AC run of the extracted netlist is solved with KLU, which takes the same time points and iterations as Sparse 1.3 and gives the same figures within 0.001% at half the CPU time or less. The DC sweeps and the thresholds ramp stay on Sparse 1.3 (Measurement method, Reduced netlist and Solver).
 
 ## Runs and cache
 
@@ -122,7 +137,7 @@ CI extracts both pads on every landing and then runs the signoff configurations,
 | signoff/gpiov2.toml | extracted | gpiov2 strong, opendrain and input, typ, and the planted faults | the published driver models, pad capacitance and trip points |
 | signoff/xres4v2.toml | extracted | xres4v2 input, typ, min and max | the second pad's published view, and the min and max columns |
 
-The cost count of tests/session.test puts this sample at 5937 core-seconds against the 6000 that 2 cores buy in 50 minutes, with the locate runs at twice the window that the main job took. strong_slow at typ on top would count 8710, so strong_slow and the min and max columns of the drivers are written by the main job and not judged in CI, and that stands on signoff/pending. The history point needs all three columns, so CI writes none. The main job (`bin/osib ibis gpiov2 && bin/osib ibis xres4v2`) writes every configuration of both pads at all three columns from the extracted netlist. From a fresh clone with an empty HOME and no build/ it took 70 minutes on 6 cores (run M5, 23,166 core-s, with CI on the other two cores), the peer venv and both extractions included (Measurement method, Main job). The test command took 4 minutes from a fresh clone of commit 3ef7ffc on the same 6 cores. The schematic netlist (`-netlist schematic`) is kept for development and is not judged in CI.
+The cost count of tests/session.test puts this sample at 3592 core-seconds against the 6000 that 2 cores buy in 50 minutes, with the locate runs at twice the window that the main job took. strong_slow at typ on top would count 4538, which fits, but CI keeps the 2408 core-s left for replay and scale, so strong_slow and the min and max columns of the drivers are written by the main job and not judged in CI, and that stands on signoff/pending. The history and other-state points need all three columns, so CI writes neither. The main job (`bin/osib ibis gpiov2 && bin/osib ibis xres4v2`) writes every configuration of both pads at all three columns from the extracted netlist. On the reduced netlist it took 28 min 40 s on 8 cores with 12,171 s of CPU time, with the extractions already made and the charge step check then at each column (run M8), against 77 min 41 s on 6 cores and 25,207 s before (run M6, from a fresh clone, the peer venv and both extractions included). See Measurement method, Main job. The schematic netlist (`-netlist schematic`) is kept for development and is not judged in CI.
 
 ## Layout
 

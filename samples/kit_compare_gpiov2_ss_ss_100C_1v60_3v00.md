@@ -2,14 +2,14 @@
 
 We simulate a few timing arcs of the pad on the extracted netlist and compare them with the kit's shipped Liberty at the same corner (VDDIO 3 V, VCCD 1.6 V, 100 C). Every osib value comes from our own ngspice runs, and the kit's tables are read for the comparison only.
 
-This report was written by `bin/osib kit gpiov2 -corner ss_ss_100C_1v60_3v00 -jobs 3`.
+This report was written by `bin/osib kit gpiov2 -corner ss_ss_100C_1v60_3v00 -jobs 2`.
 
 - Netlist: extracted, build/netlist/sky130_fd_io__top_gpiov2.extracted.sp (the kit's layout extracted with capacitance and no wiring resistance, with stand-ins)
 - Models: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section ss
 - Substituted: X520 W=5.57 L=0.6: sky130_fd_pr__esd_nfet_g5v0d10v5 -> sky130_fd_pr__nfet_g5v0d10v5 (no esd_nfet_g5v0d10v5 bin holds the gate-grounded device of W=5.57 um, because its bins start at W=17.495 um)
 - Substituted: X1663 W=5.57 L=0.6: sky130_fd_pr__esd_nfet_g5v0d10v5 -> sky130_fd_pr__nfet_g5v0d10v5 (no esd_nfet_g5v0d10v5 bin holds the gate-grounded device of W=5.57 um, because its bins start at W=17.495 um)
 - Kit Liberty: $PDK_ROOT/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_ss_ss_100C_1v60_3v00.lib
-- Runs: 6 ngspice sessions (6 from the cache), estimated cost 367 core-s, 5 s of wall time
+- Runs: 6 ngspice sessions (0 from the cache), estimated cost 380 core-s, 133 s of wall time
 
 ## Method
 
@@ -35,7 +35,7 @@ The kit's load index is the total net capacitance on the output pin, which holds
 
 | pin | kit capacitance | osib capacitance, driver off | capacitor placed |
 | --- | --- | --- | --- |
-| PAD | 1.163007 pF | 2.1020 pF (C_comp at 3 V) | index - 1.163007 pF |
+| PAD | 1.163007 pF | 2.1162 pF (C_comp at 3 V) | index - 1.163007 pF |
 | IN | none listed (max_capacitance 0.672007 pF) | not measured | index |
 
 ## Points
@@ -54,14 +54,14 @@ The error is (osib - kit) / kit.
 
 | point | figure | kit (ns) | osib (ns) | error (%) |
 | --- | --- | --- | --- | --- |
-| out_pad_0p01_15p63 | cell_rise | 7.5487 | 7.1102 | -5.81 |
+| out_pad_0p01_15p63 | cell_rise | 7.5487 | 7.1098 | -5.82 |
 | out_pad_0p01_15p63 | rise_transition | 3.0097 | 2.7377 | -9.04 |
-| out_pad_0p01_15p63 | cell_fall | 7.8313 | 7.6546 | -2.26 |
-| out_pad_0p01_15p63 | fall_transition | 3.6558 | 3.4730 | -5.00 |
-| out_pad_1_90p35 | cell_rise | 14.6177 | 13.6905 | -6.34 |
-| out_pad_1_90p35 | rise_transition | 12.0985 | 11.2576 | -6.95 |
-| out_pad_1_90p35 | cell_fall | 15.4300 | 14.8159 | -3.98 |
-| out_pad_1_90p35 | fall_transition | 8.4503 | 8.1227 | -3.88 |
+| out_pad_0p01_15p63 | cell_fall | 7.8313 | 7.6689 | -2.07 |
+| out_pad_0p01_15p63 | fall_transition | 3.6558 | 3.4725 | -5.01 |
+| out_pad_1_90p35 | cell_rise | 14.6177 | 13.6871 | -6.37 |
+| out_pad_1_90p35 | rise_transition | 12.0985 | 11.2544 | -6.98 |
+| out_pad_1_90p35 | cell_fall | 15.4300 | 14.8118 | -4.01 |
+| out_pad_1_90p35 | fall_transition | 8.4503 | 8.1210 | -3.90 |
 | out_pad_0p01_1p17 | cell_rise | 4.5723 | 4.3598 | -4.65 |
 | out_pad_0p01_1p17 | rise_transition | 1.8722 | 1.6885 | -9.81 |
 | out_pad_0p01_1p17 | cell_fall | 5.1009 | 4.9498 | -2.96 |
@@ -69,17 +69,17 @@ The error is (osib - kit) / kit.
 | pad_in_0p01_0p04 | cell_rise | 1.8577 | 1.8314 | -1.42 |
 | pad_in_0p01_0p04 | rise_transition | 0.1730 | 0.1712 | -1.07 |
 | pad_in_0p01_0p04 | cell_fall | 2.1534 | 2.0935 | -2.78 |
-| pad_in_0p01_0p04 | fall_transition | 0.2000 | 0.1744 | -12.80 |
+| pad_in_0p01_0p04 | fall_transition | 0.2000 | 0.1745 | -12.78 |
 | pad_in_0p01_0p01 | cell_rise | 1.8122 | 1.7899 | -1.23 |
-| pad_in_0p01_0p01 | rise_transition | 0.1225 | 0.1228 | +0.24 |
+| pad_in_0p01_0p01 | rise_transition | 0.1225 | 0.1227 | +0.21 |
 | pad_in_0p01_0p01 | cell_fall | 2.0954 | 2.0473 | -2.29 |
-| pad_in_0p01_0p01 | fall_transition | 0.1542 | 0.1382 | -10.36 |
+| pad_in_0p01_0p01 | fall_transition | 0.1542 | 0.1382 | -10.34 |
 
 | set | figures | median of the absolute errors (%) |
 | --- | --- | --- |
-| main | 12 | 4.49 |
+| main | 12 | 4.51 |
 | light | 8 | 2.92 |
-| all | 20 | 3.93 |
+| all | 20 | 3.95 |
 
 ## Edge shape
 
@@ -102,7 +102,7 @@ For out_pad_0p01_15p63, ngspice's own .meas takes the rising delay and the risin
 
 | figure | .meas (ns) | waveform (ns) |
 | --- | --- | --- |
-| delay, rising edge | 7.1102 | 7.1102 |
+| delay, rising edge | 7.1098 | 7.1098 |
 | transition, rising edge | 2.7377 | 2.7377 |
 
-The worst difference is 1.39985e-05%.
+The worst difference is 5.17363e-06%.

@@ -9,7 +9,7 @@ This report was written by `bin/osib kit gpiov2 -jobs 2`.
 - Substituted: X520 W=5.57 L=0.6: sky130_fd_pr__esd_nfet_g5v0d10v5 -> sky130_fd_pr__nfet_g5v0d10v5 (no esd_nfet_g5v0d10v5 bin holds the gate-grounded device of W=5.57 um, because its bins start at W=17.495 um)
 - Substituted: X1663 W=5.57 L=0.6: sky130_fd_pr__esd_nfet_g5v0d10v5 -> sky130_fd_pr__nfet_g5v0d10v5 (no esd_nfet_g5v0d10v5 bin holds the gate-grounded device of W=5.57 um, because its bins start at W=17.495 um)
 - Kit Liberty: $PDK_ROOT/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib
-- Runs: 7 ngspice sessions (7 from the cache), estimated cost 426 core-s, 4 s of wall time
+- Runs: 7 ngspice sessions (7 from the cache), estimated cost 443 core-s, 4 s of wall time
 
 ## Method
 
@@ -35,7 +35,7 @@ The kit's load index is the total net capacitance on the output pin, which holds
 
 | pin | kit capacitance | osib capacitance, driver off | capacitor placed |
 | --- | --- | --- | --- |
-| PAD | 1.117215 pF | 2.0297 pF (C_comp at 3.3 V) | index - 1.117215 pF |
+| PAD | 1.117215 pF | 2.0276 pF (C_comp at 3.3 V) | index - 1.117215 pF |
 | IN | none listed (max_capacitance 0.672007 pF) | not measured | index |
 
 ## Points
@@ -58,27 +58,27 @@ The error is (osib - kit) / kit.
 | out_pad_0p01_15p58 | rise_transition | 2.0318 | 1.9862 | -2.24 |
 | out_pad_0p01_15p58 | cell_fall | 5.2618 | 5.5281 | +5.06 |
 | out_pad_0p01_15p58 | fall_transition | 2.5250 | 2.5695 | +1.76 |
-| out_pad_1_90p30 | cell_rise | 10.5700 | 10.4355 | -1.27 |
-| out_pad_1_90p30 | rise_transition | 9.8544 | 9.2424 | -6.21 |
-| out_pad_1_90p30 | cell_fall | 10.1512 | 10.7227 | +5.63 |
-| out_pad_1_90p30 | fall_transition | 5.2639 | 5.6635 | +7.59 |
-| out_pad_0p01_1p13 | cell_rise | 3.0909 | 3.1781 | +2.82 |
+| out_pad_1_90p30 | cell_rise | 10.5700 | 10.4413 | -1.22 |
+| out_pad_1_90p30 | rise_transition | 9.8544 | 9.2370 | -6.27 |
+| out_pad_1_90p30 | cell_fall | 10.1512 | 10.7154 | +5.56 |
+| out_pad_1_90p30 | fall_transition | 5.2639 | 5.6605 | +7.53 |
+| out_pad_0p01_1p13 | cell_rise | 3.0909 | 3.1777 | +2.81 |
 | out_pad_0p01_1p13 | rise_transition | 1.2040 | 1.2433 | +3.26 |
-| out_pad_0p01_1p13 | cell_fall | 3.3069 | 3.5613 | +7.69 |
-| out_pad_0p01_1p13 | fall_transition | 0.8413 | 0.9692 | +15.20 |
-| pad_in_0p01_0p05 | cell_rise | 1.1856 | 1.3275 | +11.97 |
-| pad_in_0p01_0p05 | rise_transition | 0.1157 | 0.1349 | +16.54 |
+| out_pad_0p01_1p13 | cell_fall | 3.3069 | 3.5617 | +7.70 |
+| out_pad_0p01_1p13 | fall_transition | 0.8413 | 0.9691 | +15.19 |
+| pad_in_0p01_0p05 | cell_rise | 1.1856 | 1.3276 | +11.97 |
+| pad_in_0p01_0p05 | rise_transition | 0.1157 | 0.1348 | +16.51 |
 | pad_in_0p01_0p05 | cell_fall | 1.3502 | 1.5082 | +11.70 |
-| pad_in_0p01_0p05 | fall_transition | 0.1221 | 0.1249 | +2.29 |
-| pad_in_0p01_0p01 | cell_rise | 1.1516 | 1.2909 | +12.10 |
-| pad_in_0p01_0p01 | rise_transition | 0.0748 | 0.0903 | +20.70 |
-| pad_in_0p01_0p01 | cell_fall | 1.3098 | 1.4709 | +12.30 |
-| pad_in_0p01_0p01 | fall_transition | 0.0884 | 0.0956 | +8.19 |
+| pad_in_0p01_0p05 | fall_transition | 0.1221 | 0.1247 | +2.19 |
+| pad_in_0p01_0p01 | cell_rise | 1.1516 | 1.2907 | +12.08 |
+| pad_in_0p01_0p01 | rise_transition | 0.0748 | 0.0903 | +20.61 |
+| pad_in_0p01_0p01 | cell_fall | 1.3098 | 1.4705 | +12.27 |
+| pad_in_0p01_0p01 | fall_transition | 0.0884 | 0.0961 | +8.71 |
 
 | set | figures | median of the absolute errors (%) |
 | --- | --- | --- |
-| main | 12 | 5.35 |
-| light | 8 | 10.14 |
+| main | 12 | 5.31 |
+| light | 8 | 10.40 |
 | all | 20 | 6.90 |
 
 ## Edge shape
@@ -105,4 +105,4 @@ For out_pad_0p01_15p58, ngspice's own .meas takes the rising delay and the risin
 | delay, rising edge | 5.1131 | 5.1131 |
 | transition, rising edge | 1.9862 | 1.9862 |
 
-The worst difference is 3.00574e-06%.
+The worst difference is 9.92566e-06%.
