@@ -147,6 +147,13 @@ column:
   a time
 * runs K4 and K5: ``bin/osib kit gpiov2`` and ``bin/osib kit gpiov2 -corner
   ss_ss_100C_1v60_3v00`` on the netlist of run M8, two jobs each
+* run M9: the main job timed from a fresh clone of commit 2a0eaa9 with an
+  empty HOME and no build/, ``bin/osib ibis gpiov2 && bin/osib ibis
+  xres4v2``, one worker per core on six cores (``taskset -c 2-7``), with run
+  CI30 on the other two cores. The command made the peer venv and both
+  extractions itself
+* run CI30: ``.ci/run`` on a fresh clone of commit 2a0eaa9, HOME empty, on
+  two cores (``taskset -c 0,1``), beside run M9
 
 Runs A, D and E predate the layout changes of the schematic netlist (see
 Netlists). Those changes touch metal shorts of at most 0.148 ohm.
@@ -719,7 +726,10 @@ was 5,937. strong_slow at typ on top would take it to 4,538, which fits
 (session-5b). CI leaves it out, because the 2,408 core-s left are the room
 that replay and scale need (design review R36). The history and
 other-state points are written only where a file holds all three columns,
-so CI, which writes typ alone, has neither.
+so CI, which writes typ alone, has neither. Run CI30 took 28 min 45 s on
+two cores beside run M9: install 32 s, unit tests 217 s, netlists 79 s,
+gpiov2's signoff 1,266 s (its benches 1,225 s) and xres4v2's 131 s, where
+run CI29 took 2,752 s with 2,286 s for gpiov2.
 
 Main job
 ~~~~~~~~
@@ -784,7 +794,11 @@ and 261 s of system CPU time, the peer venv and both extractions included.
 Run M8 took 28 min 40 s on eight cores, with 11,994 s of user and 177 s of
 system CPU time, with the extractions and the venv already made. The bench
 now runs the charge step check at typ alone, which leaves out some 1,970
-of M8's core-s. The goal of both files in 20 minutes on 8 cores is not
+of M8's core-s. Run M9 timed the main job as built from a fresh clone on six cores, beside
+run CI30 on the other two: 32 min 27 s of wall time, with 10,134 s of user
+and 160 s of system CPU time, the peer venv and both extractions included,
+against run M5's 70 min 9 s and 23,414 s on the same cores. Its chunks
+took 10,179 core-s. The goal of both files in 20 minutes on 8 cores is not
 met. The rounds wait on each other: the V-T locate runs need the trip
 points and I-V tables of their column, the fine runs the located edges,
 and in run M8 the first round ended after the swing step checks of about

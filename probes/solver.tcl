@@ -195,19 +195,7 @@ proc figures {run} {
             thresholds* {
                 lassign [osib::ngspice::read_columns $file 4] ts pads - outs
                 set level [expr {[tcl::mathfunc::max {*}$outs] / 2}]
-                set times [osib::bench::threshold_times]
-                set halves [dict create up {} down {}]
-                foreach t $ts v $pads out $outs {
-                    if {$t > [dict get $times rise_start] && $t < [dict get $times rise_stop]} {
-                        dict lappend halves up $v $out
-                    } elseif {$t > [dict get $times fall_start] && $t < [dict get $times fall_stop]} {
-                        dict lappend halves down $v $out
-                    }
-                }
-                set columns {}
-                foreach half {up down} {
-                    lappend columns [lmap {v out} [dict get $halves $half] {set v}] [lmap {v out} [dict get $halves $half] {set out}]
-                }
+                set columns [osib::bench::threshold_halves $ts $pads $outs]
                 set trips [osib::measure::trip_points {*}$columns $level]
                 dict set figures $name.rising [list [dict get $trips rising] [tcl::mathfunc::max {*}$pads]]
                 dict set figures $name.falling [list [dict get $trips falling] [tcl::mathfunc::max {*}$pads]]

@@ -884,14 +884,8 @@ proc osib::bench::iv_result {setup entry} {
     list $axis $sweeps
 }
 
-proc osib::bench::thresholds_result {setup entry} {
-    set pad [dict get $setup pad]
-    set pin [dict get $pad input_pin]
-    set level [expr {[osib::pad::level $pad $pin 1 [osib::deck::supplies $setup]] / 2}]
-    lassign [osib::ngspice::read_columns [file_in $entry thresholds0.txt] 4] ts pads times outs
-    if {$times ne $ts} {
-        osib::fail "thresholds0.txt has two time columns that differ"
-    }
+# PAD and the output on the way up and on the way down, as four columns
+proc osib::bench::threshold_halves {ts pads outs} {
     set times [threshold_times]
     set halves [dict create up {} down {}]
     foreach t $ts v $pads out $outs {
@@ -911,6 +905,18 @@ proc osib::bench::thresholds_result {setup entry} {
         }
         lappend columns $vs $values
     }
+    return $columns
+}
+
+proc osib::bench::thresholds_result {setup entry} {
+    set pad [dict get $setup pad]
+    set pin [dict get $pad input_pin]
+    set level [expr {[osib::pad::level $pad $pin 1 [osib::deck::supplies $setup]] / 2}]
+    lassign [osib::ngspice::read_columns [file_in $entry thresholds0.txt] 4] ts pads times outs
+    if {$times ne $ts} {
+        osib::fail "thresholds0.txt has two time columns that differ"
+    }
+    set columns [threshold_halves $ts $pads $outs]
     set trips [osib::measure::trip_points {*}$columns $level]
 
     # widest step of PAD between samples, the worst resolution of a trip

@@ -122,7 +122,7 @@ The extraction carries every finger of a multi-finger transistor as an instance 
 - Transistors of one model on the same four nets with equal w, l, ad, as, pd, ps and other parameters become one instance with the sum of their m. An instance with drain and source swapped, together with ad and as and pd and ps, joins the group. This runs after the shorts, so that devices made parallel by a short merge too.
 - Each net gets back the shunts of the nodes that it lost, as one resistor of rshunt over their count: one for each net merged into it, and for each transistor merged away one on its drain, one on its source and three on its body (its internal nodes, kit/extracted.tcl). rshunt sets the level of a node that only leakage holds, and without this step a stack node of the output control moved from 1.416 V to 1.810 V at ss.
 
-In gpiov2 the reduction leaves 1,144 of the 1,799 transistors and 9,845 of the 11,237 capacitors, shorts 209 of the 224 metal resistors and gives 255 nets their shunts back (lib/osib/reduce.tcl, tests/reduce.test). Every transient and AC run of the extracted netlist is solved with KLU, which takes the same time points and iterations as Sparse 1.3 and gives the same figures within 0.001% at half the CPU time or less. The DC sweeps and the thresholds ramp stay on Sparse 1.3 (Measurement method, Reduced netlist and Solver).
+In gpiov2 the reduction leaves 1,144 of the 1,799 transistors and 9,845 of the 11,237 capacitors, shorts 209 of the 224 metal resistors and gives 255 nets their shunts back (lib/osib/reduce.tcl, tests/reduce.test). Every transient and AC run of the extracted netlist is solved with KLU, which in run SV took the same time points and iterations as Sparse 1.3 for every written run, gave its figures within 0.001% and took half the CPU time or less. The DC sweeps and the thresholds ramp stay on Sparse 1.3 (Measurement method, Reduced netlist and Solver).
 
 ## Runs and cache
 
@@ -137,7 +137,7 @@ CI extracts both pads on every landing and then runs the signoff configurations,
 | signoff/gpiov2.toml | extracted | gpiov2 strong, opendrain and input, typ, and the planted faults | the published driver models, pad capacitance and trip points |
 | signoff/xres4v2.toml | extracted | xres4v2 input, typ, min and max | the second pad's published view, and the min and max columns |
 
-The cost count of tests/session.test puts this sample at 3592 core-seconds against the 6000 that 2 cores buy in 50 minutes, with the locate runs at twice the window that the main job took. strong_slow at typ on top would count 4538, which fits, but CI keeps the 2408 core-s left for replay and scale, so strong_slow and the min and max columns of the drivers are written by the main job and not judged in CI, and that stands on signoff/pending. The history and other-state points need all three columns, so CI writes neither. The main job (`bin/osib ibis gpiov2 && bin/osib ibis xres4v2`) writes every configuration of both pads at all three columns from the extracted netlist. On the reduced netlist it took 28 min 40 s on 8 cores with 12,171 s of CPU time, with the extractions already made and the charge step check then at each column (run M8), against 77 min 41 s on 6 cores and 25,207 s before (run M6, from a fresh clone, the peer venv and both extractions included). See Measurement method, Main job. The schematic netlist (`-netlist schematic`) is kept for development and is not judged in CI.
+The cost count of tests/session.test puts this sample at 3592 core-seconds against the 6000 that 2 cores buy in 50 minutes, with the locate runs at twice the window that the main job took. strong_slow at typ on top would count 4538, which fits, but CI keeps the 2408 core-s left for replay and scale, so strong_slow and the min and max columns of the drivers are written by the main job and not judged in CI, and that stands on signoff/pending. The history and other-state points need all three columns, so CI writes neither. The main job (`bin/osib ibis gpiov2 && bin/osib ibis xres4v2`) writes every configuration of both pads at all three columns from the extracted netlist. From a fresh clone with an empty HOME and no build/ it took 32 minutes on 6 cores (run M9, 10,294 s of CPU time, with CI on the other two cores), the peer venv and both extractions included, where it took 70 to 78 minutes and 23,414 to 25,207 s before the reduced netlist (runs M5 and M6). `.ci/run` took 29 minutes on 2 cores from a fresh clone (run CI30), where it took 46 to 48 before. See Measurement method, Main job. The schematic netlist (`-netlist schematic`) is kept for development and is not judged in CI.
 
 ## Layout
 
