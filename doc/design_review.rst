@@ -63,8 +63,9 @@ with the kit's shipped Liberty. Built so far:
   start, the status of every run read from its log on a cache hit too, and
   the pad's history effect reported at one point
 * the extracted netlist reduced by exact steps (parallel transistors merged
-  by m, metal resistors shorted, parallel capacitors summed), and KLU for
-  every transient and AC run of it
+  by m, metal resistors shorted, parallel capacitors summed, the shunts of
+  the lost nodes given back), and KLU for every transient but the
+  thresholds ramp and for every AC run of it
 * the start state of the input buffer in every transient, held on the
   Schmitt trigger's own node through the operating point and read back
   before the input edge, and the other state's move reported at one point

@@ -130,8 +130,11 @@ column:
   VARIANT LABEL...`` on the work trees of runs M6 and M8, each chosen deck
   run once as it ran, with the netlist swapped, without ``noopiter`` or at a
   largest step ten times smaller, and the netlists of single reduction
-  steps written by hand from lib/osib/reduce.tcl into build/probe, two to
-  four processes at once
+  steps written by a short script from the procedures of
+  lib/osib/reduce.tcl into build/probe, two to four processes at once. One
+  deck of run M8, the strong fall into 50 Ω to GND at max, was edited to
+  sweep the hold's level from 3.6 V to 2.6 V in a DC analysis before its
+  transient and to print the node's distance from that level
 * run Q: the charge probe, ``tclsh8.6 probes/charge.tcl decks
   build/probe/charge``, the charge and swing decks of strong at typ with two
   settings of their breakpoints, each also at a step ten times smaller, two
@@ -1275,12 +1278,13 @@ rise_vdd         0.715 V, low (558 mV)   0.931 V, low (266 mV)   0.565 V, low (7
 fall_gnd         1.433 V, low (426 mV,   1.047 V, low (694 mV)   1.912 V, low (46 mV,
                  inside)                                         inside)
 fall_vdd         VDDIO, high             VDDIO, high             VDDIO, high
-opendrain        0.070 V, low            0.091 V, low            0.055 V, low
-rise_vdd_500     (1,203 mV)              (1,106 mV)              (1,281 mV)
+rise_vdd_500     0.070 V, low            0.091 V, low            0.055 V, low
+                 (1,203 mV)              (1,106 mV)              (1,281 mV)
 ===============  ======================  ======================  ======================
 
-The waves of strong and strong_slow are the same, and the open-drain
-rise_vdd starts as strong's does. The trip points at typ, min and max are
+The waves of strong and strong_slow are the same, the open-drain
+rise_vdd starts as strong's does and rise_vdd_500 is the open-drain wave
+into 500 Ω. The trip points at typ, min and max are
 1.859 and 1.273 V, 1.741 and 1.197 V, and 1.959 and 1.337 V. Only fall_gnd
 at typ and max starts inside the hysteresis. The hold sets the node to its
 rail, and where the operating point of the free circuit has the node off
