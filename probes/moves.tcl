@@ -29,22 +29,15 @@ proc usage {} {
 proc capture {tree pads} {
     cd $tree
     source [file join $tree lib osib osib.tcl]
-    rename osib::session::run osib::session::run_as_built
-    proc osib::session::run {chunks jobs} {
-        set entries [osib::session::run_as_built $chunks $jobs]
-        foreach chunk $chunks entry $entries {
-            dict set ::folders [dict get $chunk label] [dict get $entry folder]
-        }
-        return $entries
-    }
-    set ::folders [dict create]
+    source [file join $::project probes capture.tcl]
     set out [file join $tree build moves_probe_out]
-    foreach pad $pads {
-        osib::ibis::run $pad [list -out $out]
+    capture_folders {
+        foreach pad $pads {
+            osib::ibis::run $pad [list -out $out]
+        }
+        osib::kitcompare::run gpiov2 [list -out $out]
+        osib::kitcompare::run gpiov2 [list -corner ss_ss_100C_1v60_3v00 -out $out]
     }
-    osib::kitcompare::run gpiov2 [list -out $out]
-    osib::kitcompare::run gpiov2 [list -corner ss_ss_100C_1v60_3v00 -out $out]
-    return $::folders
 }
 
 proc changed {deck variant} {

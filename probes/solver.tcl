@@ -13,6 +13,7 @@
 # a share of its swing and a capacitance as a share of itself.
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require osib
+source [file join [file dirname [file normalize [info script]]] capture.tcl]
 
 # Chunk labels of each kind, at each column, and the costliest wave of the
 # main job, the ff open-drain release into 50 ohm to VDDIO
@@ -45,20 +46,12 @@ proc usage {} {
 # The main job and the kit comparison run again from the cache, and every
 # chunk's label and cache folder is kept as it passes.
 proc capture {} {
-    rename osib::session::run osib::session::run_as_built
-    proc osib::session::run {chunks jobs} {
-        set entries [osib::session::run_as_built $chunks $jobs]
-        foreach chunk $chunks entry $entries {
-            dict set ::folders [dict get $chunk label] [dict get $entry folder]
-        }
-        return $entries
-    }
-    set ::folders [dict create]
     set scratch [osib::build solver_probe_out]
-    osib::ibis::run gpiov2 [list -out $scratch]
-    osib::ibis::run xres4v2 [list -out $scratch]
-    osib::kitcompare::run gpiov2 [list -out $scratch]
-    return $::folders
+    capture_folders {
+        osib::ibis::run gpiov2 [list -out $scratch]
+        osib::ibis::run xres4v2 [list -out $scratch]
+        osib::kitcompare::run gpiov2 [list -out $scratch]
+    }
 }
 
 proc chosen {folders} {

@@ -213,9 +213,8 @@ test reduce-shunt-2 {in ngspice at ss and 100 C the merged stack with its shunts
     }
     in_scratch {
         set original [case_lines stack.sp]
-        lassign [osib::reduce::netlist $original stack $shorted {drain 1 source 1 body 3}] lines - lost
-        set end [lsearch -regexp $lines {^\.ends}]
-        set shunted [linsert $lines $end {*}[osib::reduce::shunt_lines $lost 1e12]]
+        lassign [osib::reduce::netlist $original stack $shorted {drain 1 source 1 body 3}] lines
+        lassign [osib::reduce::netlist $original stack $shorted {drain 1 source 1 body 3} 1e12] shunted
         set forms [join $original \n]\n
         append forms [string map {"stack " "stack_merged " "stack\n" "stack_merged\n"} "[join $lines \n]\n"]
         append forms [string map {"stack " "stack_shunted " "stack\n" "stack_shunted\n"} "[join $shunted \n]\n"]

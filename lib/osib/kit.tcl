@@ -359,17 +359,11 @@ proc osib::kit::finish_extracted {kit pad text placed} {
             lappend applied "$device W=$w L=$l: [dict get $rule from] -> [dict get $rule to] ([dict get $rule reason])"
         }
     }
-    lassign [osib::reduce::netlist $lines $subckt [dict get $kit shorted_resistors] [dict get $kit internal_nodes]] lines reduced lost
     set rshunt ""
     foreach option [dict get $kit extracted_options] {
         regexp -nocase {^\.option\s.*\mrshunt\s*=\s*(\S+)} $option -> rshunt
     }
-    if {$rshunt ne ""} {
-        set shunts [osib::reduce::shunt_lines $lost [osib::number $rshunt "the rshunt of kit/extracted.tcl"]]
-        set end [lsearch -regexp $lines {^\.ends}]
-        set lines [linsert $lines $end {*}$shunts]
-        lappend reduced "[llength $shunts] nets given back the shunts of the nodes that they lost, [tcl::mathop::+ 0 {*}[dict values $lost]] in all, as one resistor of rshunt over the count"
-    }
+    lassign [osib::reduce::netlist $lines $subckt [dict get $kit shorted_resistors] [dict get $kit internal_nodes] $rshunt] lines reduced
 
     set header "* extracted by signoff extract from [dict get $kit layout]/$subckt.mag, capacitance only\n"
     append header "* matched against build/netlist/$subckt.prepared.sp\n"

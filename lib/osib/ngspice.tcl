@@ -22,11 +22,12 @@ variable osib::ngspice::fatal {
 # often an operating point needed gmin or source stepping, and the input
 # buffer's outputs read before each transient's input edge. Every point
 # must have run one analysis at its own temperature and tolerance, from a
-# converged operating point, and a transient in its own start state. When gmin and source stepping both fail,
-# ngspice starts the analysis from the end of a transient run instead,
-# which need not be a DC solution, so such a run is void. The notes of the
-# operating point go to stderr and the analysis lines to stdout, so their
-# order in the log does not tell which point a note belongs to.
+# converged operating point, and a transient in its own start state. When
+# gmin and source stepping both fail, ngspice starts the analysis from the
+# end of a transient run instead, which need not be a DC solution, so such
+# a run is void. The notes of the operating point go to stderr and the
+# analysis lines to stdout, so their order in the log does not tell which
+# point a note belongs to.
 proc osib::ngspice::check_log {text points} {
     variable fatal
     set figures [dict create]

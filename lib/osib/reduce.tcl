@@ -11,8 +11,10 @@ namespace eval osib::reduce {
 # by a short merge too. Returns the lines, in their first order, one line
 # of counts per step, and by net the count of nodes that it lost: the nets
 # merged into it, and the internal nodes of each transistor merged away,
-# which internal gives by terminal (drain, source and body).
-proc osib::reduce::netlist {lines subckt shorted {internal {}}} {
+# which internal gives by terminal (drain, source and body). Given the
+# rshunt of the netlist, each net gets its lost nodes' shunts back before
+# the subcircuit's .ends.
+proc osib::reduce::netlist {lines subckt shorted {internal {}} {rshunt ""}} {
     lassign [read_elements $lines $subckt] elements ports
     lassign [short_metal $elements $ports $shorted] renames removed resistors
     set lines [rename_nodes $lines elements $renames $removed]
@@ -39,7 +41,14 @@ proc osib::reduce::netlist {lines subckt shorted {internal {}}} {
         }
         incr index
     }
-    list $reduced [list $transistors $resistors $capacitors] $lost
+    set counts [list $transistors $resistors $capacitors]
+    if {$rshunt ne ""} {
+        set shunts [shunt_lines $lost [osib::number $rshunt "the rshunt of the netlist"]]
+        set end [dict get [osib::netlist::subckts $reduced] [string tolower $subckt] last]
+        set reduced [linsert $reduced $end {*}$shunts]
+        lappend counts "[llength $shunts] nets given back the shunts of the nodes that they lost, [tcl::mathop::+ 0 {*}[dict values $lost]] in all, as one resistor of rshunt over the count"
+    }
+    list $reduced $counts $lost
 }
 
 # SHUNTS

@@ -90,7 +90,7 @@ proc osib::report::body {result} {
         set trips [dict get $setup trips]
         lappend lines "" [format "Start states, from the trip points of the Input configuration at this column (rising %.4f V, falling %.4f V): the Schmitt trigger's state node is held during the operating point and let go at zero" \
             [dict get $trips rising] [dict get $trips falling]]
-        lappend lines "  charge and swing runs: PAD parked by the source, at 0 V for the swing (low) and at VDDIO less half the step for the charge"
+        lappend lines "  charge and swing runs: PAD parked by the source, at 0 V for the swing (low) and at VDDIO less half the step for the charge (high)"
         dict for {name start} [dict get $setup starts] {
             set margin [dict get $start margin]
             lappend lines [format "  %-13s PAD at %7.4f V, reached from %-4s -> %-4s %s" $name [dict get $start level] [dict get $start approach] [dict get $start state] \
