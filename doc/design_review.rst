@@ -595,3 +595,9 @@ Findings
        the release is refused (tests/start.test with
        tests/fixtures/ngspice/vt_state_flips.log.txt), and the other
        state's move is reported at one point of the main job.
+   * - R39
+     - A tail fit out to a long window's end read the end level's drift,
+       so strong_slow's max tail was stated 45% long.
+     - low
+     - The span ends within 1% of the swing of the end level.
+     - Built (tests/measure.test).

@@ -157,6 +157,13 @@ column:
   extractions itself
 * run CI30: ``.ci/run`` on a fresh clone of commit 2a0eaa9, HOME empty, on
   two cores (``taskset -c 0,1``), beside run M9
+* run M10: the main job from a fresh clone of commit 1561c94 with an empty
+  HOME and no build/, ``bin/osib ibis gpiov2 -jobs 6`` and then ``bin/osib
+  ibis xres4v2 -jobs 6`` on eight cores, with the unit tests beside it for
+  two minutes. Its IBIS files and reports were then written again from its
+  cache by the tail fit that ends within 1% of the swing, which ran no
+  chunk. ``tclsh8.6 probes/tail_table.tcl gen/ibis/gpiov2.ibs MODEL`` read
+  the written tables
 
 Runs A, D and E predate the layout changes of the schematic netlist (see
 Netlists). Those changes touch metal shorts of at most 0.148 ohm.
@@ -1486,9 +1493,35 @@ of each waveform's own swing. The IBIS file's notes give the tail's time
 constant of each column and say so where the max column's rising [Ramp]
 is slower than typ's, because a tool that ranks the columns by [Ramp]
 would take the fast-strong corner for the slowest. The report gives the
-tail of every wave (from its 90% crossing to the end of the window, a
-three-point fit), and tests/measure.test works the time constant of the
-typ rise by hand from the committed waveform of run T.
+tail of every wave, a three-point fit from its 90% crossing to where it
+comes within 1% of its swing of its end level. The fit stops there because
+a window of many time constants ends in a drift of the end level, which a
+span out to the window's end would read as the tail. A wave that is already
+within 1% at its 90% crossing, or runs straight over the span, gives no
+figure, and the note says so for that column. tests/measure.test works the
+time constant of the typ rise by hand from the committed waveform of run T.
+
+The file's notes give these tails of the rising waveform into 50 Ω to GND
+in run M10. The table fit is a second method on the written table alone:
+the logarithm of the slope between successive rows, fitted over the same
+span.
+
+===========  ======  =========  ==========  ==============  ===========
+model        column  90%        within 1%   notes           table fit
+===========  ======  =========  ==========  ==============  ===========
+strong       typ     26.02 ns   77.21 ns    32.5 ns         33.30 ns
+strong       min     12.64 ns   77.21 ns    51.0 ns         46.60 ns
+strong       max     24.27 ns   62.12 ns    18.5 ns         18.42 ns
+strong_slow  typ     112.99 ns  178.57 ns   30.3 ns         30.29 ns
+strong_slow  min     194.68 ns  303.97 ns   51.9 ns         52.18 ns
+strong_slow  max     65.38 ns   105.03 ns   17.6 ns         17.60 ns
+===========  ======  =========  ==========  ==============  ===========
+
+The two agree within 2.5% but for strong at min (9%), which does not
+follow one exponential. It reaches 90% of its swing at 12.6 ns and then
+creeps on by the last 10% over the rest of its 130 ns window, and the table
+holds only 13 rows of that span, so the two fits weigh it differently. The
+90% and 1% times here are those of the table's rows.
 
 Settling and the written table
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

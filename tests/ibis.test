@@ -299,3 +299,19 @@ test ibis-table-ends-1 {a written column must start and end on its samples, to a
         [fails_with "the typ column of the rise_gnd table ends at 1.42 V, not at its sample of 1.4287 V" {osib::ibis::table_ends rise_gnd typ {0.0 1.42} {0.0 1.4287}}] \
         [fails_with "the min column of the fall_vdd table ends at 3.29 V, not at its sample of 3.3 V" {osib::ibis::table_ends fall_vdd min {3.29 0.7} {3.3 0.7}}]
 } -result {{} ok ok}
+
+# TAIL NOTE
+test ibis-tail-note-1 {each column's tail or its missing span, NA left out, and the slow max [Ramp] named only where max reads slower} -body {
+    set model [dict create name strong_slow tails [dict create rise rise_gnd typ 32.1e-9 min "" max 18.1e-9] \
+        ramp [dict create r [dict create typ {0.8602 61.68e-9} min {0.6277 111.2e-9} max {1.1477 34.36e-9}]]]
+    set fast [osib::ibis::tail_note $model]
+    dict set model tails max NA
+    dict set model ramp r max NA
+    set typ_only [osib::ibis::tail_note $model]
+    dict set model tails max 18.1e-9
+    dict set model ramp r max {1.1477 70e-9}
+    set slow_max [osib::ibis::tail_note $model]
+    list [regexp {end level, is 32\.1 ns at typ, no usable span at min, 18\.1 ns at max\.} $fast] [string match "*longer than typ*" $fast] \
+        [regexp {end level, is 32\.1 ns at typ, no usable span at min\.} $typ_only] \
+        [string match "*rising dt of 70.000 ns is longer than typ's 61.680 ns*" $slow_max]
+} -result {1 0 1 1}

@@ -656,10 +656,57 @@ test measure-tail-1 {the three-point fit gives back the time constant of an expo
     }
 } -result {31.000 31.000}
 
-test measure-tail-2 {a wave that does not approach a level gives no tail, and an empty span fails} -body {
+# The bend rounding allows over 0, 1 and 2 V is 1e-8 x (0 + 2 + 2) = 40 nV.
+test measure-tail-2 {a wave that does not approach a level or bends within rounding gives no tail, and an empty span fails} -body {
     list [osib::measure::tail_constant {0 1e-9 2e-9} {0 1 2} 0 2e-9] \
+        [osib::measure::tail_constant {0 1e-9 2e-9} {0 1 1.99999997} 0 2e-9] \
+        [expr {[osib::measure::tail_constant {0 1e-9 2e-9} {0 1 1.99999995} 0 2e-9] > 0}] \
         [fails_with "a tail fit needs a span*" {osib::measure::tail_constant {0 1e-9 2e-9} {0 1 2} 1e-9 1e-9}]
-} -result {{} ok}
+} -result {{} {} 1 ok}
+
+# A tail of 18 ns that leaves 10% of the swing at 65 ns, in a 518 ns
+# window that ends in a drift of 40 uV, as strong_slow's rise into 50 ohm
+# to GND does at max. Over the second half of the window the tail moves
+# by 0.7 uV and the drift by 20 uV, so a span to the window's end reads the
+# drift. The fit must give back 18 ns within 10%, rising and falling.
+proc drifting_tail {sign} {
+    set ts {}
+    set vs {}
+    for {set k 0} {$k <= 5180} {incr k} {
+        set t [expr {$k * 1e-10}]
+        set drift [expr {40e-6 * $t / 518e-9}]
+        if {$t < 1e-9} {
+            set v 0.0
+        } elseif {$t < 65e-9} {
+            set v [expr {1.8 * ($t - 1e-9) / 64e-9}]
+        } else {
+            set v [expr {2.0 - 0.2 * exp(-($t - 65e-9) / 18e-9)}]
+        }
+        lappend ts $t
+        lappend vs [expr {$sign * ($v + $drift)}]
+    }
+    list $ts $vs
+}
+
+test measure-tail-4 {a tail in a window of many time constants that ends in a drift gives back its own time constant} -body {
+    lmap sign {1 -1} {
+        set tau [osib::measure::edge_tail {*}[drifting_tail $sign]]
+        list [expr {abs($tau / 18e-9 - 1) < 0.1}] [format %.2f [expr {1e9 * $tau}]]
+    }
+} -result {{1 18.00} {1 18.00}}
+
+# A step settles at the sample after its 90% crossing and a ramp to the
+# window's end approaches no level, so neither gives a usable span. A flat
+# wave has no 90% crossing and fails.
+test measure-tail-5 {a step or a ramp to the end gives no tail, and a flat wave fails} -body {
+    set ts {}
+    for {set k 0} {$k <= 100} {incr k} {
+        lappend ts [expr {$k * 1e-10}]
+    }
+    list [osib::measure::edge_tail $ts [lmap t $ts {expr {$t < 5e-9 ? 0.0 : 1.0}}]] \
+        [osib::measure::edge_tail $ts [lmap t $ts {expr {$t / 10e-9}}]] \
+        [fails_with "the waveform never crosses*" {osib::measure::edge_tail $ts [lmap t $ts {expr {1.0}}]}]
+} -result {{} {} ok}
 
 # TAIL OF THE STRONG RISE
 # PAD and the pull-up gate pu_h_n[3] of gpiov2 strong rising into 50 ohm

@@ -1,5 +1,6 @@
 namespace eval osib::measure {
     variable pi 3.14159265358979323846
+    variable tail_band 0.01                ;# end of a tail fit, share of the swing from the end level
 }
 
 # INTERPOLATION
@@ -425,7 +426,8 @@ proc osib::measure::settled {ts vs swing share} {
 # Time constant of an exponential approach to a level that the wave need
 # not have reached: at three times equally spaced from from to to,
 # (v2 - v1) / (v3 - v2) = exp(half / tau). Returns "" where the wave does
-# not approach a level over the span.
+# not approach a level over the span. A bend within the rounding of nine
+# written digits is taken as none, so a straight wave gives no figure.
 proc osib::measure::tail_constant {ts vs from to} {
     if {$to <= $from} {
         osib::fail "a tail fit needs a span, not [osib::g $from] to [osib::g $to] s"
@@ -436,19 +438,29 @@ proc osib::measure::tail_constant {ts vs from to} {
     set v3 [interp $to $ts $vs]
     set first [expr {$v2 - $v1}]
     set second [expr {$v3 - $v2}]
-    if {$first * $second <= 0 || abs($second) >= abs($first)} {
+    set rounding [expr {1e-8 * (abs($v1) + 2 * abs($v2) + abs($v3))}]
+    if {$first * $second <= 0 || abs($second) >= abs($first) || abs($first - $second) <= $rounding} {
         return ""
     }
     expr {$half / log($first / $second)}
 }
 
-# Tail of an edge: from its 90% crossing to its end
+# Tail of an edge: from its 90% crossing to where it comes within
+# tail_band of its swing of its end level. The span must stop there,
+# because a window of many time constants ends in a slow drift of the end
+# level, and a fit out to the window's end reads that drift as the tail.
+# Returns "" where the wave gives no usable span.
 proc osib::measure::edge_tail {ts vs} {
+    variable tail_band
     set start [lindex $vs 0]
     set end [lindex $vs end]
     set sense [expr {$end > $start ? "rise" : "fall"}]
     set t90 [crossing $ts $vs [expr {$start + 0.9 * ($end - $start)}] $sense]
-    tail_constant $ts $vs $t90 [lindex $ts end]
+    set settled [settling_time $ts $vs $tail_band]
+    if {$settled <= $t90} {
+        return ""
+    }
+    tail_constant $ts $vs $t90 $settled
 }
 
 # Time after which the wave stays within share of its swing of its end level
