@@ -9,6 +9,7 @@
 #   tclsh8.6 probes/tail.tcl fixture OUT RUN FILE   PAD and its gate node of one run, at most 300 rows
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require osib
+source [file join [file dirname [file normalize [info script]]] fit.tcl]
 
 set fixture_rows 300
 set cores 0,1
@@ -305,15 +306,7 @@ proc tail_fit {ts vs from to} {
     if {$n < 4} {
         return {}
     }
-    lassign {0.0 0.0 0.0 0.0} sx sy sxx sxy
-    foreach x $xs y $ys {
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]
-        set sxy [expr {$sxy + $x * $y}]
-    }
-    set b [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
-    set a [expr {($sy - $b * $sx) / $n}]
+    lassign [line_fit $xs $ys] a b
     set worst 0.0
     foreach x $xs y $ys {
         set worst [expr {max($worst, abs($y - $a - $b * $x))}]

@@ -2,11 +2,12 @@
 # Tail time constants of a written IBIS file, read from its own table: the
 # rising waveform into 50 ohm to GND of one model, each column fitted by the
 # logarithm of the slope between successive rows over the span that
-# osib::measure::edge_tail takes on the samples.
+# osib::measure::tail_span takes on the samples.
 #
 #   tclsh8.6 probes/tail_table.tcl FILE MODEL
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require osib
+source [file join [file dirname [file normalize [info script]]] fit.tcl]
 
 # Rows of the first [Rising Waveform] of the model with R_fixture 50 and V_fixture 0
 proc rising_rows {file model} {
@@ -46,20 +47,6 @@ proc rising_rows {file model} {
     return $rows
 }
 
-# Least-squares slope of ys over xs
-proc slope {xs ys} {
-    set count [llength $xs]
-    set mean_x [expr {[tcl::mathop::+ {*}$xs] / $count}]
-    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $count}]
-    set sxy 0.0
-    set sxx 0.0
-    foreach x $xs y $ys {
-        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
-        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
-    }
-    expr {$sxy / $sxx}
-}
-
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh8.6 probes/tail_table.tcl FILE MODEL"
     exit 2
@@ -73,10 +60,12 @@ foreach column {typ min max} index {1 2 3} {
         puts "$column: NA"
         continue
     }
-    set start [lindex $vs 0]
-    set end [lindex $vs end]
-    set t90 [osib::measure::crossing $ts $vs [expr {$start + 0.9 * ($end - $start)}] rise]
-    set settled [osib::measure::settling_time $ts $vs $osib::measure::tail_band]
+    set span [osib::measure::tail_span $ts $vs]
+    if {![llength $span]} {
+        puts "$column: no usable span"
+        continue
+    }
+    lassign $span t90 settled
     set times {}
     set logs {}
     set previous {}
@@ -94,5 +83,5 @@ foreach column {typ min max} index {1 2 3} {
         continue
     }
     puts [format "%s: 90%% at %.2f ns, within %g%% at %.2f ns, %d slopes, tau %.2f ns" $column [expr {1e9 * $t90}] \
-        [expr {100 * $osib::measure::tail_band}] [expr {1e9 * $settled}] [llength $times] [expr {-1e9 / [slope $times $logs]}]]
+        [expr {100 * $osib::measure::tail_band}] [expr {1e9 * $settled}] [llength $times] [expr {-1e9 / [lindex [line_fit $times $logs] 1]}]]
 }

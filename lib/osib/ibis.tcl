@@ -680,7 +680,7 @@ proc osib::ibis::tail_note {model} {
         if {$tau eq "NA"} continue
         expr {$tau eq "" ? "no usable span at $column" : "[format %.1f [expr {1e9 * $tau}]] ns at $column"}
     }]
-    set text "$name: the time constant of the rising waveform into [format %g $osib::bench::rfixture] ohm to GND, from its 90% crossing to where it comes within [format %g [expr {100 * $osib::measure::tail_band}]]% of its swing of its end level, is [join $words {, }]."
+    set text "$name: the time constant of the rising waveform into [format %g $osib::bench::rfixture] ohm to GND, [osib::measure::tail_span_words], is [join $words {, }]."
     append text " \[Ramp\] is dV/dt between 20% and 80% of each waveform's own swing (IBIS 3.2 specification, section 6)."
     set typ [dict get $model ramp r typ]
     set max [dict get $model ramp r max]

@@ -445,12 +445,12 @@ proc osib::measure::tail_constant {ts vs from to} {
     expr {$half / log($first / $second)}
 }
 
-# Tail of an edge: from its 90% crossing to where it comes within
+# Span of an edge's tail: from its 90% crossing to where it comes within
 # tail_band of its swing of its end level. The span must stop there,
 # because a window of many time constants ends in a slow drift of the end
 # level, and a fit out to the window's end reads that drift as the tail.
 # Returns "" where the wave gives no usable span.
-proc osib::measure::edge_tail {ts vs} {
+proc osib::measure::tail_span {ts vs} {
     variable tail_band
     set start [lindex $vs 0]
     set end [lindex $vs end]
@@ -460,7 +460,21 @@ proc osib::measure::edge_tail {ts vs} {
     if {$settled <= $t90} {
         return ""
     }
-    tail_constant $ts $vs $t90 $settled
+    list $t90 $settled
+}
+
+# The span in words, for the notes and the report
+proc osib::measure::tail_span_words {} {
+    variable tail_band
+    return "from the 90% crossing to where the wave comes within [format %g [expr {100 * $tail_band}]]% of its swing of its end level"
+}
+
+proc osib::measure::edge_tail {ts vs} {
+    set span [tail_span $ts $vs]
+    if {![llength $span]} {
+        return ""
+    }
+    tail_constant $ts $vs {*}$span
 }
 
 # Time after which the wave stays within share of its swing of its end level

@@ -140,7 +140,7 @@ proc osib::report::body {result} {
         dict for {name ramp} [dict get $result ramps] {
             lappend lines [format "  %-13s dV %.4f V  dt %.4f ns  (.meas dV %.4f V dt %.4f ns)" $name [dict get $ramp dv] [expr {1e9 * [dict get $ramp dt]}] [dict get $ramp meas_dv] [expr {1e9 * [dict get $ramp meas_dt]}]]
         }
-        lappend lines "" "Tails, time constant from the 90% crossing to where the wave comes within [format %g [expr {100 * $osib::measure::tail_band}]]% of its swing of its end level (three-point fit)"
+        lappend lines "" "Tails, time constant [osib::measure::tail_span_words] (three-point fit)"
         dict for {name tau} [dict get $result tails] {
             lappend lines [format "  %-13s %s" $name [expr {$tau eq "" ? "no usable span" : [format "%.2f ns" [expr {1e9 * $tau}]]}]]
         }
